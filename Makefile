@@ -1,0 +1,40 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias_reference multibias_array channel_dac output_driver short_switch level_shifter
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF := signoff
+PYTHON := python3
+
+.PHONY: all netlists rtl test pytest signoff pending clean
+
+all: netlists rtl
+	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
+	$(SIGNOFF) sim signoff/dersa.toml pulse --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the netlist is checked for its subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	@rm -f $@
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+rtl:
+	$(MAKE) -C rtl
+
+test: netlists rtl pending pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,270 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+PULSE = ["--code", "21", "--cathodic-cycles", "10", "--anodic-cycles", "10"]
+
+
+def post(tmp_path, bench, case=None, name=None, options=(), folder=True):
+    run = tmp_path / "run"
+    if folder:
+        run.mkdir(parents=True)
+    if case:
+        shutil.copy(CASES / case, run / (name or f"{bench}.dat"))
+    environment = dict(os.environ, SIGNOFF_DIR=str(run))
+    environment["PYTHONPATH"] = os.pathsep.join(
+        filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
+    result = subprocess.run([sys.executable, "-m", "dersa.post", bench, *options],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def run_ok(tmp_path, bench, case, options=()):
+    code, figures, error = post(tmp_path, bench, case, options=options)
+    assert code == 0, error
+    return figures
+
+
+# linearity
+
+def test_ideal_sweep_passes(tmp_path):
+    figures = run_ok(tmp_path, "linearity", "linearity_ideal.dat")
+    assert figures["pass"] == 1
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["anodic_ua"] == pytest.approx(96.875, rel=1e-6)
+    assert figures["cathodic_ua"] == pytest.approx(96.875, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["linearity_anodic_step.dat", "linearity_cathodic_step.dat"])
+def test_worse_phase_sets_dnl_in_either_order(tmp_path, case):
+    figures = run_ok(tmp_path, "linearity", case)
+    assert figures["dnl_lsb"] == pytest.approx(15 / 31.5, rel=1e-6)
+    assert figures["inl_lsb"] == pytest.approx(15 / 63, rel=1e-6)
+    assert figures["pass"] == 1
+
+
+@pytest.mark.parametrize("case", ["linearity_swapped_anodic.dat",
+                                  "linearity_swapped_cathodic.dat"])
+def test_swapped_bits_fail_in_either_phase(tmp_path, case):
+    figures = run_ok(tmp_path, "linearity", case)
+    assert figures["pass"] == 0
+    assert figures["dnl_lsb"] == pytest.approx(16, rel=1e-6)
+    assert figures["inl_lsb"] == pytest.approx(8, rel=1e-6)
+
+
+def test_dnl_limit_on_both_sides(tmp_path):
+    below = run_ok(tmp_path / "below", "linearity", "linearity_dnl_075.dat")
+    assert below["dnl_lsb"] == pytest.approx(24 / 31.8, rel=1e-6)
+    assert below["pass"] == 1
+    above = run_ok(tmp_path / "above", "linearity", "linearity_dnl_094.dat")
+    assert above["dnl_lsb"] == pytest.approx(30 / 32, rel=1e-6)
+    assert above["pass"] == 0
+
+
+@pytest.mark.parametrize("case, anodic, cathodic", [
+    ("linearity_low_anodic.dat", 80, 96.875),
+    ("linearity_high_cathodic.dat", 96.875, 107),
+])
+def test_full_scale_out_of_range_fails_in_either_phase(tmp_path, case, anodic, cathodic):
+    figures = run_ok(tmp_path, "linearity", case)
+    assert figures["pass"] == 0
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["anodic_ua"] == pytest.approx(anodic, rel=1e-6)
+    assert figures["cathodic_ua"] == pytest.approx(cathodic, rel=1e-6)
+
+
+def test_rows_in_any_order(tmp_path):
+    figures = run_ok(tmp_path, "linearity", "linearity_shuffled.dat")
+    assert figures["pass"] == 1
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["linearity_truncated.dat", "linearity_repeated_code.dat",
+                                  "wrdata_short_row.dat", "wrdata_text_cell.dat",
+                                  "wrdata_empty.dat", "charge_biphasic.dat"])
+def test_bad_sweep_fails(tmp_path, case):
+    code, figures, error = post(tmp_path, "linearity", case, name="linearity.dat")
+    assert code != 0
+    assert figures == {}
+    assert error
+
+
+# charge
+
+def test_biphasic_charge_with_tail(tmp_path):
+    # cathodic 100 uA for 20 us with a 4 uA tail, anodic 95 uA for 20 us
+    figures = run_ok(tmp_path, "charge", "charge_biphasic.dat")
+    assert figures["cathodic_pc"] == pytest.approx(2004.0, rel=1e-6)
+    assert figures["anodic_pc"] == pytest.approx(1900.0, rel=1e-6)
+    assert figures["imbalance_pc"] == pytest.approx(104.0, rel=1e-6)
+
+
+def test_shorter_tail_drops_the_residue(tmp_path):
+    figures = run_ok(tmp_path, "charge", "charge_biphasic.dat", ["--tail", "0"])
+    assert figures["cathodic_pc"] == pytest.approx(1995.0, rel=1e-6)
+
+
+def test_cathodic_tail_stops_at_the_anodic_rise(tmp_path):
+    figures = run_ok(tmp_path, "charge", "charge_no_interphase.dat")
+    assert figures["cathodic_pc"] == pytest.approx(1995.0, rel=1e-6)
+    assert figures["anodic_pc"] == pytest.approx(1895.0, rel=1e-6)
+    assert figures["imbalance_pc"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_threshold_follows_vdd(tmp_path):
+    code, figures, error = post(tmp_path, "charge", "charge_biphasic.dat",
+                                options=["--vdd", "4"])
+    assert code != 0
+    assert "cathodic" in error
+
+
+@pytest.mark.parametrize("case, name", [("charge_no_cathodic.dat", None),
+                                        ("settle_cathodic_worse.dat", "charge.dat"),
+                                        (None, None)])
+def test_bad_charge_input_fails(tmp_path, case, name):
+    code, figures, error = post(tmp_path, "charge", case, name=name)
+    assert code != 0
+    assert figures == {}
+
+
+# settle
+
+@pytest.mark.parametrize("case", ["settle_cathodic_worse.dat", "settle_anodic_worse.dat"])
+def test_worse_step_sets_settling_in_either_order(tmp_path, case):
+    figures = run_ok(tmp_path, "settle", case, ["--start", "1e-6"])
+    slow = 800 * 93.75 / 96.875
+    fast = 200 + 300 * 20 / 23.125
+    assert figures["time_ns"] == pytest.approx(slow, rel=1e-6)
+    worse, better = (("i_elec_cathodic_ns", "i_elec_anodic_ns") if "cathodic_worse" in case
+                     else ("i_elec_anodic_ns", "i_elec_cathodic_ns"))
+    assert figures[worse] == pytest.approx(slow, rel=1e-6)
+    assert figures[better] == pytest.approx(fast, rel=1e-6)
+
+
+def test_settling_band_option(tmp_path):
+    figures = run_ok(tmp_path, "settle", "settle_cathodic_worse.dat",
+                     ["--start", "1e-6", "--band", "6.25e-6", "--columns", "i_elec_anodic"])
+    assert figures["time_ns"] == pytest.approx(200 + 300 * 16.875 / 23.125, rel=1e-6)
+
+
+def test_unsettled_step_fails(tmp_path):
+    code, figures, error = post(tmp_path, "settle", "settle_unsettled.dat",
+                                options=["--start", "1e-6"])
+    assert code != 0
+    assert "outside the band" in error
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a ramp that moves less than the band "
+                   "over the last 5 % of the window is taken as settled")
+def test_ramp_still_moving_at_the_end_fails(tmp_path):
+    code, figures, error = post(tmp_path, "settle", "settle_ramp.dat",
+                                options=["--start", "1e-6"])
+    assert code != 0
+
+
+@pytest.mark.parametrize("case, worse, better", [
+    ("settle_enables_cathodic_worse.dat", "cath_ns", "anod_ns"),
+    ("settle_enables_anodic_worse.dat", "anod_ns", "cath_ns"),
+])
+def test_steps_found_from_the_enables_in_either_order(tmp_path, case, worse, better):
+    # each step is timed from its enable's 50 % point at 2 us and 7 us
+    figures = run_ok(tmp_path, "settle", case)
+    assert figures["time_ns"] == pytest.approx(800 * 93.75 / 96.875, rel=1e-6)
+    assert figures[worse] == pytest.approx(800 * 93.75 / 96.875, rel=1e-6)
+    assert figures[better] == pytest.approx(200 + 300 * 20 / 23.125, rel=1e-6)
+
+
+def test_step_still_moving_at_its_enable_fall_fails(tmp_path):
+    code, figures, error = post(tmp_path, "settle", "settle_enables_unsettled.dat")
+    assert code != 0
+    assert "outside the band" in error
+
+
+def test_settle_enable_that_never_rises_fails(tmp_path):
+    code, figures, error = post(tmp_path, "settle", "settle_enables_cathodic_worse.dat",
+                                options=["--enables", "cath,anod", "--vdd", "4"])
+    assert code != 0
+    assert "never rises" in error
+
+
+def test_settle_needs_its_columns(tmp_path):
+    code, figures, error = post(tmp_path, "settle", "settle_cathodic_worse.dat",
+                                options=["--start", "1e-6", "--columns", "i_elec,i_elec_anodic"])
+    assert code != 0
+    assert "i_elec" in error
+
+
+# pulse
+
+@pytest.mark.parametrize("case, anodic_pc, cathodic_pc", [
+    ("pulse_cathodic_worse.dat", 643.125, 689.0625),
+    ("pulse_anodic_worse.dat", 689.0625, 643.125),
+])
+def test_pulse_reports_the_worse_phase(tmp_path, case, anodic_pc, cathodic_pc):
+    # code 21 for 10 us is 656.25 pC; one phase is 5 % high and the other 2 % low
+    figures = run_ok(tmp_path, "pulse", case, PULSE)
+    assert figures["charge_error_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["anodic_pc"] == pytest.approx(anodic_pc, rel=1e-6)
+    assert figures["cathodic_pc"] == pytest.approx(cathodic_pc, rel=1e-6)
+    assert figures["imbalance_pc"] == pytest.approx(45.9375, rel=1e-6)
+    assert figures["shorted_ns"] == 0
+
+
+def test_pulse_against_other_cycles(tmp_path):
+    figures = run_ok(tmp_path, "pulse", "pulse_shorted.dat",
+                     ["--code", "21", "--cathodic-cycles", "10", "--anodic-cycles", "20"])
+    assert figures["anodic_error_pct"] == pytest.approx(50, rel=1e-6)
+    assert figures["cathodic_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["charge_error_pct"] == pytest.approx(50, rel=1e-6)
+
+
+def test_short_overlapping_a_phase_is_reported(tmp_path):
+    figures = run_ok(tmp_path, "pulse", "pulse_shorted.dat", PULSE)
+    assert figures["shorted_ns"] == pytest.approx(1000, rel=1e-6)
+    assert figures["charge_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, name, options", [
+    ("charge_biphasic.dat", "pulse.dat", PULSE),
+    ("pulse_cathodic_worse.dat", None, ["--code", "0", "--cathodic-cycles", "10",
+                                        "--anodic-cycles", "10"]),
+    ("pulse_cathodic_worse.dat", None, ["--code", "21"]),
+    (None, None, PULSE),
+])
+def test_bad_pulse_input_fails(tmp_path, case, name, options):
+    code, figures, error = post(tmp_path, "pulse", case, name=name, options=options)
+    assert code != 0
+    assert figures == {}
+
+
+# run folder
+
+def test_missing_run_folder_fails(tmp_path):
+    code, figures, error = post(tmp_path, "linearity", folder=False)
+    assert code != 0
+    assert "SIGNOFF_DIR" in error
+
+
+def test_unset_run_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environment["PYTHONPATH"] = str(ROOT)
+    result = subprocess.run([sys.executable, "-m", "dersa.post", "linearity"],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_unknown_bench_fails(tmp_path):
+    code, figures, error = post(tmp_path, "power")
+    assert code != 0
