@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
 PYTHON := python3
 
-.PHONY: all netlists rtl test pytest signoff pending clean
+.PHONY: all deps netlists rtl test pytest signoff pending clean
 
-all: netlists rtl
+all: deps netlists rtl
 	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
 	$(SIGNOFF) sim signoff/dersa.toml pulse --corner tt
 
@@ -24,7 +24,11 @@ build/xschem/%.spice: xschem/%.sch
 rtl:
 	$(MAKE) -C rtl
 
-test: netlists rtl pending pytest signoff
+# python packages that the benches' post scripts and the tests import
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+test: deps netlists rtl pending pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed by reviewers who had no part in it and read only the specification and the plan. They worked concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R1 to R3). Every finding is listed below with the fix taken and the test or run that covers it. Figures name their run. Unless stated otherwise, the run is ``signoff run signoff/dersa.toml`` on the transistor schematics, and its logs are in ``build/signoff/dersa/spec``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - O1
+     - serious
+     - With VB4 near 0.95 V the channel unit's W/L is about 0.6 and the MSB's saturation voltage exceeds the 0.30 V summing node, so full scale falls by up to 7% and the major carry moves by up to 1.2 LSB.
+     - Unit W = 6 um, L = 4 um (VB4 of 0.77 to 0.82 V). VCD comes from a replica (a diode-connected nfet_g5v0d10v5 at the channel cascode's current density over a triode nfet_01v8 whose gate is at VCD), and the channel cascode is W/L 50.
+     - Row headroom: at codes 15, 16 and 31 the MSB unit keeps 109 mV past vdsat at slow_cold, 125 mV at tt and 157 mV at fast_hot. Rows fullscale_anodic and fullscale_cathodic at every corner, linearity at slow_cold (40 of 40 samples pass).
+   * - O2
+     - minor
+     - At slow_cold with ELEC at VMID = 1.5 V the switch's NMOS has little overdrive and the PMOS is nearly off.
+     - Transmission gate of two g5v0d10v5 devices, W = 10 um, L = 0.5 um each.
+     - Row short_resistance: 894 Ohm at slow_cold, limit 2 kOhm.
+   * - O3
+     - minor
+     - Stepping only the phase enable leaves the DAC cells still during the measured step.
+     - The settle bench steps the bits from 0 to 31 and the phase enable on the same edge.
+     - Row settling: 326 ns at slow_cold on the schematic. The extracted run waits for the layout and is listed in ``signoff/pending``.
+   * - L1
+     - serious
+     - An asynchronous reset 10 us into a full-scale cathodic phase leaves 969 pC unbalanced and drops the short.
+     - rst_n is for power-on only and leaves the IDLE outputs (electrode shorted). A synchronous abort after n cathodic cycles gives an anodic phase of exactly n cycles, then SHORT.
+     - Row abort_balance: a full-scale pulse aborted 10 us into its cathodic phase leaves 4.8 pC at tt. The testbench ``rtl/pulse_sequencer_tb.sv`` aborts in every state (0 failures by hand, ``make -C rtl bench``); its sign-off bench is listed in ``signoff/pending``.
+   * - L2
+     - minor
+     - After a long idle at code 1 the driver's gate nodes take about 2 us to settle, so a one-cycle SETUP loses part of the first phase.
+     - SETUP lasts 4 cycles.
+     - Codes 1 and 2 after 1 ms idle at slow_cold are not run yet and are listed in ``signoff/pending``.
+   * - L3
+     - minor
+     - Channels that start together move the shared lines by the sum of their gate charges, which the static m = 1023 load cannot show.
+     - The array rule on starts is stated in the README, and the array bench will give the datasheet figure.
+     - Array bench not built yet, listed in ``signoff/pending``. See R1 for the sustained rate.
+   * - L4
+     - minor
+     - One cycle at full scale is 96.9 pC, above the 94 pC limit, so unequal widths or a one-cycle slip fail charge balance.
+     - A start with unequal or zero cathodic and anodic widths is refused.
+     - ``rtl/pulse_sequencer_tb.sv`` checks equal enable lengths at widths 1, 20 and 255 and the refusal (by hand). Rows function and function_typical print the imbalance (at most 4.4 pC, fast_hot).
+   * - B1
+     - serious
+     - Driver mirror units of 9 to 25 um2 give an anodic-to-cathodic sigma near 2.7%, so charge balance fails on most samples.
+     - PMOS units W = 106 um, L = 3.8 um and NMOS units W = 56 um, L = 6 um (403 and 336 um2), every unit its own instance.
+     - Row charge_balance: worst of 30 samples 33.1 pC (fast_hot), limit 94 pC. The 30-sample output_driver run is listed in ``signoff/pending``.
+   * - B2
+     - serious
+     - pfet_01v8 has a threshold near 1.12 V at ss and 0 C. With array units at W/L 0.25 to 0.4 the IARR node falls below what its sink needs and full scale drops to about 86 uA.
+     - Array PMOS units W = 8 um, L = 4 um (W/L 2, 32 um2, moderate inversion) under W = 4 um, L = 0.5 um cascodes at PC.
+     - Row headroom: at slow_cold the array units keep 139 mV past vdsat, the array cascodes 490 mV and the reference's sink cascodes 76 mV. Row fullscale at slow_cold: 94.2 uA.
+   * - B3
+     - serious
+     - The plan's estimate of 85 to 135 CPU minutes gives 45 to 70 minutes of CI on two cores.
+     - The CPU time of every bench is measured and recorded. Cost is cut per run, never by dropping a row.
+     - README, section CPU: 3548 s of single-thread simulation in all, 2549 s of it in the 40 linearity samples. The spec check took 458 s of wall time on eight cores.
+   * - B4
+     - minor
+     - With 16 um2 units the major-carry sigma is about 0.27 LSB once the PMOS array is counted.
+     - 24 um2 NMOS units and 32 um2 PMOS array units.
+     - Row linearity: 40 of 40 samples pass at slow_cold. model_dnl_yield waits for the model.
+   * - R1
+     - serious
+     - Each start charges a unit gate of about 0.13 pF from VB0, and turn-off dumps that charge to VSS. At 10 starts per microsecond the average draw equals the whole 0.78 uA VB0 branch, so VB0 sags and bit 0 collapses in every pulsing channel.
+     - Not built yet: the array rule on sustained starts (at most 0.5 per microsecond) is given in the README, and the array bench will measure it with a channel already pulsing.
+     - ``signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=100n`` and ``--at start_period=2u`` (generator with the m = 1023 line loads, one channel at code 1, a stream of starts on VB0 for 100 us). At 10 starts per microsecond VB0 sags 36 mV and bit 0 of the pulsing channel loses 53%, so the case holds. At 0.5 starts per microsecond VB0 sags 1.5 mV and bit 0 loses 2.9%. The array bench is listed in ``signoff/pending``.
+   * - R2
+     - serious
+     - A replica of an MSB unit at VB4 under a cascode, fed the same current, is two current sources in series, so its node is undefined and a 1% feed error moves it by about 0.25 V.
+     - The replica's lower device is a triode nfet_01v8 whose gate is at VCD, sized so its drop is the MSB saturation voltage plus about 0.08 V.
+     - Row headroom at every corner (MSB margin above). A block run of the generator at slow_cold with 10 mismatch seeds kept SUM 113 to 129 mV above the MSB's vdsat.
+   * - R3
+     - minor
+     - Code 21 (10101) reads the same reversed, and the anodic and short widths are both 10, so a reversed code bus or swapped width fields pass every function row.
+     - A pulse at code 20 with a short width of 3 cycles against an anodic width of 10.
+     - Row function_code20: 1.61% at tt, limit 10%. A reversed bus would give code 5 and an error near 75%. Swapped anodic and short fields make the start unequal, so it is refused and the error is 100%.
+
+Headroom
+--------
+
+Least vds minus vdsat, in mV, of each group of devices that must saturate, over codes 15, 16 and 31 in the phase where each device conducts, from the headroom bench of the run above. Units and cascodes of one array branch share their nodes, so the first of each stands for its branch. The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are not listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - tt
+     - slow_cold
+     - fast_hot
+   * - array PMOS units
+     - 150
+     - 139
+     - 166
+   * - array PMOS cascodes
+     - 671
+     - 490
+     - 680
+   * - reference sink cascodes (IARR, PC, VPC and mirror feeds)
+     - 288
+     - 76
+     - 510
+   * - reference shields and VDDH copies
+     - 1023
+     - 890
+     - 1147
+   * - channel units
+     - 125
+     - 109
+     - 157
+   * - channel cascode
+     - 1655
+     - 1315
+     - 1985
+   * - driver input diode and cathodic copy
+     - 94
+     - 90
+     - 97
+   * - anodic output units
+     - 81
+     - 72
+     - 89
+   * - anodic output cascodes
+     - 319
+     - 202
+     - 425
+   * - cathodic output units
+     - 114
+     - 98
+     - 133
+   * - cathodic output cascodes
+     - 319
+     - 214
+     - 408
+
+The anodic output units have the least margin at every corner. The plan's hand estimate for the anodic stack at slow_cold was 0.14 V for the stack, and the simulated figures are 72 mV for the units and 202 mV for the cascodes.

@@ -1,0 +1,128 @@
+# DERSA
+
+DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesis chip in SKY130. It drives 3.125 uA steps up to 96.9 uA into each electrode. A shared multibias generator turns a 25 uA reference into five gate voltages, VB0 to VB4, at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each electrode channel therefore holds only those five units, their gate switches and one g5v0d10v5 cascode, followed by a driver whose cascoded 1:4 mirrors source the anodic phase and sink the cathodic phase, and a shorting switch. A SystemVerilog sequencer orders the cathodic, interphase, anodic and short phases. The multibias principle follows "Microelectronics Circuits for Neuronal Sensing and Stimulation: Multibias DAC Stimulator", section 2.1.
+
+```
+ bench 25 uA
+     |
+ +---v------------+ IARR, PC +-----------------+
+ | bias_reference |--------->| multibias_array |
+ +---+-----+----+-+          +--------+--------+
+     |VCD  |VPC |VNC                  | VB0..VB4        shared lines, to every channel
+ ====|=====|====|=====================|=================================================
+     |     |    |                     |                  one channel
+     |     |    |              +------v------+
+     +-----|----|------------->| channel_dac |<--------- B[4:0]  (core logic)
+           |    |              +------+------+
+           |    |                     | IDAC (sink, 0 to 24.2 uA)
+           |    |             +-------v-------+
+           +----+------------>| output_driver |--- ELEC ---+--- 9.88 kOhm --- VMID
+                              +---^-------^---+            |
+                        CATH_H    |       | ANOD_H  +------+-------+
+                                  |       |         | short_switch |--- VMID
+                            +-----+-------+--+      +------^-------+
+ CATH, ANOD, SHORT -------->| level_shifter x3|-------------+ SHORT_H
+ (core logic)               +-----------------+
+```
+
+## Results
+
+Every figure below is from the transistor schematics (no layout is drawn yet), from `signoff run signoff/dersa.toml` at commit time, whose table is left in `build/signoff/dersa/spec/table.md`. Mismatch rows use the kit's statistical models with the tool's fixed seeds.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| full scale, anodic | 88 to 106 uA | 94.18 uA | slow_cold (96.02 at fast_hot) | met, schematic |
+| full scale, cathodic | 88 to 106 uA | 94.22 uA | slow_cold (96.41 at fast_hot) | met, schematic |
+| linearity, share of 40 samples | at least 0.95 | 1.00 | slow_cold, 40 samples | met, schematic |
+| charge balance, code 31, 20 us phases | at most 94 pC | 33.1 pC | fast_hot sample 5, 30 samples over 3 corners | met, schematic |
+| settling of a full-scale step | at most 1000 ns | 326 ns | slow_cold | met, schematic (the row is held on the extracted layout, not drawn yet) |
+| power, both supplies | at most 1300 uW | 652 uW | tt | met, schematic |
+| model against transistors | at most 0.3 LSB | not measured | | open: the model is not built |
+| model DNL yield (stretch) | at least 0.99 | not measured | | open: the model is not built |
+| idle channel current (stretch) | at most 100 nA | 21.4 nA | fast_hot | met, schematic |
+| function at tt, code 21 | at most 10 % | 1.63 % | tt | met, schematic |
+| function at every corner, code 21 | at most 10 % | 2.45 % | slow_cold | met, schematic |
+| logic bench and reset test | 0 failures, 0 unknowns | not in signoff yet | | open |
+| flow violations and slack | 0, at least 0 ns | not measured | | open: the flow script is not written |
+
+Rows of the project's own, in the same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 72 mV (anodic output units) | slow_cold |
+| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.61 % | tt |
+| charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt |
+| shorting switch on-resistance with ELEC at VMID | at most 2000 Ohm | 894 Ohm | slow_cold |
+
+Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run.
+
+## Ports of dersa
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | core |
+| VDDH | supply | 3.0 to 3.6 V | driver |
+| VSS | supply | 0 V | ground |
+| IREF | input | about 0.8 V | 25 uA sourced from VDD |
+| VMID | input | VDDH/2 | return electrode |
+| ELEC | output | 0.45 V to VDDH - 0.45 V | electrode |
+| B0 to B4 | input | core logic | code, gated by the sequencer |
+| CATH, ANOD, SHORT | input | core logic | phase enables |
+| VB0 to VB4, VCD, VPC, VNC | output | bias | shared lines to the further channels of an array |
+
+The shared lines are brought out because one generator serves every channel of an array. In the benches they carry the gates of 1023 further channels and an estimated 2 pF of line each.
+
+## Sequencer
+
+`rtl/pulse_sequencer.sv` runs at 1 MHz, so every width is in microseconds. A start runs SETUP (4 cycles, bits driven, short open), CATHODIC, INTERPHASE, ANODIC and SHORT, then IDLE, where the electrode stays shorted and the bits are 0. A start with unequal or zero cathodic and anodic widths, or one that arrives while busy, is refused. An abort after n cycles of the cathodic phase moves to an anodic phase of exactly n cycles, then SHORT. An abort in INTERPHASE starts the anodic phase at once, and one in SETUP returns to IDLE. rst_n is for power-on only and leaves the outputs as in IDLE.
+
+In the whole-circuit benches the sequencer is co-simulated through ngspice's d_cosim with Icarus (`rtl/sequencer_cosim.sv`, `benches/sequencer.inc`), and its outputs reach the analog cells through the kit's sky130_fd_sc_hd__buf_2.
+
+## Array use
+
+A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line, and turn-off dumps that charge to VSS. The line recovers only at its own branch current, 0.78 uA for VB0, so the sustained rate of starts across the whole array must stay at or below 0.5 per microsecond. In the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=2u`) that rate sags VB0 by 1.5 mV over 100 us and lowers bit 0 of a channel already pulsing by 2.9%. At 10 starts per microsecond (`--at start_period=100n`) VB0 sags 36 mV and bit 0 loses 53%.
+
+## Building and testing
+
+The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus shim, xschem, Icarus Verilog, Python 3.11 with numpy, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | netlists the schematics, builds the sequencer, and runs the whole circuit at the typical corner (full scale and the co-simulated pulse), printing its figures |
+| `make test` | prints the open items, runs the pytest suite of the `dersa` package, and runs `signoff run` on every configuration in `signoff/` |
+| `make -C rtl bench` | runs the sequencer's self-checking testbench in Icarus |
+
+`.ci/run` installs the Python packages it uses and calls `make test`.
+
+## CPU
+
+The time of every simulation in the run above, taken from the timestamps of each run's files (each run is one ngspice thread, eight at a time on eight cores):
+
+| bench | runs | seconds a run | seconds |
+|---|---|---|---|
+| linearity | 40 | 64 | 2549 |
+| charge | 30 | 24 | 726 |
+| pulse | 3 | 36 | 109 |
+| fullscale | 3 | 11 | 34 |
+| pulse_code20 | 1 | 32 | 32 |
+| abort | 1 | 31 | 31 |
+| settle | 1 | 27 | 27 |
+| headroom | 3 | 7 | 22 |
+| power | 1 | 13 | 13 |
+| idle | 1 | 4 | 4 |
+| total | 84 | | 3548 |
+
+The spec check took 458 s of wall time on eight cores. Each linearity sample spends most of its time in gmin stepping at every code of its DC sweep.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| xschem | leaf schematics (two are written by the Python scripts beside them) |
+| spice | generator, channel and the top cell dersa |
+| rtl | pulse sequencer, its d_cosim wrapper and testbench |
+| benches | ngspice decks and their includes |
+| dersa | Python package: measurements that the benches use |
+| signoff | configuration, the locked limits copy, open items |
+| tests | pytest, with cases/ and fixtures/ |
+| doc | design review and design notes |
