@@ -8,15 +8,10 @@ Xdut VDD VDDH 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB
 Xsequencer VDD 0 CLK RST_N START ABORT B0 B1 B2 B3 B4 CATH ANOD SHORT BUSY REFUSED sequencer
 + code=31 cathodic_width=20 interphase_width=5 anodic_width=20 short_width=10
 
-* 1 MHz clock, reset released at 1.2 us, one start sampled at 2.5 us, abort sampled at 16.5 us
-Vclk clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-Rclk clk_source CLK 1k
-Vreset reset_source 0 pwl(0 0 1.2u 0 1.201u {vdd})
-Rreset reset_source RST_N 1k
-Vstart start_source 0 pwl(0 0 2.2u 0 2.201u {vdd} 3.2u {vdd} 3.201u 0)
-Rstart start_source START 1k
+.include pulse_controls.inc
+
+* abort sampled at 16.5 us, 10 cycles into the cathodic phase
 Vabort abort_source 0 pwl(0 0 16.2u 0 16.201u {vdd} 17.2u {vdd} 17.201u 0)
-Rabort abort_source ABORT 1k
 
 .tran 10n 40u
 

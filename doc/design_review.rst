@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had no part in it and read only the specification and the plan. They worked concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R1 to R3). Every finding is listed below with the fix taken and the test or run that covers it. Figures name their run. Unless stated otherwise, the run is ``signoff run signoff/dersa.toml`` on the transistor schematics, and its logs are in ``build/signoff/dersa/spec``.
+The plan was reviewed before any circuit existed by reviewers who had no part in it and read only the specification and the plan. They worked concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R1 to R3). Every finding is listed below with the fix taken and the test or run that covers it. Figures name their run. Unless stated otherwise, the run is ``signoff run signoff/dersa.toml`` on the transistor schematics, as CI runs it, and its logs are in ``build/signoff/dersa/spec``.
 
 Findings
 --------
@@ -64,7 +64,7 @@ Findings
      - serious
      - The plan's estimate of 85 to 135 CPU minutes gives 45 to 70 minutes of CI on two cores.
      - The CPU time of every bench is measured and recorded. Cost is cut per run, never by dropping a row.
-     - README, section CPU: 3548 s of single-thread simulation in all, 2549 s of it in the 40 linearity samples. The spec check took 458 s of wall time on eight cores.
+     - README, section CPU, from the CI run of ``.ci/run`` on a clean clone: 2795 s of single-thread simulation in all, 2123 s of it in the 40 linearity samples. The spec check took 358 s of wall time on eight cores.
    * - B4
      - minor
      - With 16 um2 units the major-carry sigma is about 0.27 LSB once the PMOS array is counted.

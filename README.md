@@ -27,7 +27,7 @@ DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesi
 
 ## Results
 
-Every figure below is from the transistor schematics (no layout is drawn yet), from `signoff run signoff/dersa.toml` at commit time, whose table is left in `build/signoff/dersa/spec/table.md`. Mismatch rows use the kit's statistical models with the tool's fixed seeds.
+Every figure below is from the transistor schematics (no layout is drawn yet), from `signoff run signoff/dersa.toml` in the CI run of `.ci/run` on a clean clone, whose table is left in `build/signoff/dersa/spec/table.md`. Mismatch rows use the kit's statistical models with the tool's fixed seeds.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -96,23 +96,24 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and the Ica
 
 ## CPU
 
-The time of every simulation in the run above, taken from the timestamps of each run's files (each run is one ngspice thread, eight at a time on eight cores):
+The time of every simulation in the CI run of `.ci/run` on a clean clone, taken from the timestamps of each run's files (each run is one ngspice thread, eight at a time on eight cores):
 
 | bench | runs | seconds a run | seconds |
 |---|---|---|---|
-| linearity | 40 | 64 | 2549 |
-| charge | 30 | 24 | 726 |
-| pulse | 3 | 36 | 109 |
-| fullscale | 3 | 11 | 34 |
-| pulse_code20 | 1 | 32 | 32 |
-| abort | 1 | 31 | 31 |
-| settle | 1 | 27 | 27 |
-| headroom | 3 | 7 | 22 |
-| power | 1 | 13 | 13 |
-| idle | 1 | 4 | 4 |
-| total | 84 | | 3548 |
+| linearity | 40 | 53 | 2123 |
+| charge | 30 | 17 | 495 |
+| pulse | 3 | 21 | 63 |
+| fullscale | 3 | 13 | 39 |
+| abort | 1 | 18 | 18 |
+| pulse_code20 | 1 | 18 | 18 |
+| settle | 1 | 15 | 15 |
+| headroom | 3 | 4 | 12 |
+| power | 1 | 10 | 10 |
+| idle | 1 | 3 | 3 |
+| short_switch | 1 | under 1 | 0 |
+| total | 85 | | 2795 |
 
-The spec check took 458 s of wall time on eight cores. Each linearity sample spends most of its time in gmin stepping at every code of its DC sweep.
+The spec check took 358 s of wall time on eight cores, so about 25 minutes can be expected on two. Each linearity sample spends most of its time in gmin stepping at every code of its DC sweep, which makes it the first place to cut cost.
 
 ## Folders
 
