@@ -74,7 +74,7 @@ Findings
      - serious
      - Each start charges a unit gate of about 0.13 pF from VB0, and turn-off dumps that charge to VSS. At 10 starts per microsecond the average draw equals the whole 0.78 uA VB0 branch, so VB0 sags and bit 0 collapses in every pulsing channel.
      - Not built yet: the array rule on sustained starts (at most 0.5 per microsecond) is given in the README, and the array bench will measure it with a channel already pulsing.
-     - ``signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=100n`` and ``--at start_period=2u`` (generator with the m = 1023 line loads, one channel at code 1, a stream of starts on VB0 for 100 us). At 10 starts per microsecond VB0 sags 36 mV and bit 0 of the pulsing channel loses 53%, so the case holds. At 0.5 starts per microsecond VB0 sags 1.5 mV and bit 0 loses 2.9%. The array bench is listed in ``signoff/pending``.
+     - ``signoff sim signoff/dersa.toml start_rate --corner tt`` (start_period 100 ns, the deck's own) and the same with ``--at start_period=2u`` (generator with the m = 1023 line loads, one channel at code 1, a stream of starts on VB0 for 100 us). At 10 starts per microsecond VB0 sags 36 mV and bit 0 of the pulsing channel loses 53%, so the case holds. At 0.5 starts per microsecond VB0 sags 1.5 mV and bit 0 loses 2.9%. The array bench is listed in ``signoff/pending``.
    * - R2
      - serious
      - A replica of an MSB unit at VB4 under a cascode, fed the same current, is two current sources in series, so its node is undefined and a 1% feed error moves it by about 0.25 V.
@@ -84,7 +84,7 @@ Findings
      - minor
      - Code 21 (10101) reads the same reversed, and the anodic and short widths are both 10, so a reversed code bus or swapped width fields pass every function row.
      - A pulse at code 20 with a short width of 3 cycles against an anodic width of 10.
-     - Row function_code20: 1.61% at tt, limit 10%. A reversed bus would give code 5 and an error near 75%. Swapped anodic and short fields make the start unequal, so it is refused and the error is 100%.
+     - Row function_code20: 1.61% at tt, limit 10%. By hand, a reversed bus would give code 5 and an error near 75%. Swapped anodic and short fields make the start unequal, so it is refused and the error is 100%.
 
 Headroom
 --------

@@ -80,7 +80,7 @@ In the whole-circuit benches the sequencer is co-simulated through ngspice's d_c
 
 ## Array use
 
-A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line, and turn-off dumps that charge to VSS. The line recovers only at its own branch current, 0.78 uA for VB0, so the sustained rate of starts across the whole array must stay at or below 0.5 per microsecond. In the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=2u`) that rate sags VB0 by 1.5 mV over 100 us and lowers bit 0 of a channel already pulsing by 2.9%. At 10 starts per microsecond (`--at start_period=100n`) VB0 sags 36 mV and bit 0 loses 53%.
+A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line, and turn-off dumps that charge to VSS. The line recovers only at its own branch current, 0.78 uA for VB0, so the sustained rate of starts across the whole array must stay at or below 0.5 per microsecond. In the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=2u`) that rate sags VB0 by 1.5 mV over 100 us and lowers bit 0 of a channel already pulsing by 2.9%. At 10 starts per microsecond (the deck's own start_period of 100 ns, `signoff sim signoff/dersa.toml start_rate --corner tt`) VB0 sags 36 mV and bit 0 loses 53%.
 
 ## Building and testing
 
