@@ -4,7 +4,7 @@ DERSA charge balance, code 31, 20 us phases, before shorting
 .include surroundings.inc
 .include drivers.inc
 
-Xdut VDD VDDH 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC dersa
+Xdut VDD VDDH 0 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC dersa
 
 * setup 1-5 us, cathodic 5-25 us, interphase 5 us, anodic 30-50 us, no short
 Vb0 b0_source 0 pwl(0 0 1u 0 1.002u {vdd} 50u {vdd} 50.002u 0)

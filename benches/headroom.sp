@@ -3,8 +3,9 @@ DERSA headroom, vds minus vdsat of every device that must saturate, codes 15, 16
 .include ../spice/dersa.sp
 .include surroundings.inc
 .include drivers.inc
+.include headroom_replicas.inc
 
-Xdut VDD VDDH 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC dersa
+Xdut VDD VDDH 0 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC dersa
 
 * code from one source, decoded into bits at the buffer inputs
 Vcode code 0 0
@@ -20,7 +21,7 @@ Vphase phase 0 0
 Bcath cath_source 0 V = {vdd}*(1 - V(phase))
 Banod anod_source 0 V = {vdd}*V(phase)
 
-* Units and cascodes of one array branch share their nodes, so the first of each stands for the branch.
+* Units and cascodes of one array branch share their nodes, so one replica stands for the branch.
 * The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are left out.
 .control
 let worst = 10
@@ -32,22 +33,22 @@ foreach phase 0 1
     echo "headroom at phase $phase (0 cathodic, 1 anodic), code $code"
 
     * generator
-    let m_muin_0 = abs(@m.xdut.xgenerator.xarray.xmuin_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmuin_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mcin_0 = abs(@m.xdut.xgenerator.xarray.xmcin_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmcin_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mu0_0 = abs(@m.xdut.xgenerator.xarray.xmu0_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmu0_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mc0_0 = abs(@m.xdut.xgenerator.xarray.xmc0_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmc0_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mu1_0 = abs(@m.xdut.xgenerator.xarray.xmu1_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmu1_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mc1_0 = abs(@m.xdut.xgenerator.xarray.xmc1_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmc1_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mu2_0 = abs(@m.xdut.xgenerator.xarray.xmu2_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmu2_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mc2_0 = abs(@m.xdut.xgenerator.xarray.xmc2_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmc2_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mu3_0 = abs(@m.xdut.xgenerator.xarray.xmu3_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmu3_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mc3_0 = abs(@m.xdut.xgenerator.xarray.xmc3_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmc3_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mu4_0 = abs(@m.xdut.xgenerator.xarray.xmu4_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmu4_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mc4_0 = abs(@m.xdut.xgenerator.xarray.xmc4_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgenerator.xarray.xmc4_0.msky130_fd_pr__pfet_01v8[vdsat])
-    let m_mkarr_0 = abs(@m.xdut.xgenerator.xreference.xmkarr_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgenerator.xreference.xmkarr_0.msky130_fd_pr__nfet_01v8[vdsat])
-    let m_mkpc_0 = abs(@m.xdut.xgenerator.xreference.xmkpc_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgenerator.xreference.xmkpc_0.msky130_fd_pr__nfet_01v8[vdsat])
-    let m_mkvpc_0 = abs(@m.xdut.xgenerator.xreference.xmkvpc_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgenerator.xreference.xmkvpc_0.msky130_fd_pr__nfet_01v8[vdsat])
-    let m_mkmir_0 = abs(@m.xdut.xgenerator.xreference.xmkmir_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgenerator.xreference.xmkmir_0.msky130_fd_pr__nfet_01v8[vdsat])
+    let m_muin_0 = abs(@m.xh_muin.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_muin.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mcin_0 = abs(@m.xh_mcin.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mcin.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mu0_0 = abs(@m.xh_mu0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mu0.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mc0_0 = abs(@m.xh_mc0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mc0.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mu1_0 = abs(@m.xh_mu1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mu1.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mc1_0 = abs(@m.xh_mc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mc1.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mu2_0 = abs(@m.xh_mu2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mu2.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mc2_0 = abs(@m.xh_mc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mc2.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mu3_0 = abs(@m.xh_mu3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mu3.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mc3_0 = abs(@m.xh_mc3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mc3.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mu4_0 = abs(@m.xh_mu4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mu4.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mc4_0 = abs(@m.xh_mc4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xh_mc4.msky130_fd_pr__pfet_01v8[vdsat])
+    let m_mkarr_0 = abs(@m.xh_mkarr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh_mkarr.msky130_fd_pr__nfet_01v8[vdsat])
+    let m_mkpc_0 = abs(@m.xdut.xgenerator.xreference.xmkpc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgenerator.xreference.xmkpc.msky130_fd_pr__nfet_01v8[vdsat])
+    let m_mkvpc_0 = abs(@m.xdut.xgenerator.xreference.xmkvpc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgenerator.xreference.xmkvpc.msky130_fd_pr__nfet_01v8[vdsat])
+    let m_mkmir_0 = abs(@m.xdut.xgenerator.xreference.xmkmir.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgenerator.xreference.xmkmir.msky130_fd_pr__nfet_01v8[vdsat])
     let m_msvpc = abs(@m.xdut.xgenerator.xreference.xmsvpc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xgenerator.xreference.xmsvpc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
     let m_msmir = abs(@m.xdut.xgenerator.xreference.xmsmir.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xgenerator.xreference.xmsmir.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
     let m_mpnc = abs(@m.xdut.xgenerator.xreference.xmpnc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xgenerator.xreference.xmpnc.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
@@ -56,12 +57,12 @@ foreach phase 0 1
     print m_muin_0 m_mcin_0 m_mu0_0 m_mc0_0 m_mu1_0 m_mc1_0 m_mu2_0 m_mc2_0 m_mu3_0 m_mc3_0 m_mu4_0 m_mc4_0 m_mkarr_0 m_mkpc_0 m_mkvpc_0 m_mkmir_0 m_msvpc m_msmir m_mpnc m_mpcd
 
     * channel DAC
-    let m_mu0 = abs(@m.xdut.xchannel.xdac.xmu0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xdac.xmu0.msky130_fd_pr__nfet_01v8[vdsat])
-    let m_mu1 = abs(@m.xdut.xchannel.xdac.xmu1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xdac.xmu1.msky130_fd_pr__nfet_01v8[vdsat])
-    let m_mu2 = abs(@m.xdut.xchannel.xdac.xmu2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xdac.xmu2.msky130_fd_pr__nfet_01v8[vdsat])
-    let m_mu3 = abs(@m.xdut.xchannel.xdac.xmu3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xdac.xmu3.msky130_fd_pr__nfet_01v8[vdsat])
-    let m_mu4 = abs(@m.xdut.xchannel.xdac.xmu4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xchannel.xdac.xmu4.msky130_fd_pr__nfet_01v8[vdsat])
-    let m_mc = abs(@m.xdut.xchannel.xdac.xmc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdac.xmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+    let m_mu0 = abs(@m.xh_dmu0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh_dmu0.msky130_fd_pr__nfet_01v8[vdsat])
+    let m_mu1 = abs(@m.xh_dmu1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh_dmu1.msky130_fd_pr__nfet_01v8[vdsat])
+    let m_mu2 = abs(@m.xh_dmu2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh_dmu2.msky130_fd_pr__nfet_01v8[vdsat])
+    let m_mu3 = abs(@m.xh_dmu3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh_dmu3.msky130_fd_pr__nfet_01v8[vdsat])
+    let m_mu4 = abs(@m.xh_dmu4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xh_dmu4.msky130_fd_pr__nfet_01v8[vdsat])
+    let m_mc = abs(@m.xh_dmc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xh_dmc.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
     compose dac values m_mu0 m_mu1 m_mu2 m_mu3 m_mu4 m_mc
     print m_mu0 m_mu1 m_mu2 m_mu3 m_mu4 m_mc
 

@@ -5,10 +5,10 @@ DERSA idle channel supply current, generator excluded
 .include drivers.inc
 
 * the channel's own supplies through their own meters
-Xgenerator VDD VDDH 0 IREF VB0 VB1 VB2 VB3 VB4 VCD VPC VNC generator
+Xgenerator VDD VDDH 0 0 IREF VB0 VB1 VB2 VB3 VB4 VCD VPC VNC generator
 Vchannel_vdd VDD channel_vdd 0
 Vchannel_vddh VDDH channel_vddh 0
-Xchannel channel_vdd channel_vddh 0 VB0 VB1 VB2 VB3 VB4 VCD VPC VNC B0 B1 B2 B3 B4 CATH ANOD SHORT VMID ELEC channel
+Xchannel channel_vdd channel_vddh 0 0 VB0 VB1 VB2 VB3 VB4 VCD VPC VNC B0 B1 B2 B3 B4 CATH ANOD SHORT VMID ELEC channel
 
 * idle: bits 0, shorted
 Vb0 b0_source 0 0

@@ -4,7 +4,7 @@ DERSA linearity, 32 codes in both phases
 .include surroundings.inc
 .include drivers.inc
 
-Xdut VDD VDDH 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC dersa
+Xdut VDD VDDH 0 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC dersa
 
 * code from one swept source, decoded into bits at the buffer inputs
 Vcode code 0 0

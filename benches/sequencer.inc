@@ -78,7 +78,7 @@ alogic
 * outputs through standard-cell buffers
 aout [b0_d b1_d b2_d b3_d b4_d cath_d anod_d short_d busy_d refused_d]
 + [b0_a b1_a b2_a b3_a b4_a cath_a anod_a short_a busy_a refused_a] sequencer_out
-.model sequencer_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9
+.model sequencer_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=2e-10 t_fall=2e-10
 xbuf_b0 b0_a VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_2
 xbuf_b1 b1_a VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_2

@@ -4,7 +4,7 @@ DERSA settling of a full-scale step, bits and phase enable on one edge
 .include surroundings.inc
 .include drivers.inc
 
-Xdut VDD VDDH 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC dersa
+Xdut VDD VDDH 0 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC dersa
 
 * short opens at 1 us; cathodic step at 2 us, anodic step at 7 us, bits 0 to 31 on the same edges
 Vb0 b0_source 0 pwl(0 0 2u 0 2.002u {vdd} 5u {vdd} 5.002u 0 7u 0 7.002u {vdd})

@@ -1,6 +1,6 @@
 * channel
-.subckt channel VDD VDDH VSS VB0 VB1 VB2 VB3 VB4 VCD VPC VNC B0 B1 B2 B3 B4 CATH ANOD SHORT VMID ELEC
-xdac VDD VSS VB0 VB1 VB2 VB3 VB4 VCD B0 B1 B2 B3 B4 IDAC channel_dac
+.subckt channel VDD VDDH VSS VSSA VB0 VB1 VB2 VB3 VB4 VCD VPC VNC B0 B1 B2 B3 B4 CATH ANOD SHORT VMID ELEC
+xdac VDD VSS VSSA VB0 VB1 VB2 VB3 VB4 VCD B0 B1 B2 B3 B4 IDAC channel_dac
 xdriver VDDH VSS IDAC VPC VNC ANOD_H ANOD_HB CATH_H CATH_HB ELEC output_driver
 xshort VDDH VSS ELEC VMID SHORT_H SHORT_HB short_switch
 

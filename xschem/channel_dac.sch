@@ -6,6 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=VSSA}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=VB0}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=VB1}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=VB2}
@@ -53,7 +54,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l19 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} -20 0 2 0 {name=l20 sig_type=std_logic lab=G0}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l21 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {unit, W/L 1.5 puts VB4 near 0.8 V, 24 um2 for matching} 70 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MTN0
@@ -110,9 +111,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 570 0 0 {name=l31 sig_type=std_logic lab=G0}
 C {devices/lab_pin.sym} -20 600 2 0 {name=l32 sig_type=std_logic lab=BN0}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l33 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {pull-down, holds the unit off, minimum size} 70 640 0 0 0.2 0.2 {}
+T {pull-down to the quiet return, holds the unit off, minimum size} 70 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MIP0
 W=0.84
 L=0.15
@@ -167,7 +168,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l43 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 580 0 2 0 {name=l44 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l45 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {unit, W/L 1.5 puts VB4 near 0.8 V, 24 um2 for matching} 670 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MTN1
@@ -224,9 +225,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 570 0 0 {name=l55 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 580 600 2 0 {name=l56 sig_type=std_logic lab=BN1}
-C {devices/lab_pin.sym} 620 630 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l57 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {pull-down, holds the unit off, minimum size} 670 640 0 0 0.2 0.2 {}
+T {pull-down to the quiet return, holds the unit off, minimum size} 670 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MIP1
 W=0.84
 L=0.15
@@ -281,7 +282,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l67 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 1180 0 2 0 {name=l68 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l69 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {unit, W/L 1.5 puts VB4 near 0.8 V, 24 um2 for matching} 1270 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MTN2
@@ -338,9 +339,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l79 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1180 600 2 0 {name=l80 sig_type=std_logic lab=BN2}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l81 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {pull-down, holds the unit off, minimum size} 1270 640 0 0 0.2 0.2 {}
+T {pull-down to the quiet return, holds the unit off, minimum size} 1270 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MIP2
 W=0.84
 L=0.15
@@ -395,7 +396,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l91 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 1780 0 2 0 {name=l92 sig_type=std_logic lab=G3}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l93 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {unit, W/L 1.5 puts VB4 near 0.8 V, 24 um2 for matching} 1870 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MTN3
@@ -452,9 +453,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l103 sig_type=std_logic lab=G3}
 C {devices/lab_pin.sym} 1780 600 2 0 {name=l104 sig_type=std_logic lab=BN3}
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 630 0 0 {name=l105 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {pull-down, holds the unit off, minimum size} 1870 640 0 0 0.2 0.2 {}
+T {pull-down to the quiet return, holds the unit off, minimum size} 1870 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=MIP3
 W=0.84
 L=0.15
@@ -509,7 +510,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l115 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 2380 0 2 0 {name=l116 sig_type=std_logic lab=G4}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l117 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l118 sig_type=std_logic lab=VSS}
 T {unit, W/L 1.5 puts VB4 near 0.8 V, 24 um2 for matching} 2470 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MTN4
@@ -566,9 +567,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 570 0 0 {name=l127 sig_type=std_logic lab=G4}
 C {devices/lab_pin.sym} 2380 600 2 0 {name=l128 sig_type=std_logic lab=BN4}
-C {devices/lab_pin.sym} 2420 630 0 0 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l129 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {pull-down, holds the unit off, minimum size} 2470 640 0 0 0.2 0.2 {}
+T {pull-down to the quiet return, holds the unit off, minimum size} 2470 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MIP4
 W=0.84
 L=0.15
