@@ -1,13 +1,15 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias_reference multibias_array channel_dac output_driver short_switch level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
 PYTHON := python3
 
-.PHONY: all deps netlists rtl test pytest signoff pending clean
+.PHONY: all deps netlists layout rtl test pytest signoff pending clean
 
-all: deps netlists rtl
+all: deps netlists layout rtl
 	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
 	$(SIGNOFF) sim signoff/dersa.toml pulse --corner tt
 
@@ -21,6 +23,15 @@ build/xschem/%.spice: xschem/%.sch
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
 
+# each script draws its cell in Magic and writes CELL.gds into the folder it runs in
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
 rtl:
 	$(MAKE) -C rtl
 
@@ -28,12 +39,12 @@ rtl:
 deps:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
-test: deps netlists rtl pending pytest signoff
+test: deps netlists layout rtl pending pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists layout rtl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
