@@ -10,12 +10,12 @@ T {bit 3, 8 units} 760 -120 0 0 0.2 0.2 {}
 T {bit 2, 4 units} 1160 -120 0 0 0.2 0.2 {}
 T {bit 1, 2 units} 1560 -120 0 0 0.2 0.2 {}
 T {bit 0, 1 unit} 1960 -120 0 0 0.2 0.2 {}
-T {array dummies} 2360 -120 0 0 0.2 0.2 {}
+T {array dummies, the ring of 36 and one in the core} 2360 -120 0 0 0.2 0.2 {}
 T {units, 32 um2 at W/L 2 for matching and moderate inversion} -40 60 0 0 0.15 0.15 {}
 T {cascodes at PC, W/L 8 for under 0.1 V of saturation} -40 360 0 0 0.15 0.15 {}
 T {bias diodes, each the channel unit for the same VBk, sources on the quiet return} -40 540 0 0 0.2 0.2 {}
 T {as the channel unit, 24 um2 for matching} -40 760 0 0 0.15 0.15 {}
-T {diode dummies, as the unit} 1960 760 0 0 0.15 0.15 {}
+T {diode dummies at the row ends, as the unit} 1960 760 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VSSA}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 2020 270 0 0 {name=l45 sig_type=std_logic lab=tap_0}
 C {devices/lab_pin.sym} 1980 300 2 0 {name=l46 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l47 sig_type=std_logic lab=VB0}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MDP[16:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MDP[36:0]
 W=8
 L=4
 nf=1
