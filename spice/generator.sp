@@ -1,8 +1,4 @@
 .subckt generator VDD VDDH VSS VSSA IREF VB0 VB1 VB2 VB3 VB4 VCD VPC VNC
 xreference VDD VDDH VSS IREF IARR PC VCD VPC VNC bias_reference
 xarray VDD VSS VSSA IARR PC VB0 VB1 VB2 VB3 VB4 multibias_array
-
-* estimated wire loads, IARR and PC run across the whole PMOS array
-cwire_iarr IARR VSS 50f
-cwire_pc PC VSS 40f
 .ends generator
