@@ -5,7 +5,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# each via carries its own enclosure, because Magic does not count a subcell's metal for it
+# each via paints its own metal pads, because the generator's 0.23 um strips are narrower than a via1
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
