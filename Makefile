@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
 PYTHON := python3
 
-.PHONY: all deps netlists layout rtl test pytest signoff pending clean
+.PHONY: all deps netlists layout pictures rtl test pytest signoff pending clean
 
 all: deps netlists layout rtl
 	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
@@ -31,6 +31,12 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+# layout pictures for the documents, committed beside the scripts that draw them
+pictures: $(LAYOUTS:build/layout/%.gds=doc/%.png)
+
+doc/%.png: build/layout/%.gds
+	$(PYTHON) -m dersa.layout_png $< $@ --width 500
 
 rtl:
 	$(MAKE) -C rtl
