@@ -1,11 +1,9 @@
-# channel_dac as one tile of the electrode array
-# The bias lines, VSSA and the rails run from the west edge to the east edge, the bits
-# enter at the south edge and IDAC leaves at the north edge. Coordinates are in um.
+# channel_dac, drawn as one tile of the electrode array (coordinates in um)
 
 units microns
 set pitch 5.43
 set margin 0.6
-set cascode_gap 1.2
+set cascode_gap 0.4
 set height 13.2
 
 # rows
@@ -150,7 +148,7 @@ set y_return [expr {$y_unit + [lindex [dict get $tracks VSSA] 0]}]
 via1 [expr {$x_source + 0.045}] $y_return
 via2 [expr {$x_source + 0.045}] $y_return
 
-# tile, drawn from the generator's cells and then flattened
+# tile
 load channel_dac_draft
 set x_cascode [expr {$margin + 5 * $pitch + 0.21 + $cascode_gap + 2.975}]
 set width [expr {round(($x_cascode + 2.975 + $cascode_gap + 0.21 - $margin) / 0.01) * 0.01}]
@@ -185,9 +183,10 @@ foreach offset {-1.185 0.395 1.975} {
 }
 horizontal m1 $y_sum [expr {$margin + $x_drain - 0.115}] [expr {$x_cascode + 2.09}] 0.4
 
-# well, rails and through lines; the tap ends short of the edges so that the well encloses it.
-# The rings' south sides are contacted as one strip, because the generator's own contacts
-# on two abutting rings come closer than the contact spacing.
+# well, rails and through lines
+# The n-tap ends short of the edges so that the well encloses it. The rings' south sides are
+# contacted as one strip, because the generator's own contacts on two abutting rings come
+# closer than the contact spacing.
 rect nwell 0 0 $width 2.7
 horizontal nsd $y_vdd 0.3 [expr {$width - 0.3}] 0.17
 horizontal nsc $y_vdd 0.45 [expr {$width - 0.45}] 0.17
@@ -200,6 +199,8 @@ foreach {name track} $tracks {
     horizontal m3 [expr {$y_unit + [lindex $track 0]}] 0 $width [lindex $track 1]
 }
 
+# The GDS holds one flat cell, so none of the generator's cell names, which other drawn
+# cells share, reaches the chip.
 flatten channel_dac
 load channel_dac
 
