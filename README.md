@@ -122,6 +122,7 @@ The spec check took 358 s of wall time on eight cores, so about 25 minutes can b
 | xschem | leaf schematics (two are written by the Python scripts beside them) |
 | spice | generator, channel and the top cell dersa |
 | rtl | pulse sequencer, its d_cosim wrapper and testbench |
+| layout | Magic Tcl scripts of the drawn cells |
 | benches | ngspice decks and their includes |
 | dersa | Python package: measurements that the benches use |
 | signoff | configuration, the locked limits copy, open items |
