@@ -1,5 +1,5 @@
-from .measure import (LSB, ChargeBalance, Linearity, charge_balance, charge_error_pct,
-                      dnl_inl, phase_charge, phase_windows, settling_time)
+from .measure import (LSB, ChargeBalance, Linearity, Peak, charge_balance, charge_error_pct,
+                      dnl_inl, phase_charge, phase_peak, phase_windows, settling_time)
 from .readers import DataError, read_wrdata
 
 __all__ = [
@@ -7,10 +7,12 @@ __all__ = [
     "ChargeBalance",
     "DataError",
     "Linearity",
+    "Peak",
     "charge_balance",
     "charge_error_pct",
     "dnl_inl",
     "phase_charge",
+    "phase_peak",
     "phase_windows",
     "read_wrdata",
     "settling_time",

@@ -29,6 +29,11 @@ class ChargeBalance(NamedTuple):
     imbalance_pc: float
 
 
+class Peak(NamedTuple):
+    peak: float
+    settled: float
+
+
 def _vector(values, name: str) -> np.ndarray:
     try:
         array = np.asarray(values, dtype=float)
@@ -129,6 +134,31 @@ def window_mean(time, current, start: float, stop: float,
     """Time average of the current over the last share of [start, stop]."""
     tail_start = stop - share * (stop - start)
     return phase_charge(time, current, tail_start, stop) / (stop - tail_start)
+
+
+def phase_peak(time, current, start: float, stop: float, direction: int,
+               share: float = FINAL_SHARE) -> Peak:
+    """Largest excursion over [start, stop] in a phase's direction, and the settled current.
+
+    direction is +1 for the anodic phase and -1 for the cathodic one, so a spike
+    of the other sign is never taken as the peak. The settled current is the
+    time average over the last share of the window. Both values keep their sign.
+    """
+    time, current = _waveform(time, current, "current")
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if direction not in (1, -1):
+        raise ValueError(f"direction must be +1 or -1, got {direction!r}")
+    if stop <= start:
+        raise ValueError(f"empty window: start {start:g} s is not before stop {stop:g} s")
+    start, stop = _inside(time, start, stop)
+
+    inside = (time > start) & (time < stop)
+    window_current = np.concatenate((np.interp([start], time, current), current[inside],
+                                     np.interp([stop], time, current)))
+    peak = window_current[int(np.argmax(direction * window_current))]
+    settled = window_mean(time, current, start, stop, share)
+    return Peak(float(peak), float(settled))
 
 
 def settling_time(time, current, t_start: float, band: float,

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (CODES, LSB, charge_balance, charge_error_pct, dnl_inl,
+from .measure import (CODES, LSB, charge_balance, charge_error_pct, dnl_inl, phase_peak,
                       phase_windows, settling_time, window_mean)
 from .readers import DataError, read_wrdata
 
@@ -153,6 +153,11 @@ def pulse(folder: Path, options) -> dict[str, float]:
     enabled = (phase_windows(time, cathodic, threshold, 0)
                + phase_windows(time, anodic, threshold, 0))
     shorted = overlap(enabled, phase_windows(time, short, threshold, 0))
+
+    # turn-on peaks within the enables, against the settled current at their ends
+    cathodic_enable, anodic_enable = biphasic_windows(time, cathodic, anodic, threshold, 0)
+    cathodic_peak = phase_peak(time, current, *cathodic_enable, direction=-1)
+    anodic_peak = phase_peak(time, current, *anodic_enable, direction=1)
     return {
         "charge_error_pct": max(anodic_error, cathodic_error),
         "imbalance_pc": balance.imbalance_pc,
@@ -161,6 +166,10 @@ def pulse(folder: Path, options) -> dict[str, float]:
         "anodic_error_pct": anodic_error,
         "cathodic_error_pct": cathodic_error,
         "shorted_ns": shorted * 1e9,
+        "cathodic_peak_ua": -cathodic_peak.peak * 1e6,
+        "cathodic_settled_ua": -cathodic_peak.settled * 1e6,
+        "anodic_peak_ua": anodic_peak.peak * 1e6,
+        "anodic_settled_ua": anodic_peak.settled * 1e6,
     }
 
 

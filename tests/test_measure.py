@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from dersa.measure import (LSB, charge_balance, charge_error_pct, dnl_inl, phase_charge,
-                           phase_windows, settling_time)
+                           phase_peak, phase_windows, settling_time)
 
 CODES = np.arange(32)
 
@@ -231,6 +231,60 @@ def test_empty_window_or_band_fails(start, end, band):
     time, current = exponential_step(96.875e-6)
     with pytest.raises(ValueError):
         settling_time(time, current, start, band, end)
+
+
+# peaks
+
+def turn_on(first_ua, second_ua, settled_ua):
+    time = np.array([0, 1, 1.05, 1.1, 1.3, 5, 5.1, 6]) * 1e-6
+    current = np.array([0, 0, first_ua, second_ua, settled_ua, settled_ua, 0, 0]) * 1e-6
+    return time, current
+
+
+@pytest.mark.parametrize("first_ua, second_ua", [(-82, -70), (-70, -82)])
+def test_cathodic_peak_in_either_order(first_ua, second_ua):
+    time, current = turn_on(first_ua, second_ua, -64.6)
+    result = phase_peak(time, current, 1e-6, 5e-6, direction=-1)
+    assert result.peak == pytest.approx(-82e-6, rel=1e-12)
+    assert result.settled == pytest.approx(-64.6e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("first_ua, second_ua", [(69.7, 66), (66, 69.7)])
+def test_anodic_peak_in_either_order(first_ua, second_ua):
+    time, current = turn_on(first_ua, second_ua, 64.6)
+    result = phase_peak(time, current, 1e-6, 5e-6, direction=1)
+    assert result.peak == pytest.approx(69.7e-6, rel=1e-12)
+    assert result.settled == pytest.approx(64.6e-6, rel=1e-12)
+
+
+def test_spike_of_the_other_sign_is_no_peak():
+    time, current = turn_on(130, -82, -64.6)
+    assert phase_peak(time, current, 1e-6, 5e-6, direction=-1).peak == pytest.approx(
+        -82e-6, rel=1e-12)
+    assert phase_peak(time, -current, 1e-6, 5e-6, direction=1).peak == pytest.approx(
+        82e-6, rel=1e-12)
+
+
+def test_peak_stays_inside_its_window():
+    time, current = turn_on(-82, -70, -64.6)
+    result = phase_peak(time, current, 1.2e-6, 5e-6, direction=-1)
+    assert result.peak == pytest.approx(-67.3e-6, rel=1e-9)
+
+
+def test_settled_current_without_overshoot_is_the_peak():
+    time = np.array([0, 1, 1.1, 5, 5.1, 6]) * 1e-6
+    current = np.array([0, 0, 50, 50, 0, 0]) * 1e-6
+    result = phase_peak(time, current, 1e-6, 5e-6, direction=1)
+    assert result.peak == pytest.approx(50e-6, rel=1e-12)
+    assert result.settled == pytest.approx(50e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop, direction", [(5e-6, 1e-6, 1), (1e-6, 7e-6, 1),
+                                                    (1e-6, 5e-6, 0), (1e-6, 5e-6, 2)])
+def test_bad_peak_window_or_direction_fails(start, stop, direction):
+    time, current = turn_on(-82, -70, -64.6)
+    with pytest.raises(ValueError):
+        phase_peak(time, current, start, stop, direction)
 
 
 # windows

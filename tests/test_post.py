@@ -221,6 +221,15 @@ def test_pulse_reports_the_worse_phase(tmp_path, case, anodic_pc, cathodic_pc):
     assert figures["shorted_ns"] == 0
 
 
+def test_pulse_turn_on_peaks(tmp_path):
+    # each phase has a spike of the other sign, larger than its own peak, at its turn-on
+    figures = run_ok(tmp_path, "pulse", "pulse_overshoot.dat", PULSE)
+    assert figures["cathodic_peak_ua"] == pytest.approx(82, rel=1e-9)
+    assert figures["cathodic_settled_ua"] == pytest.approx(65.625, rel=1e-9)
+    assert figures["anodic_peak_ua"] == pytest.approx(71, rel=1e-9)
+    assert figures["anodic_settled_ua"] == pytest.approx(65.625, rel=1e-9)
+
+
 def test_pulse_against_other_cycles(tmp_path):
     figures = run_ok(tmp_path, "pulse", "pulse_shorted.dat",
                      ["--code", "21", "--cathodic-cycles", "10", "--anodic-cycles", "20"])
