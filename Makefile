@@ -6,8 +6,10 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
 PYTHON := python3
+JOBS := 2
+ARRAY_CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all deps netlists layout rtl test pytest signoff pending clean
+.PHONY: all deps netlists layout rtl test pytest signoff pending array-record clean
 
 all: deps netlists layout rtl
 	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
@@ -46,6 +48,15 @@ pytest:
 
 signoff: netlists layout rtl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# array bench runs too long for CI, recorded in the README (section Array use)
+array-record: netlists
+	$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--at starts=10,30,100 --out build/record/array_starts
+	$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--at starts=100 --at start_code=1,2,4,8,16 --at phase=20u,100u --out build/record/array_bits
+	$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--at phase=20u,100u --out build/record/array_rule
 
 pending:
 	@echo "open items (signoff/pending):"

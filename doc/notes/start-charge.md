@@ -1,0 +1,7 @@
+# Charge lost to other channels' starts
+
+The array bench put a full-scale channel in its 20 us cathodic phase while 100 further channels started at full scale on one edge. The channel lost 111 pC at the electrode at every corner, more than the whole 94 pC charge-balance limit, although VB0 dipped by only 28 mV and VB4 by 39 mV.
+
+Each start charges its unit gates from the VB lines. The generator diode of a line then carries less current until it has replaced that charge, and every unit on the line, the same device at the same gate voltage, loses the same charge whatever the line capacitance. The loss is linear in the count of starts (1.11 pC per full-scale start in a 20 us phase, 1.15 pC in all) and nearly the same for every bit (0.15 to 0.31 pC per start), so the earlier rule of 0.5 starts per microsecond, an average, did not bound it.
+
+The array rule is now a count: at most 7 starts in any window as long as the longest phase in use and never shorter than 20 us, which keeps the loss within 9.4 pC. The figures and the rule are in the README, section Array use. Taking the start charge off the precision lines, with unit gates precharged from a separate line or generator diodes of several units at as many times the current, would remove the rule but changes the architecture.
