@@ -39,12 +39,12 @@ Findings
      - minor
      - After a long idle at code 1 the driver's gate nodes take about 2 us to settle, so a one-cycle SETUP loses part of the first phase.
      - SETUP lasts 4 cycles.
-     - Codes 1 and 2 after 1 ms idle at slow_cold are not run yet and are listed in ``signoff/pending``.
+     - Rows restart_code1 and restart_code2 at slow_cold, with the sequencer co-simulated and its clock and start after 1 ms of idle with the electrode shorted: the worse phase is 0.63% off at code 1 and 1.35% at code 2 (``signoff sim``), limit 10%.
    * - L3
      - minor
      - Channels that start together move the shared lines by the sum of their gate charges, which the static m = 1023 load cannot show.
-     - The array rule on starts is stated in the README, and the array bench will give the datasheet figure.
-     - Array bench not built yet, listed in ``signoff/pending``. See R1 for the sustained rate.
+     - The array rule is a count of starts in any phase window, given in the README with the loss per start per bit (see C2).
+     - Array bench: 10, 30 and 100 full-scale starts on one edge cost a full-scale channel 11.1, 33.4 and 111.2 pC in its 20 us phase at the worst corner (``make array-record``). Row array_starts holds 7 starts at every corner.
    * - L4
      - minor
      - One cycle at full scale is 96.9 pC, above the 94 pC limit, so unequal widths or a one-cycle slip fail charge balance.
@@ -54,7 +54,7 @@ Findings
      - serious
      - Driver mirror units of 9 to 25 um2 give an anodic-to-cathodic sigma near 2.7%, so charge balance fails on most samples.
      - PMOS units W = 106 um, L = 3.8 um and NMOS units W = 56 um, L = 6 um (403 and 336 um2), every unit its own instance.
-     - Row charge_balance: worst of 30 samples 33.1 pC (fast_hot), limit 94 pC. The 30-sample output_driver run is listed in ``signoff/pending``.
+     - Row charge_balance: worst of 30 samples 33.1 pC (fast_hot), limit 94 pC. Row driver_ratio: the ratio's sigma over 30 samples of output_driver alone is 0.717% at tt and 0.745% at slow_cold (``signoff sim``), limit 0.9%.
    * - B2
      - serious
      - pfet_01v8 has a threshold near 1.12 V at ss and 0 C. With array units at W/L 0.25 to 0.4 the IARR node falls below what its sink needs and full scale drops to about 86 uA.
@@ -73,8 +73,8 @@ Findings
    * - R1
      - serious
      - Each start charges a unit gate of about 0.13 pF from VB0, and turn-off dumps that charge to VSS. At 10 starts per microsecond the average draw equals the whole 0.78 uA VB0 branch, so VB0 sags and bit 0 collapses in every pulsing channel.
-     - Not built yet: the array rule on sustained starts (at most 0.5 per microsecond) is given in the README, and the array bench will measure it with a channel already pulsing.
-     - ``signoff sim signoff/dersa.toml start_rate --corner tt`` (start_period 100 ns, the deck's own) and the same with ``--at start_period=2u`` (generator with the m = 1023 line loads, one channel at code 1, a stream of starts on VB0 for 100 us). At 10 starts per microsecond VB0 sags 36 mV and bit 0 of the pulsing channel loses 53%, so the case holds. At 0.5 starts per microsecond VB0 sags 1.5 mV and bit 0 loses 2.9%. The array bench is listed in ``signoff/pending``.
+     - The sustained-rate rule of at most 0.5 starts per microsecond is replaced by a count of at most 7 starts in any phase window of at least 20 us (see C2), which averages 0.35 per microsecond at 20 us phases.
+     - ``signoff sim signoff/dersa.toml start_rate --corner tt`` (start_period 100 ns, the deck's own) and the same with ``--at start_period=2u`` (generator with the m = 1023 line loads, one channel at code 1, a stream of starts on VB0 for 100 us). At 10 starts per microsecond VB0 sags 36 mV and bit 0 of the pulsing channel loses 53%, so the case holds. At 0.5 starts per microsecond VB0 sags 1.5 mV and bit 0 loses 2.9%, and at 0.35 (``--at start_period=2.857u``) 1.0 mV and 2.0%.
    * - R2
      - serious
      - A replica of an MSB unit at VB4 under a cascode, fed the same current, is two current sources in series, so its node is undefined and a 1% feed error moves it by about 0.25 V.
@@ -85,6 +85,36 @@ Findings
      - Code 21 (10101) reads the same reversed, and the anodic and short widths are both 10, so a reversed code bus or swapped width fields pass every function row.
      - A pulse at code 20 with a short width of 3 cycles against an anodic width of 10.
      - Row function_code20: 1.61% at tt, limit 10%. By hand, a reversed bus would give code 5 and an error near 75%. Swapped anodic and short fields make the start unequal, so it is refused and the error is 100%.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed as it landed, from its netlists, benches, measurement code and CI waveforms. The cases below are those with a bench of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - C1
+     - serious
+     - With the channel units' sources on the driver's VSS, full scale moved about 1% per mV of ground difference, and 100 full-scale channels on 0.45 Ohm of shared return lift VSS by several mV.
+     - The units and the generator diodes return to VSSA, apart from the VSS of the driver, shifters and switch.
+     - Row charge_shared_return: VSS on 0.45 Ohm carrying 99 further channels as well (8.3 mV in the cathodic phase) gives at most 32.1 pC over 30 samples (fast_hot), against 27.2 pC on an ideal ground with the same samples. Full scale at tt moves from 95.28 to 95.36 uA (cathodic) and from 95.05 to 95.08 uA (anodic).
+   * - C2
+     - serious
+     - Each start charges its unit gates from the VB lines, and every unit on a line loses the same charge while its diode replaces it, so 100 starts on one edge cost a full-scale channel more than the 94 pC limit in one phase.
+     - At most 7 starts in any window as long as the longest phase in use and at least 20 us, with the loss per start per bit in the README. Removing the charge from the precision lines (gates precharged from a separate line, or generator diodes of several units at as many times the current) changes the architecture and is not taken.
+     - Array bench at every corner: about 1.11 pC per full-scale start in a 20 us phase and 1.15 pC for the whole loss, and 0.15 to 0.31 pC per start per bit. Row array_starts: 7 starts cost at most 7.79 pC (slow_cold), limit 9.4 pC.
+   * - C7
+     - minor
+     - At the cathodic turn-on the electrode current peaks at -81.9 uA against a settled -64.7 uA (tt, code 21), and the anodic at +69.7 against +64.6 uA.
+     - None. The output units leave deep triode at turn-on and hand their spare channel charge to the mirror gate, which adds 1.65 pC to the cathodic phase and 0.84 pC to the anodic phase at code 21. Every remedy found costs power, area or low-code accuracy, as the design note "Output current overshoot at phase turn-on" sets out.
+     - Pulse bench, which prints each phase's peak beside its settled current: 79.8 against 64.1 uA (slow_cold) and 84.2 against 65.3 uA (fast_hot) in the cathodic phase.
 
 Headroom
 --------

@@ -54,6 +54,16 @@ Rows of the project's own, in the same run:
 | charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt |
 | shorting switch on-resistance with ELEC at VMID | at most 2000 Ohm | 894 Ohm | slow_cold |
 
+Rows added since that run, with figures from `signoff sim signoff/dersa.toml BENCH -j 2` on the same schematics:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| charge imbalance with VSS on 0.45 Ohm of return shared with 99 further full-scale channels | at most 94 pC | 32.1 pC (27.2 pC with the return at 0 Ohm, same samples) | fast_hot sample 3, 30 samples over 3 corners |
+| sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.745 % (0.717 % at tt) | slow_cold |
+| charge lost by a full-scale channel in its 20 us phase when 7 channels start on one edge | at most 9.4 pC | 7.79 pC | slow_cold |
+| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 0.63 % (anodic; cathodic 0.23 %) | slow_cold |
+| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.35 % (cathodic; anodic 0.49 %) | slow_cold |
+
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run.
 
 ## Ports of dersa
@@ -62,7 +72,8 @@ Everything not yet met or not yet built is listed in `signoff/pending`, which CI
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | core |
 | VDDH | supply | 3.0 to 3.6 V | driver |
-| VSS | supply | 0 V | ground |
+| VSS | supply | 0 V | ground of the driver, level shifters and shorting switch |
+| VSSA | supply | 0 V | quiet return of the channel units and the generator diodes, routed beside the VB lines |
 | IREF | input | about 0.8 V | 25 uA sourced from VDD |
 | VMID | input | VDDH/2 | return electrode |
 | ELEC | output | 0.45 V to VDDH - 0.45 V | electrode |
@@ -80,7 +91,31 @@ In the whole-circuit benches the sequencer is co-simulated through ngspice's d_c
 
 ## Array use
 
-A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line, and turn-off dumps that charge to VSS. The line recovers only at its own branch current, 0.78 uA for VB0, so the sustained rate of starts across the whole array must stay at or below 0.5 per microsecond. In the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=2u`) that rate sags VB0 by 1.5 mV over 100 us and lowers bit 0 of a channel already pulsing by 2.9%. At 10 starts per microsecond (the deck's own start_period of 100 ns, `signoff sim signoff/dersa.toml start_rate --corner tt`) VB0 sags 36 mV and bit 0 loses 53%.
+A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line. The generator diode of that line then carries less current until it has replaced the charge, and every unit on the line, the same device at the same gate voltage, loses the same charge whatever the line capacitance. What a pulsing channel loses is therefore set by the number of starts that fall in its phase, not by their average rate.
+
+The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its 20 us cathodic phase, with the generator and its line loads, while further channels start at full scale on one edge 1 us into the phase. The starting channels' units, gate switches, cascodes and input diodes are kit devices with m equal to the count, one buffer driving each bit. The figure is the cathodic charge at the electrode against that of a run with no start.
+
+| starts on one edge | lost charge at tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 7 | 7.78 pC | 7.79 pC | 7.77 pC |
+| 10 | 11.1 pC | 11.1 pC | 11.1 pC |
+| 30 | 33.3 pC | 33.4 pC | 33.4 pC |
+| 100 | 110.6 pC | 111.2 pC | 111.0 pC |
+
+Each bit was measured alone with 100 starts of that bit. The table gives the loss per start at the electrode, the worst of the three corners, in the 20 us phase and in a 100 us phase, which holds the whole loss. VB0 recovers slowest (a time constant near 13 us with the further channels on its line), so part of a bit-0 loss falls after a 20 us phase. The losses are nearly equal across bits because every unit has the same gate.
+
+| start | 20 us phase | whole loss |
+|---|---|---|
+| bit 0 | 0.154 pC | 0.192 pC |
+| bit 1 | 0.198 pC | 0.210 pC |
+| bit 2 | 0.230 pC | 0.232 pC |
+| bit 3 | 0.264 pC | 0.264 pC |
+| bit 4 | 0.309 pC | 0.309 pC |
+| code 31, from the 7-start case | 1.112 pC | 1.154 pC |
+
+At most 7 channels may start in any window as long as the longest phase in use, and never shorter than 20 us. Seven full-scale starts cost a full-scale channel at most 8.08 pC (tt, 100 us phase), within 9.4 pC, a tenth of the charge-balance limit, which leaves room for the tails of starts just before the window. Starts at lower codes can be counted by the table above. The rule replaces the earlier limit of 0.5 starts per microsecond, which let 10 starts fall in one 20 us phase. At the rule's average of 0.35 starts per microsecond the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=2.857u`) sags VB0 by 1.0 mV over 100 us and lowers bit 0 of a channel already pulsing by 2.0%.
+
+The row array_starts holds the seven-start case in a 20 us phase at every corner in CI. The other cases take up to 105 s a run and are made outside CI by `make array-record`, which writes them to `build/record`.
 
 ## Building and testing
 
@@ -91,6 +126,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and the Ica
 | `make` | netlists the schematics, builds the sequencer, and runs the whole circuit at the typical corner (full scale and the co-simulated pulse), printing its figures |
 | `make test` | prints the open items, runs the pytest suite of the `dersa` package, and runs `signoff run` on every configuration in `signoff/` |
 | `make -C rtl bench` | runs the sequencer's self-checking testbench in Icarus |
+| `make array-record` | runs the array bench's cases outside CI (10, 30 and 100 starts, each bit alone, 100 us phases) with `signoff sim` |
 
 `.ci/run` installs the Python packages it uses and calls `make test`.
 
@@ -114,6 +150,19 @@ The time of every simulation in the CI run of `.ci/run` on a clean clone, taken 
 | total | 85 | | 2795 |
 
 The spec check took 358 s of wall time on eight cores, so about 25 minutes can be expected on two. Each linearity sample spends most of its time in gmin stepping at every code of its DC sweep, which makes it the first place to cut cost.
+
+The benches added since were timed the same way from their `signoff sim` runs, two at a time on two cores:
+
+| bench | runs in CI | seconds a run | seconds |
+|---|---|---|---|
+| charge_return | 30 | 16 | 480 |
+| driver_ratio | 60 | 4 | 250 |
+| array | 3 | 26 to 42 | 100 |
+| restart_code1 | 1 | 13 | 13 |
+| restart_code2 | 1 | 13 | 13 |
+| total | 95 | | 856 |
+
+Outside CI, a run of the array bench with a 100 us phase takes 85 to 105 s, and `make array-record` about 2200 s in all.
 
 ## Folders
 
