@@ -151,16 +151,16 @@ The time of every simulation in the CI run of `.ci/run` on a clean clone, taken 
 
 The spec check took 358 s of wall time on eight cores, so about 25 minutes can be expected on two. Each linearity sample spends most of its time in gmin stepping at every code of its DC sweep, which makes it the first place to cut cost.
 
-The benches added since were timed the same way from their `signoff sim` runs, two at a time on two cores:
+The benches added since were timed the same way from one `signoff sim` run of all five, two at a time on two cores:
 
 | bench | runs in CI | seconds a run | seconds |
 |---|---|---|---|
-| charge_return | 30 | 16 | 480 |
-| driver_ratio | 60 | 4 | 250 |
-| array | 3 | 26 to 42 | 100 |
-| restart_code1 | 1 | 13 | 13 |
+| charge_return | 30 | 15 | 458 |
+| driver_ratio | 60 | 3 | 184 |
+| array | 3 | 18 | 53 |
+| restart_code1 | 1 | 11 | 11 |
 | restart_code2 | 1 | 13 | 13 |
-| total | 95 | | 856 |
+| total | 95 | | 719 |
 
 Outside CI, a run of the array bench with a 100 us phase takes 85 to 105 s, and `make array-record` about 2200 s in all.
 
