@@ -35,7 +35,7 @@ The cascodes (pfet_01v8, W = 4 um, L = 0.5 um a finger) sit in three rows above 
 
 A metal1 line joins the upper gate contacts of every finger in a row and goes to PC. Thirteen vertical metal3 buses to the left of the well join the tracks of a net across rows (tap_in, tap_4 to tap_0, IARR, PC and VB4 to VB0).
 
-The five bias diodes (nfet_01v8, W = 6 um, L = 4 um, gate joined to drain) form one row above the well, in the order VB0 to VB4, with a dummy at each end whose terminals are all at VSS. A p-tap ring to VSS surrounds them, and it is the only substrate tap of the cell. VSSA reaches the diodes' sources alone, on its own track.
+The five bias diodes (nfet_01v8, W = 6 um, L = 4 um, gate joined to drain) form one row above the well, in the order VB0 to VB4, with a dummy at each end whose terminals are all at VSS. A p-tap ring to VSS surrounds them, and it is the only substrate tap of the cell. The diodes come from the same generator call as the channel units at the same W and L, but without the units' own guard ring and south-only gate contact, so their surroundings differ. That difference is not simulated. VSSA reaches the diodes' sources alone, on its own track.
 
 ## Ports
 
