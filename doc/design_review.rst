@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had no part in it and read only the specification and the plan. They worked concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R1 to R3). Every finding is listed below with the fix taken and the test or run that covers it. Figures name their run. Unless stated otherwise, the run is ``signoff run signoff/dersa.toml`` on the transistor schematics, as CI runs it, and its logs are in ``build/signoff/dersa/spec``.
+The plan was reviewed before any circuit existed by reviewers who had no part in it and read only the specification and the plan. They worked concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R1 to R3). Every finding is listed below with the fix taken and the test or run that covers it. Figures name their run. Unless stated otherwise, the run is ``signoff run signoff/dersa.toml`` in the CI run of ``.ci/run`` on a clean clone of commit 09d4410, with multibias_array and channel_dac simulated as their extractions and the other cells as schematics, and its logs are in ``build/signoff/dersa/spec``.
 
 Findings
 --------
@@ -19,7 +19,7 @@ Findings
      - serious
      - With VB4 near 0.95 V the channel unit's W/L is about 0.6 and the MSB's saturation voltage exceeds the 0.30 V summing node, so full scale falls by up to 7% and the major carry moves by up to 1.2 LSB.
      - Unit W = 6 um, L = 4 um (VB4 of 0.77 to 0.82 V). VCD comes from a replica (a diode-connected nfet_g5v0d10v5 at the channel cascode's current density over a triode nfet_01v8 whose gate is at VCD), and the channel cascode is W/L 50.
-     - Row headroom: at codes 15, 16 and 31 the MSB unit keeps 109 mV past vdsat at slow_cold, 125 mV at tt and 157 mV at fast_hot. Rows fullscale_anodic and fullscale_cathodic at every corner, linearity at slow_cold (40 of 40 samples pass).
+     - Row headroom: at codes 15, 16 and 31 the MSB unit keeps 108 mV past vdsat at slow_cold, 125 mV at tt and 159 mV at fast_hot. Rows fullscale_anodic and fullscale_cathodic at every corner, linearity at slow_cold (40 of 40 samples pass).
    * - O2
      - minor
      - At slow_cold with ELEC at VMID = 1.5 V the switch's NMOS has little overdrive and the PMOS is nearly off.
@@ -29,7 +29,7 @@ Findings
      - minor
      - Stepping only the phase enable leaves the DAC cells still during the measured step.
      - The settle bench steps the bits from 0 to 31 and the phase enable on the same edge.
-     - Row settling: 326 ns at slow_cold on the schematic. The extracted run waits for the layout and is listed in ``signoff/pending``.
+     - Row settling: 319 ns at slow_cold with both drawn cells extracted (326 ns on the first schematic run).
    * - L1
      - serious
      - An asynchronous reset 10 us into a full-scale cathodic phase leaves 969 pC unbalanced and drops the short.
@@ -39,7 +39,7 @@ Findings
      - minor
      - After a long idle at code 1 the driver's gate nodes take about 2 us to settle, so a one-cycle SETUP loses part of the first phase.
      - SETUP lasts 4 cycles.
-     - Rows restart_code1 and restart_code2 at slow_cold, with the sequencer co-simulated and its clock and start after 1 ms of idle with the electrode shorted: the worse phase is 0.63% off at code 1 and 1.35% at code 2 (``signoff sim``), limit 10%.
+     - Rows restart_code1 and restart_code2 at slow_cold, with the sequencer co-simulated and its clock and start after 1 ms of idle with the electrode shorted: the worse phase is 1.37% off at code 1 and 1.33% at code 2, limit 10%.
    * - L3
      - minor
      - Channels that start together move the shared lines by the sum of their gate charges, which the static m = 1023 load cannot show.
@@ -54,17 +54,17 @@ Findings
      - serious
      - Driver mirror units of 9 to 25 um2 give an anodic-to-cathodic sigma near 2.7%, so charge balance fails on most samples.
      - PMOS units W = 106 um, L = 3.8 um and NMOS units W = 56 um, L = 6 um (403 and 336 um2), every unit its own instance.
-     - Row charge_balance: worst of 30 samples 33.1 pC (fast_hot), limit 94 pC. Row driver_ratio: the ratio's sigma over 30 samples of output_driver alone is 0.717% at tt and 0.745% at slow_cold (``signoff sim``), limit 0.9%.
+     - Row charge_balance: worst of 30 samples 31.1 pC (slow_cold), limit 94 pC. Row driver_ratio: the ratio's sigma over 30 samples of output_driver alone is 0.80% at tt and 0.83% at slow_cold, limit 0.9%.
    * - B2
      - serious
      - pfet_01v8 has a threshold near 1.12 V at ss and 0 C. With array units at W/L 0.25 to 0.4 the IARR node falls below what its sink needs and full scale drops to about 86 uA.
      - Array PMOS units W = 8 um, L = 4 um (W/L 2, 32 um2, moderate inversion) under W = 4 um, L = 0.5 um cascodes at PC.
-     - Row headroom: at slow_cold the array units keep 139 mV past vdsat, the array cascodes 490 mV and the reference's sink cascodes 76 mV. Row fullscale at slow_cold: 94.2 uA.
+     - Row headroom: at slow_cold the array units keep 139 mV past vdsat, the array cascodes 491 mV and the reference's sink cascodes 76 mV. Row fullscale at slow_cold: 94.2 uA.
    * - B3
      - serious
      - The plan's estimate of 85 to 135 CPU minutes gives 45 to 70 minutes of CI on two cores.
      - The CPU time of every bench is measured and recorded. Cost is cut per run, never by dropping a row.
-     - README, section CPU, from the CI run of ``.ci/run`` on a clean clone: 2795 s of single-thread simulation in all, 2123 s of it in the 40 linearity samples. The spec check took 358 s of wall time on eight cores.
+     - README, section CPU: 3011 s of single-thread simulation in all, 1387 s of it in the 40 linearity samples. The spec check took 394 s of wall time on eight cores, and the whole of ``.ci/run`` 7 min 22 s.
    * - B4
      - minor
      - With 16 um2 units the major-carry sigma is about 0.27 LSB once the PMOS array is counted.
@@ -89,7 +89,7 @@ Findings
 Review of the first circuit
 ---------------------------
 
-The first whole circuit was reviewed as it landed, from its netlists, benches, measurement code and CI waveforms. The cases below are those with a bench of their own.
+The first whole circuit was reviewed as it landed, from its netlists, benches, measurement code and CI waveforms. Every case below has its fix or its reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -102,24 +102,44 @@ The first whole circuit was reviewed as it landed, from its netlists, benches, m
      - test or run
    * - C1
      - serious
-     - With the channel units' sources on the driver's VSS, full scale moved about 1% per mV of ground difference, and 100 full-scale channels on 0.45 Ohm of shared return lift VSS by several mV.
-     - The units and the generator diodes return to VSSA, apart from the VSS of the driver, shifters and switch.
-     - Row charge_shared_return: VSS on 0.45 Ohm carrying 99 further channels as well (8.3 mV in the cathodic phase) gives at most 32.1 pC over 30 samples (fast_hot), against 27.2 pC on an ideal ground with the same samples. Full scale at tt moves from 95.28 to 95.36 uA (cathodic) and from 95.05 to 95.08 uA (anodic).
+     - With the channel units' sources on the driver's VSS, full scale moved about 1% per mV of ground difference, and 100 full-scale channels on 0.45 Ohm of shared return lift VSS by several mV, in the cathodic phase only.
+     - The units, their gate pull-downs and the generator diodes return to VSSA, a port of channel_dac, multibias_array, generator, channel and dersa, apart from the VSS of the driver, shifters and switch.
+     - Row charge_shared_return, with VSS on 0.45 Ohm that also carries 99 further channels (8.3 to 8.4 mV in the cathodic phase): at most 31.7 pC over 30 samples (fast_hot sample 10), where the same sample gives 26.7 pC in row charge_balance on an ideal ground. At tt full scale moves from 95.28 to 95.36 uA (cathodic) and from 95.05 to 95.08 uA (anodic) (``signoff sim`` of the bench at ``return_ohm`` 0.45 and 0).
    * - C2
      - serious
      - Each start charges its unit gates from the VB lines, and every unit on a line loses the same charge while its diode replaces it, so 100 starts on one edge cost a full-scale channel more than the 94 pC limit in one phase.
      - At most 7 starts in any window as long as the longest phase in use and at least 20 us, with the loss per start per bit in the README. Removing the charge from the precision lines (gates precharged from a separate line, or generator diodes of several units at as many times the current) changes the architecture and is not taken.
-     - Array bench at every corner: about 1.11 pC per full-scale start in a 20 us phase and 1.15 pC for the whole loss, and 0.15 to 0.31 pC per start per bit. Row array_starts: 7 starts cost at most 7.79 pC (slow_cold), limit 9.4 pC.
+     - Array bench at every corner (``make array-record``, schematic cells): about 1.11 pC per full-scale start in a 20 us phase and 1.15 pC for the whole loss, and 0.15 to 0.31 pC per start per bit. Row array_starts: 7 starts cost at most 7.79 pC (slow_cold), limit 9.4 pC.
+   * - C3
+     - minor
+     - The other channels' off gate switches leak from every VB line, and the m = 1023 line loads, with drain and source at 0 V, draw none.
+     - Each VB line also carries the off transmission gate (nfet_01v8 and pfet_01v8, W = 1 um, L = 0.15 um) of the 1023 further channels, as kit devices with m = 1023 in ``benches/array_lines.inc``. The switches were not lengthened, because the figure stays small.
+     - Row fullscale at fast_hot: 95.93 and 96.32 uA, against 96.02 and 96.41 uA without the switches (first schematic run). Row bit_weight_error at fast_hot: the leakage takes 0.50% from bit 0.
+   * - C4
+     - minor
+     - The driver's mirrors and cascodes hold about 4,270 of the channel's 4,430 um2 of gate area.
+     - None now. A 1024-channel array needs the charge-balance sigma far from the limit, which the large units give. The area lever is the later active charge-balance loop.
+     - Row driver_ratio: 0.83% at slow_cold, about 16 pC over a 1937.5 pC phase. Row charge_balance: at most 31.1 pC over 30 samples. The drawn channel DAC tile is 453 um2 (channel_dac.area_um2); the driver is not drawn.
+   * - C5
+     - minor
+     - bias_reference and multibias_array were written by Python scripts into sheets that no designer would draw or read.
+     - Both sheets are drawn by hand with vectored instance names (MUIN[31:0], MU4[15:0] and so on), which xschem expands into separate devices with their own mismatch draws. The scripts are removed.
+     - ``tests/test_netlists.py`` checks that every device is its own instance, the 32, 16, 8, 4, 2 and 1 units and cascodes of the array branches, and the eight reference stacks. LVS of the drawn array matches the sheet (``signoff/multibias_array.toml``).
+   * - C6
+     - minor
+     - The co-simulated sequencer's dac_bridge drove 1.8 V into buffers that run from VDD, 1.62 V at slow_cold.
+     - The bridge's high level is the corner's VDD (``out_high={vdd}`` in ``benches/sequencer.inc``).
+     - Row function at slow_cold: 2.46%.
    * - C7
      - minor
      - At the cathodic turn-on the electrode current peaks at -81.9 uA against a settled -64.7 uA (tt, code 21), and the anodic at +69.7 against +64.6 uA.
      - None. The output units leave deep triode at turn-on and hand their spare channel charge to the mirror gate, which adds 1.65 pC to the cathodic phase and 0.84 pC to the anodic phase at code 21. Every remedy found costs power, area or low-code accuracy, as the design note "Output current overshoot at phase turn-on" sets out.
-     - Pulse bench, which prints each phase's peak beside its settled current: 79.8 against 64.1 uA (slow_cold) and 84.2 against 65.3 uA (fast_hot) in the cathodic phase.
+     - Pulse bench, which prints each phase's peak beside its settled current (``signoff sim``, schematic cells): 79.8 against 64.1 uA (slow_cold) and 84.2 against 65.3 uA (fast_hot) in the cathodic phase.
 
 Headroom
 --------
 
-Least vds minus vdsat, in mV, of each group of devices that must saturate, over codes 15, 16 and 31 in the phase where each device conducts, from the headroom bench of the run above. Units and cascodes of one array branch share their nodes, so the first of each stands for its branch. The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are not listed.
+Least vds minus vdsat, in mV, of each group of devices that must saturate, over codes 15, 16 and 31 in the phase where each device conducts, from the headroom bench of the run above. Units and cascodes of one array branch share their nodes, so one replica stands for each branch. The devices of the drawn cells are read through replicas whose terminals follow the extraction's labelled nets, because an extracted device loses its schematic name. The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are not listed.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +154,7 @@ Least vds minus vdsat, in mV, of each group of devices that must saturate, over 
      - 166
    * - array PMOS cascodes
      - 671
-     - 490
+     - 491
      - 680
    * - reference sink cascodes (IARR, PC, VPC and mirror feeds)
      - 288
@@ -146,12 +166,12 @@ Least vds minus vdsat, in mV, of each group of devices that must saturate, over 
      - 1147
    * - channel units
      - 125
-     - 109
-     - 157
+     - 108
+     - 159
    * - channel cascode
      - 1655
-     - 1315
-     - 1985
+     - 1316
+     - 1984
    * - driver input diode and cathodic copy
      - 94
      - 90
@@ -163,7 +183,7 @@ Least vds minus vdsat, in mV, of each group of devices that must saturate, over 
    * - anodic output cascodes
      - 319
      - 202
-     - 425
+     - 426
    * - cathodic output units
      - 114
      - 98
@@ -171,6 +191,6 @@ Least vds minus vdsat, in mV, of each group of devices that must saturate, over 
    * - cathodic output cascodes
      - 319
      - 214
-     - 408
+     - 409
 
 The anodic output units have the least margin at every corner. The plan's hand estimate for the anodic stack at slow_cold was 0.14 V for the stack, and the simulated figures are 72 mV for the units and 202 mV for the cascodes.

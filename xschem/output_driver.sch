@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l11 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} -20 0 2 0 {name=l12 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l13 sig_type=std_logic lab=DI}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l14 sig_type=std_logic lab=VDDH}
-T {mirror unit, 403 um2, measured phase ratio sigma 0.75%} 70 40 0 0 0.2 0.2 {}
+T {mirror unit, 403 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 70 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=MPCI
 W=40
 L=0.5
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l19 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 480 0 2 0 {name=l20 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l21 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l22 sig_type=std_logic lab=VDDH}
-T {mirror unit, 403 um2, measured phase ratio sigma 0.75%} 570 40 0 0 0.2 0.2 {}
+T {mirror unit, 403 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 570 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 200 0 0 {name=MPCA0
 W=40
 L=0.5
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l27 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 980 0 2 0 {name=l28 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l29 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l30 sig_type=std_logic lab=VDDH}
-T {mirror unit, 403 um2, measured phase ratio sigma 0.75%} 1070 40 0 0 0.2 0.2 {}
+T {mirror unit, 403 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 1070 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 200 0 0 {name=MPCA1
 W=40
 L=0.5
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l35 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 1480 0 2 0 {name=l36 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l37 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l38 sig_type=std_logic lab=VDDH}
-T {mirror unit, 403 um2, measured phase ratio sigma 0.75%} 1570 40 0 0 0.2 0.2 {}
+T {mirror unit, 403 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 1570 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 200 0 0 {name=MPCA2
 W=40
 L=0.5
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 2020 -30 0 0 {name=l43 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 1980 0 2 0 {name=l44 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l45 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l46 sig_type=std_logic lab=VDDH}
-T {mirror unit, 403 um2, measured phase ratio sigma 0.75%} 2070 40 0 0 0.2 0.2 {}
+T {mirror unit, 403 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 2070 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=MPCA3
 W=40
 L=0.5
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 2520 -30 0 0 {name=l51 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 2480 0 2 0 {name=l52 sig_type=std_logic lab=IDAC}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l53 sig_type=std_logic lab=DK}
 C {devices/lab_pin.sym} 2520 0 0 0 {name=l54 sig_type=std_logic lab=VDDH}
-T {mirror unit, 403 um2, measured phase ratio sigma 0.75%} 2570 40 0 0 0.2 0.2 {}
+T {mirror unit, 403 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 2570 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 200 0 0 {name=MPCK
 W=40
 L=0.5
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l63 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} -20 800 2 0 {name=l64 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {mirror unit, 336 um2, measured phase ratio sigma 0.75%} 70 840 0 0 0.2 0.2 {}
+T {mirror unit, 336 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 70 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 600 0 0 {name=MNCK0
 W=20
 L=0.5
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 520 770 0 0 {name=l71 sig_type=std_logic lab=SK}
 C {devices/lab_pin.sym} 480 800 2 0 {name=l72 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 800 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {mirror unit, 336 um2, measured phase ratio sigma 0.75%} 570 840 0 0 0.2 0.2 {}
+T {mirror unit, 336 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 570 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MNCK1
 W=20
 L=0.5
@@ -355,7 +355,7 @@ C {devices/lab_pin.sym} 1020 770 0 0 {name=l79 sig_type=std_logic lab=SK}
 C {devices/lab_pin.sym} 980 800 2 0 {name=l80 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {mirror unit, 336 um2, measured phase ratio sigma 0.75%} 1070 840 0 0 0.2 0.2 {}
+T {mirror unit, 336 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 1070 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 600 0 0 {name=MNCK2
 W=20
 L=0.5
@@ -393,7 +393,7 @@ C {devices/lab_pin.sym} 1520 770 0 0 {name=l87 sig_type=std_logic lab=SK}
 C {devices/lab_pin.sym} 1480 800 2 0 {name=l88 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1520 830 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 800 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {mirror unit, 336 um2, measured phase ratio sigma 0.75%} 1570 840 0 0 0.2 0.2 {}
+T {mirror unit, 336 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 1570 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 600 0 0 {name=MNCK3
 W=20
 L=0.5
@@ -431,7 +431,7 @@ C {devices/lab_pin.sym} 2020 770 0 0 {name=l95 sig_type=std_logic lab=SK}
 C {devices/lab_pin.sym} 1980 800 2 0 {name=l96 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2020 830 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 800 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {mirror unit, 336 um2, measured phase ratio sigma 0.75%} 2070 840 0 0 0.2 0.2 {}
+T {mirror unit, 336 um2, phase ratio sigma 0.83% over 30 samples at slow_cold} 2070 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 0 0 0 {name=MSAN
 W=2
 L=0.5

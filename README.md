@@ -27,44 +27,53 @@ DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesi
 
 ## Results
 
-Every figure below is from the transistor schematics (no layout is drawn yet), from `signoff run signoff/dersa.toml` in the CI run of `.ci/run` on a clean clone, whose table is left in `build/signoff/dersa/spec/table.md`. Mismatch rows use the kit's statistical models with the tool's fixed seeds.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 09d4410, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted, and "schematic" a block bench whose cells are all undrawn. Mismatch rows use the kit's statistical models with the tool's fixed seeds.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| full scale, anodic | 88 to 106 uA | 94.18 uA | slow_cold (96.02 at fast_hot) | met, schematic |
-| full scale, cathodic | 88 to 106 uA | 94.22 uA | slow_cold (96.41 at fast_hot) | met, schematic |
-| linearity, share of 40 samples | at least 0.95 | 1.00 | slow_cold, 40 samples | met, schematic |
-| charge balance, code 31, 20 us phases | at most 94 pC | 33.1 pC | fast_hot sample 5, 30 samples over 3 corners | met, schematic |
-| settling of a full-scale step | at most 1000 ns | 326 ns | slow_cold | met, schematic (the row is held on the extracted layout, not drawn yet) |
-| power, both supplies | at most 1300 uW | 652 uW | tt | met, schematic |
-| model against transistors | at most 0.3 LSB | not measured | | open: the model is not built |
-| model DNL yield (stretch) | at least 0.99 | not measured | | open: the model is not built |
-| idle channel current (stretch) | at most 100 nA | 21.4 nA | fast_hot | met, schematic |
-| function at tt, code 21 | at most 10 % | 1.63 % | tt | met, schematic |
-| function at every corner, code 21 | at most 10 % | 2.45 % | slow_cold | met, schematic |
-| logic bench and reset test | 0 failures, 0 unknowns | not in signoff yet | | open |
-| flow violations and slack | 0, at least 0 ns | not measured | | open: the flow script is not written |
+| row | limit | worst | where | from | status |
+|---|---|---|---|---|---|
+| full scale, anodic | 88 to 106 uA | 94.17 uA | slow_cold (95.93 at fast_hot) | extracted core | met |
+| full scale, cathodic | 88 to 106 uA | 94.21 uA | slow_cold (96.32 at fast_hot) | extracted core | met |
+| linearity, share of 40 samples | at least 0.95 | 1.00 | slow_cold, 40 samples | extracted core | met |
+| charge balance, code 31, 20 us phases | at most 94 pC | 31.1 pC | slow_cold sample 7, 30 samples over 3 corners | extracted core | met |
+| settling of a full-scale step | at most 1000 ns | 319 ns | slow_cold | extracted core | met |
+| power, both supplies | at most 1300 uW | 652 uW | tt | extracted core | met |
+| model against transistors | at most 0.3 LSB | not measured | | | open: the model is not built |
+| model DNL yield (stretch) | at least 0.99 | not measured | | | open: the model is not built |
+| idle channel current (stretch) | at most 100 nA | 21.5 nA | fast_hot | extracted core | met |
+| function at tt, code 21 | at most 10 % | 1.63 % | tt | extracted core | met |
+| function at every corner, code 21 | at most 10 % | 2.46 % | slow_cold | extracted core | met |
+| logic bench and reset test | 0 failures, 0 unknowns | not in signoff yet | | | open |
+| flow violations and slack | 0, at least 0 ns | not measured | | | open: the flow script is not written |
 
 Rows of the project's own, in the same run:
 
-| row | limit | worst | where |
-|---|---|---|---|
-| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 72 mV (anodic output units) | slow_cold |
-| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.61 % | tt |
-| charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt |
-| shorting switch on-resistance with ELEC at VMID | at most 2000 Ohm | 894 Ohm | slow_cold |
+| row | limit | worst | where | from |
+|---|---|---|---|---|
+| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 72 mV (anodic output units) | slow_cold | extracted core |
+| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.61 % | tt | extracted core |
+| charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt | extracted core |
+| charge imbalance with VSS on 0.45 Ohm of return shared with 99 further full-scale channels | at most 94 pC | 31.7 pC (26.7 pC for the same sample on an ideal ground) | fast_hot sample 10, 30 samples over 3 corners | extracted core |
+| charge lost by a full-scale channel in its 20 us phase when 7 channels start on one edge | at most 9.4 pC | 7.79 pC | slow_cold | extracted core |
+| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 1.37 % | slow_cold | extracted core |
+| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.33 % | slow_cold | extracted core |
+| shorting switch on-resistance with ELEC at VMID | at most 2000 Ohm | 894 Ohm | slow_cold | schematic |
+| level shifter delay, worse of rise and fall, loaded by one phase switch | at most 20 ns | 2.38 ns | slow_cold | schematic |
+| sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.83 % (0.80 % at tt) | slow_cold | schematic |
+| generator bit-weight error, a channel unit at each VBk into 0.35 V against its binary share of IARR | at most 2.5 % | 2.46 % (bit 4) | fast_hot | extracted multibias_array |
+| channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.64 uA | slow_cold (23.99 at fast_hot) | extracted channel_dac |
 
-Rows added since that run, with figures from `signoff sim signoff/dersa.toml BENCH -j 2` on the same schematics:
+The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error, match their schematics in netgen, and signed off as SIGNOFF PASS in that run.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| charge imbalance with VSS on 0.45 Ohm of return shared with 99 further full-scale channels | at most 94 pC | 32.1 pC (27.2 pC with the return at 0 Ohm, same samples) | fast_hot sample 3, 30 samples over 3 corners |
-| sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.745 % (0.717 % at tt) | slow_cold |
-| charge lost by a full-scale channel in its 20 us phase when 7 channels start on one edge | at most 9.4 pC | 7.79 pC | slow_cold |
-| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 0.63 % (anodic; cathodic 0.23 %) | slow_cold |
-| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.35 % (cathodic; anodic 0.49 %) | slow_cold |
+Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run. The corner crossings, run outside CI, are recorded in `doc/crossings.md`. One row misses there: the generator's bit-weight error is 2.53% at ss, 70 C, VDD 1.62 V, and the case is listed in `signoff/pending`.
 
-Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run.
+## Layout
+
+| cell | size | area | drawn by | picture |
+|---|---|---|---|---|
+| multibias_array | 78.75 um by 128.125 um | 10,090 um2 | `layout/multibias_array.tcl` | `doc/multibias_array.png` |
+| channel_dac | 34.32 um by 13.2 um, pitch 34.32 um | 453 um2 | `layout/channel_dac.tcl` | `doc/channel_dac.png` |
+
+The generator's 63 PMOS units and one dummy form an 8 x 8 common-centroid core inside a ring of 36 dummies, with the cascodes in three finger rows above and the five bias diodes in a row of their own. The placement map is in `doc/notes/multibias-array-placement.md`. The channel DAC is drawn as one tile of the electrode array: VB0 to VB4, VCD and VSSA run straight through on metal 3 and the rails on metal 1, so tiles abut east to west, the bits enter at the south edge and IDAC leaves at the north edge. Its tracks are given in `doc/notes/channel-dac-tile.md`. The pictures are made by `make pictures` (`dersa/layout_png.py`) from the built GDS.
 
 ## Ports of dersa
 
@@ -93,7 +102,7 @@ In the whole-circuit benches the sequencer is co-simulated through ngspice's d_c
 
 A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line. The generator diode of that line then carries less current until it has replaced the charge, and every unit on the line, the same device at the same gate voltage, loses the same charge whatever the line capacitance. What a pulsing channel loses is therefore set by the number of starts that fall in its phase, not by their average rate.
 
-The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its 20 us cathodic phase, with the generator and its line loads, while further channels start at full scale on one edge 1 us into the phase. The starting channels' units, gate switches, cascodes and input diodes are kit devices with m equal to the count, one buffer driving each bit. The figure is the cathodic charge at the electrode against that of a run with no start.
+The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its 20 us cathodic phase, with the generator and its line loads, while further channels start at full scale on one edge 1 us into the phase. The starting channels' units, gate switches, cascodes and input diodes are kit devices with m equal to the count, one buffer driving each bit. The figure is the cathodic charge at the electrode against that of a run with no start. The tables come from `make array-record` with every cell as its schematic, made before the cells were drawn. In the CI run named under Results, with both drawn cells extracted, the seven-start row gives 7.77 to 7.79 pC.
 
 | starts on one edge | lost charge at tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -115,65 +124,71 @@ Each bit was measured alone with 100 starts of that bit. The table gives the los
 
 At most 7 channels may start in any window as long as the longest phase in use, and never shorter than 20 us. Seven full-scale starts cost a full-scale channel at most 8.08 pC (tt, 100 us phase), within 9.4 pC, a tenth of the charge-balance limit, which leaves room for the tails of starts just before the window. Starts at lower codes can be counted by the table above. The rule replaces the earlier limit of 0.5 starts per microsecond, which let 10 starts fall in one 20 us phase. At the rule's average of 0.35 starts per microsecond the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=2.857u`) sags VB0 by 1.0 mV over 100 us and lowers bit 0 of a channel already pulsing by 2.0%.
 
+The quiet return must be strapped back to the generator on upper metal across the array. The tile's own VSSA line (1.4 um of metal 3) has about 1.2 Ohm per tile (estimated), and full scale moves about 0.9% per mV between a channel's VSSA and the generator diodes' sources, so 32 full-scale tiles fed from one end of that line alone would lift the far tile by about 15 mV (estimated).
+
 The row array_starts holds the seven-start case in a 20 us phase at every corner in CI. The other cases take up to 105 s a run and are made outside CI by `make array-record`, which writes them to `build/record`.
 
 ## Building and testing
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus shim, xschem, Icarus Verilog, Python 3.11 with numpy, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus shim, xschem, Magic, netgen and KLayout, Icarus Verilog, Python 3.11 with numpy (and the klayout module for the pictures), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, builds the sequencer, and runs the whole circuit at the typical corner (full scale and the co-simulated pulse), printing its figures |
+| `make` | netlists the schematics, draws the layouts, builds the sequencer, and runs the whole circuit at the typical corner (full scale and the co-simulated pulse), printing its figures |
+| `make layout` | runs each cell's Magic script in `build/layout`, writing its GDS |
+| `make pictures` | renders the layout pictures in `doc/` from the built GDS |
 | `make test` | prints the open items, runs the pytest suite of the `dersa` package, and runs `signoff run` on every configuration in `signoff/` |
 | `make -C rtl bench` | runs the sequencer's self-checking testbench in Icarus |
 | `make array-record` | runs the array bench's cases outside CI (10, 30 and 100 starts, each bit alone, 100 us phases) with `signoff sim` |
 
 `.ci/run` installs the Python packages it uses and calls `make test`.
 
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project and its build, and must turn a passing check into a failing one.
+
+| patch | slip | caught by | in the run above |
+|---|---|---|---|
+| `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught |
+| `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
+
 ## CPU
 
-The time of every simulation in the CI run of `.ci/run` on a clean clone, taken from the timestamps of each run's files (each run is one ngspice thread, eight at a time on eight cores):
+The time of every simulation in the CI run named under Results, taken from the timestamps of each run's files (each run is one ngspice thread, eight at a time on eight cores):
 
 | bench | runs | seconds a run | seconds |
 |---|---|---|---|
-| linearity | 40 | 53 | 2123 |
-| charge | 30 | 17 | 495 |
-| pulse | 3 | 21 | 63 |
-| fullscale | 3 | 13 | 39 |
-| abort | 1 | 18 | 18 |
-| pulse_code20 | 1 | 18 | 18 |
-| settle | 1 | 15 | 15 |
-| headroom | 3 | 4 | 12 |
+| linearity | 40 | 35 | 1387 |
+| charge_return | 30 | 19 | 573 |
+| charge | 30 | 17 | 507 |
+| driver_ratio | 60 | 4 | 262 |
+| array | 3 | 22 | 65 |
+| pulse | 3 | 22 | 65 |
+| fullscale | 3 | 10 | 31 |
+| pulse_code20 | 1 | 19 | 19 |
+| abort | 1 | 19 | 19 |
+| settle | 1 | 16 | 16 |
+| restart_code2 | 1 | 14 | 14 |
+| headroom | 3 | 5 | 14 |
+| restart_code1 | 1 | 13 | 13 |
+| level_shift | 3 | 4 | 12 |
 | power | 1 | 10 | 10 |
-| idle | 1 | 3 | 3 |
+| idle | 1 | 2 | 2 |
 | short_switch | 1 | under 1 | 0 |
-| total | 85 | | 2795 |
+| total | 183 | | 3011 |
 
-The spec check took 358 s of wall time on eight cores, so about 25 minutes can be expected on two. Each linearity sample spends most of its time in gmin stepping at every code of its DC sweep, which makes it the first place to cut cost.
-
-The benches added since were timed the same way from one `signoff sim` run of all five, two at a time on two cores:
-
-| bench | runs in CI | seconds a run | seconds |
-|---|---|---|---|
-| charge_return | 30 | 15 | 458 |
-| driver_ratio | 60 | 3 | 184 |
-| array | 3 | 18 | 53 |
-| restart_code1 | 1 | 11 | 11 |
-| restart_code2 | 1 | 13 | 13 |
-| total | 95 | | 719 |
-
-Outside CI, a run of the array bench with a 100 us phase takes 85 to 105 s, and `make array-record` about 2200 s in all.
+The planted circuit fault reran fullscale at three corners (35 s). The two drawn cells took 11 s (channel_dac) and 22 s (multibias_array) for DRC, LVS, extraction, their rows and the layout fault. The spec check of dersa took 394 s of wall time, and the whole of `.ci/run` 7 min 22 s on eight cores, so about 25 minutes can be expected on two. Outside CI, a run of the array bench with a 100 us phase takes 85 to 105 s, and `make array-record` about 2200 s in all.
 
 ## Folders
 
 | folder | contents |
 |---|---|
-| xschem | leaf schematics (two are written by the Python scripts beside them) |
+| xschem | leaf schematics |
 | spice | generator, channel and the top cell dersa |
 | rtl | pulse sequencer, its d_cosim wrapper and testbench |
 | layout | Magic Tcl scripts of the drawn cells |
 | benches | ngspice decks and their includes |
-| dersa | Python package: measurements that the benches use |
+| dersa | Python package: measurements that the benches use, layout pictures |
 | signoff | configuration, the locked limits copy, open items |
-| tests | pytest, with cases/ and fixtures/ |
-| doc | design review and design notes |
+| tests | pytest, with cases/ and the planted faults in faults/ |
+| doc | design review, corner crossings, design notes and layout pictures |
