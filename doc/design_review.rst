@@ -113,7 +113,7 @@ The first whole circuit was reviewed as it landed, from its netlists, benches, m
    * - C3
      - minor
      - The other channels' off gate switches leak from every VB line, and the m = 1023 line loads, with drain and source at 0 V, draw none.
-     - Each VB line also carries the off transmission gate (nfet_01v8 and pfet_01v8, W = 1 um, L = 0.15 um) of the 1023 further channels, as kit devices with m = 1023 in ``benches/array_lines.inc``. The switches were not lengthened, because the figure stays small.
+     - Each VB line also carries the off transmission gate (nfet_01v8 and pfet_01v8, W = 1 um, L = 0.15 um) of the 1023 further channels, as kit devices with m = 1023 in ``benches/vb_lines.inc``. The switches were not lengthened, because the figure stays small.
      - Row fullscale at fast_hot: 95.93 and 96.32 uA, against 96.02 and 96.41 uA without the switches (first schematic run). Row bit_weight_error at fast_hot: the leakage takes 0.50% from bit 0.
    * - C4
      - minor

@@ -10,7 +10,7 @@ T {bit 3, 8 units} 760 -120 0 0 0.2 0.2 {}
 T {bit 2, 4 units} 1160 -120 0 0 0.2 0.2 {}
 T {bit 1, 2 units} 1560 -120 0 0 0.2 0.2 {}
 T {bit 0, 1 unit} 1960 -120 0 0 0.2 0.2 {}
-T {array dummies, the ring of 36 and one in the core} 2360 -120 0 0 0.2 0.2 {}
+T {array dummies, the ring of 36 and one in the core, each as the unit} 2360 -120 0 0 0.2 0.2 {}
 T {units, 32 um2 at W/L 2 for matching and moderate inversion} -40 60 0 0 0.15 0.15 {}
 T {cascodes at PC, W/L 8 for under 0.1 V of saturation} -40 360 0 0 0.15 0.15 {}
 T {bias diodes, each the channel unit for the same VBk, sources on the quiet return} -40 540 0 0 0.2 0.2 {}
