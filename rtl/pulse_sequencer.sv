@@ -1,5 +1,8 @@
 `timescale 1ns / 1ps
 
+// abort and short are C++ words, which only a Verilator model with this
+// module on top would trip over, so the warning is waived for the ports
+/* verilator lint_off SYMRSVDWORD */
 module pulse_sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,6 +20,7 @@ module pulse_sequencer (
     output logic       busy,
     output logic       refused
 );
+/* verilator lint_on SYMRSVDWORD */
 
     localparam logic [7:0] SETUP_CYCLES = 8'd4;
 
