@@ -4,6 +4,7 @@ module pulse_sequencer_tb;
 
     localparam int PERIOD = 1000;
     localparam int MAX_CYCLES = 1200;
+    localparam int WATCHDOG_CYCLES = 400000;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -20,6 +21,7 @@ module pulse_sequencer_tb;
     int failures = 0;
     int reset_unknowns = 0;
     int checks = 0;
+    bit reset_seen = 1'b0;
 
     pulse_sequencer dut (.*);
 
@@ -36,10 +38,26 @@ module pulse_sequencer_tb;
     int  expect_cycles[8];
     int  expect_runs;
 
-    // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction
-    // xor is used instead: it is x whenever any bit is x or z.
-    function automatic logic outputs_unknown();
-        return ^{bits, cathodic, anodic, short, busy, refused} === 1'bx;
+    // states in which a reset was asserted, indexed by state letter
+    bit [255:0] reset_covered = '0;
+
+    function automatic bit known(input logic value);
+        return value === 1'b0 || value === 1'b1;
+    endfunction
+
+    // Icarus 13 gives $isunknown of a concatenation as 1, so every output bit
+    // is tested on its own.
+    function automatic int unknown_outputs();
+        int count = 0;
+        for (int i = 0; i < 5; i++) begin
+            if (!known(bits[i])) count++;
+        end
+        if (!known(cathodic)) count++;
+        if (!known(anodic)) count++;
+        if (!known(short)) count++;
+        if (!known(busy)) count++;
+        if (!known(refused)) count++;
+        return count;
     endfunction
 
     function automatic byte phase_of();
@@ -52,7 +70,7 @@ module pulse_sequencer_tb;
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL at %0t ns: %s", $time, what);
+        $display("FAIL at %0t: %s", $time, what);
     endtask
 
     task automatic check(input logic condition, input string what);
@@ -61,21 +79,33 @@ module pulse_sequencer_tb;
     endtask
 
     task automatic check_idle(input string where);
-        check(!outputs_unknown(), {where, ": unknown output"});
         check(bits == 5'd0 && !cathodic && !anodic && short && !busy,
               $sformatf("%s: outputs not idle (bits %0d cath %b anod %b short %b busy %b)",
                         where, bits, cathodic, anodic, short, busy));
     endtask
 
-    // never two enables at once, bits only inside a pulse
+    // rules that hold on every cycle once reset has been asserted
+    task automatic check_outputs(input string where);
+        int unknown;
+        unknown = unknown_outputs();
+        reset_unknowns += unknown;
+        check(unknown == 0, $sformatf("%s: %0d unknown output bits", where, unknown));
+        check(!(cathodic && anodic), {where, ": cathodic and anodic together"});
+        check(!(short && (cathodic || anodic)), {where, ": short with a phase enable"});
+        check(bits == 5'd0 || (busy && !short), {where, ": bits driven outside a pulse"});
+        check(busy || short, {where, ": idle and not shorted"});
+    endtask
+
     always @(posedge clk) begin
         #1;
-        if (rst_n === 1'b1) begin
-            if (outputs_unknown()) fail("unknown output in operation");
-            if (cathodic + anodic + short > 1) fail("two phase enables at once");
-            if (bits != 5'd0 && (short || !busy)) fail("bits driven while shorted or idle");
-        end
+        if (reset_seen) check_outputs("after the clock edge");
     end
+
+    always @(negedge clk) begin
+        if (reset_seen) check_outputs("mid-cycle");
+    end
+
+    always @(negedge rst_n) reset_seen = 1'b1;
 
     task automatic add_run(input byte phase, input int cycles);
         if (cycles > 0) begin
@@ -85,9 +115,10 @@ module pulse_sequencer_tb;
         end
     endtask
 
-    // Expected runs for an abort sampled on edge abort_edge after the start
-    // (0 for none). The phase in force before that edge set on edge
-    // abort_edge - 1 decides the outcome.
+    // Expected runs for an abort first sampled on edge abort_edge after the
+    // start (0 for none). The phase in force before that edge, set on edge
+    // abort_edge - 1, decides the outcome, and a held abort changes nothing
+    // after that.
     task automatic expect_pulse(input int cw, input int iw, input int sw,
                                 input int abort_edge);
         int position, elapsed;
@@ -116,11 +147,32 @@ module pulse_sequencer_tb;
         end
     endtask
 
+    // state after edge edge_index of a pulse with no abort (S for SETUP, I for INTERPHASE)
+    function automatic byte nominal_state(input int cw, input int iw, input int sw,
+                                          input int edge_index);
+        if (edge_index < 4) return "S";
+        edge_index -= 4;
+        if (edge_index < cw) return "C";
+        edge_index -= cw;
+        if (edge_index < iw) return "I";
+        edge_index -= iw;
+        if (edge_index < cw) return "A";
+        edge_index -= cw;
+        if (edge_index < sw) return "H";
+        return "-";
+    endfunction
+
+    function automatic byte shown_phase(input byte state);
+        return (state == "S" || state == "I") ? "N" : state;
+    endfunction
+
     // Runs one pulse. abort_edge and busy_start_edge name the edge, counted
-    // from the accepting edge, that samples a one-cycle abort or start.
+    // from the accepting edge, that samples an abort or a start. A held abort
+    // stays high from that edge until the pulse ends.
     task automatic run_pulse(input logic [4:0] pulse_code, input int cw, input int iw,
                              input int aw, input int sw, input int abort_edge,
-                             input int busy_start_edge, input string name);
+                             input bit abort_held, input int busy_start_edge,
+                             input string name);
         int index, run, length, cycle;
         byte phase;
         int run_start;
@@ -147,7 +199,8 @@ module pulse_sequencer_tb;
             if (!busy || index == MAX_CYCLES - 1) break;
             @(negedge clk);
             start = (index + 1 == busy_start_edge);
-            abort = (index + 1 == abort_edge);
+            abort = abort_edge != 0
+                    && (abort_held ? index + 1 >= abort_edge : index + 1 == abort_edge);
 
             // inputs are sampled at the start only
             code             = ~pulse_code;
@@ -194,17 +247,16 @@ module pulse_sequencer_tb;
                   $sformatf("%s: refused %b at cycle %0d", name, trace_refused[cycle], cycle));
         end
         check_idle(name);
-        checks++;
     endtask
 
     task automatic refuse_case(input int cw, input int aw, input string name);
         @(negedge clk);
-        code           = 5'd31;
-        cathodic_width = cw[7:0];
-        anodic_width   = aw[7:0];
+        code             = 5'd31;
+        cathodic_width   = cw[7:0];
+        anodic_width     = aw[7:0];
         interphase_width = 8'd2;
-        short_width    = 8'd2;
-        start          = 1'b1;
+        short_width      = 8'd2;
+        start            = 1'b1;
         @(posedge clk);
         #1;
         check(refused, {name, ": not refused"});
@@ -219,67 +271,143 @@ module pulse_sequencer_tb;
         end
     endtask
 
-    task automatic count_reset_unknowns();
-        if (outputs_unknown()) reset_unknowns++;
+    task automatic inputs_unknown();
+        start            = 1'bx;
+        abort            = 1'bx;
+        code             = 5'bx;
+        cathodic_width   = 8'bx;
+        interphase_width = 8'bx;
+        anodic_width     = 8'bx;
+        short_width      = 8'bx;
     endtask
 
-    int position;
-    int position_list[11] = '{1, 3, 4, 5, 14, 15, 19, 20, 29, 30, 38};
+    task automatic inputs_cleared();
+        start            = 1'b0;
+        abort            = 1'b0;
+        code             = 5'd0;
+        cathodic_width   = 8'd0;
+        interphase_width = 8'd0;
+        anodic_width     = 8'd0;
+        short_width      = 8'd0;
+    endtask
 
-    initial begin
-        // power-on reset
-        #10;
+    // Asserts rst_n offset ns after edge reset_edge of a 10/5/10/10 pulse,
+    // holds it for three cycles with every input unknown, releases it and
+    // runs a whole pulse.
+    task automatic reset_case(input int reset_edge, input int offset);
+        string name;
+        byte state;
+
+        name = $sformatf("reset %0d ns after edge %0d", offset, reset_edge);
+        state = nominal_state(10, 5, 10, reset_edge);
+
+        @(negedge clk);
+        code             = 5'd21;
+        cathodic_width   = 8'd10;
+        interphase_width = 8'd5;
+        anodic_width     = 8'd10;
+        short_width      = 8'd10;
+        start            = 1'b1;
+        @(posedge clk);
+        start <= 1'b0;
+        repeat (reset_edge) @(posedge clk);
+        #(offset);
+        check(phase_of() == shown_phase(state),
+              $sformatf("%s: phase %c before the reset, expected %c", name, phase_of(),
+                        shown_phase(state)));
+        reset_covered[state] = 1'b1;
+
         rst_n = 1'b0;
         #1;
-        count_reset_unknowns();
-        check_idle("power-on reset");
-        repeat (3) @(posedge clk);
-        #1;
-        count_reset_unknowns();
-        check_idle("reset held");
+        check_outputs(name);
+        check_idle(name);
+        check(!refused, {name, ": refused in reset"});
+        inputs_unknown();
+        repeat (3) begin
+            @(posedge clk);
+            #1;
+            check_idle({name, ", held"});
+            check(!refused, {name, ": refused in reset"});
+        end
+
         @(negedge clk);
+        inputs_cleared();
         rst_n = 1'b1;
         repeat (2) @(posedge clk);
         #1;
-        count_reset_unknowns();
+        check_idle({name, ", released"});
+        run_pulse(5'd21, 10, 5, 10, 10, 0, 1'b0, 0, {name, ", next pulse"});
+    endtask
+
+    int position;
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+
+        // power-on reset with every input unknown
+        inputs_unknown();
+        #10;
+        rst_n = 1'b0;
+        #1;
+        check_outputs("power-on reset");
+        check_idle("power-on reset");
+        repeat (3) @(posedge clk);
+        #1;
+        check_idle("reset held");
+        @(negedge clk);
+        inputs_cleared();
+        rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        #1;
         check_idle("after reset");
 
         // nominal pulse
-        run_pulse(5'd21, 10, 5, 10, 10, 0, 0, "nominal 21 10/5/10/10");
-        run_pulse(5'd31, 20, 20, 20, 20, 0, 0, "full scale 20 us");
-        run_pulse(5'd0, 3, 1, 3, 1, 0, 0, "code 0");
+        run_pulse(5'd21, 10, 5, 10, 10, 0, 1'b0, 0, "nominal 21 10/5/10/10");
+        run_pulse(5'd31, 20, 20, 20, 20, 0, 1'b0, 0, "full scale 20 us");
+        run_pulse(5'd0, 3, 1, 3, 1, 0, 1'b0, 0, "code 0");
 
-        // widths 1, 20 and 255 with no interphase and no short
-        run_pulse(5'd1, 1, 0, 1, 0, 0, 0, "width 1");
-        run_pulse(5'd16, 20, 0, 20, 0, 0, 0, "width 20");
-        run_pulse(5'd31, 255, 0, 255, 0, 0, 0, "width 255");
-        run_pulse(5'd7, 255, 255, 255, 255, 0, 0, "all widths 255");
+        // widths 1, 20 and 255
+        run_pulse(5'd1, 1, 0, 1, 0, 0, 1'b0, 0, "width 1");
+        run_pulse(5'd2, 1, 1, 1, 1, 0, 1'b0, 0, "all widths 1");
+        run_pulse(5'd16, 20, 0, 20, 0, 0, 1'b0, 0, "width 20");
+        run_pulse(5'd31, 255, 0, 255, 0, 0, 1'b0, 0, "width 255");
+        run_pulse(5'd7, 255, 255, 255, 255, 0, 1'b0, 0, "all widths 255");
 
         // one phase skipped at a time
-        run_pulse(5'd9, 6, 0, 6, 4, 0, 0, "no interphase");
-        run_pulse(5'd9, 6, 3, 6, 0, 0, 0, "no short");
+        run_pulse(5'd9, 6, 0, 6, 4, 0, 1'b0, 0, "no interphase");
+        run_pulse(5'd9, 6, 3, 6, 0, 0, 1'b0, 0, "no short");
 
         // refused starts
         refuse_case(10, 11, "anodic longer");
         refuse_case(11, 10, "cathodic longer");
+        refuse_case(1, 2, "anodic longer by one at width 1");
+        refuse_case(2, 1, "cathodic longer by one at width 1");
+        refuse_case(254, 255, "anodic longer by one at width 255");
+        refuse_case(255, 254, "cathodic longer by one at width 255");
         refuse_case(0, 10, "zero cathodic");
         refuse_case(10, 0, "zero anodic");
         refuse_case(0, 0, "both zero");
 
-        // start while busy, in every busy phase (10/5/10/10 spans edges 0 to 38)
-        foreach (position_list[i]) begin
-            run_pulse(5'd21, 10, 5, 10, 10, 0, position_list[i],
-                      $sformatf("start while busy at edge %0d", position_list[i]));
+        // start while busy, on every busy edge of a 10/5/10/10 pulse (0 to 38)
+        for (position = 1; position <= 38; position++) begin
+            run_pulse(5'd21, 10, 5, 10, 10, 0, 1'b0, position,
+                      $sformatf("start while busy at edge %0d", position));
         end
 
-        // abort in every state and at phase boundaries
+        // abort on every edge of the pulse and just after it
         for (position = 1; position <= 42; position++) begin
-            run_pulse(5'd21, 10, 5, 10, 10, position, 0,
+            run_pulse(5'd21, 10, 5, 10, 10, position, 1'b0, 0,
                       $sformatf("abort at edge %0d", position));
         end
-        run_pulse(5'd31, 1, 0, 1, 0, 5, 0, "abort in one-cycle cathodic");
-        run_pulse(5'd31, 255, 0, 255, 0, 200, 0, "abort deep in width 255");
-        run_pulse(5'd31, 8, 0, 8, 3, 8, 0, "abort with no interphase");
+        for (position = 1; position <= 42; position += 3) begin
+            run_pulse(5'd21, 10, 5, 10, 10, position, 1'b1, 0,
+                      $sformatf("abort held from edge %0d", position));
+        end
+        run_pulse(5'd31, 1, 0, 1, 0, 5, 1'b0, 0, "abort in one-cycle cathodic");
+        run_pulse(5'd31, 255, 0, 255, 0, 5, 1'b0, 0, "abort in the first cycle of width 255");
+        run_pulse(5'd31, 255, 0, 255, 0, 200, 1'b0, 0, "abort deep in width 255");
+        run_pulse(5'd31, 255, 0, 255, 0, 258, 1'b0, 0, "abort in the last cycle of width 255");
+        run_pulse(5'd31, 8, 0, 8, 3, 8, 1'b0, 0, "abort with no interphase");
 
         // abort while idle, and abort with the start
         @(negedge clk);
@@ -292,55 +420,49 @@ module pulse_sequencer_tb;
         check(!refused, "abort while idle: refused");
         @(negedge clk);
         abort = 1'b1;
-        run_pulse(5'd5, 2, 1, 2, 1, 0, 0, "abort with the start");
+        run_pulse(5'd5, 2, 1, 2, 1, 0, 1'b0, 0, "abort with the start");
 
         // back-to-back pulses
-        run_pulse(5'd3, 2, 0, 2, 0, 0, 0, "back to back 1");
-        run_pulse(5'd4, 2, 0, 2, 0, 0, 0, "back to back 2");
+        run_pulse(5'd3, 2, 0, 2, 0, 0, 1'b0, 0, "back to back 1");
+        run_pulse(5'd4, 2, 0, 2, 0, 0, 1'b0, 0, "back to back 2");
 
-        // asynchronous reset in the cathodic phase
+        // reset in every state, just after an edge and late in the cycle
+        for (position = 0; position <= 41; position++) begin
+            reset_case(position, 1);
+            reset_case(position, 700);
+        end
+        check(reset_covered["S"] && reset_covered["C"] && reset_covered["I"]
+              && reset_covered["A"] && reset_covered["H"] && reset_covered["-"],
+              "reset not asserted in every state");
+
+        // start held through a reset
         @(negedge clk);
-        code = 5'd31;
-        cathodic_width = 8'd20;
-        anodic_width = 8'd20;
-        interphase_width = 8'd5;
-        short_width = 8'd5;
-        start = 1'b1;
-        @(negedge clk);
-        start = 1'b0;
-        repeat (8) @(negedge clk);
-        check(cathodic === 1'b1, "reset case: cathodic phase not reached");
-        #200;
         rst_n = 1'b0;
-        #1;
-        count_reset_unknowns();
-        check_idle("reset in cathodic");
-        @(negedge clk);
-        start = 1'b1;
+        code             = 5'd31;
+        cathodic_width   = 8'd2;
+        interphase_width = 8'd1;
+        anodic_width     = 8'd2;
+        short_width      = 8'd1;
+        start            = 1'b1;
         repeat (3) @(posedge clk);
         #1;
-        count_reset_unknowns();
         check_idle("start during reset");
+        check(!refused, "start during reset: refused");
         @(negedge clk);
         start = 1'b0;
         rst_n = 1'b1;
-        repeat (3) @(posedge clk);
-        #1;
-        count_reset_unknowns();
-        check_idle("after second reset");
-        run_pulse(5'd21, 10, 5, 10, 10, 0, 0, "pulse after reset");
+        run_pulse(5'd21, 10, 5, 10, 10, 0, 1'b0, 0, "pulse on the first edge after reset");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
+        $display("bench finished");
         $finish;
     end
 
     initial begin
-        #(PERIOD * 100000);
-        fail("timeout");
-        $display("failures = %0d", failures);
-        $display("reset_unknowns = %0d", reset_unknowns);
+        #(PERIOD * WATCHDOG_CYCLES);
+        $display("bench stopped by its watchdog after %0d cycles", WATCHDOG_CYCLES);
         $finish;
     end
 
