@@ -9,7 +9,7 @@ PYTHON := python3
 JOBS := 2
 ARRAY_CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all deps netlists layout pictures rtl test pytest signoff pending array-record clean
+.PHONY: all deps netlists layout pictures rtl logic test pytest signoff pending array-record clean
 
 all: deps netlists layout rtl
 	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
@@ -42,6 +42,10 @@ doc/%.png: build/layout/%.gds
 
 rtl:
 	$(MAKE) -C rtl
+
+# lint and testbench of the sequencer, as the signoff bench logic runs them
+logic:
+	$(PYTHON) -m dersa.logic
 
 # python packages that the benches' post scripts and the tests import
 deps:
