@@ -9,7 +9,7 @@ PYTHON := python3
 JOBS := 2
 ARRAY_CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all deps netlists layout pictures rtl logic test pytest signoff pending array-record clean
+.PHONY: all deps netlists layout pictures flow-picture rtl logic flow test pytest signoff pending array-record clean
 
 all: deps netlists layout rtl
 	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
@@ -46,6 +46,19 @@ rtl:
 # lint and testbench of the sequencer, as the signoff bench logic runs them
 logic:
 	$(PYTHON) -m dersa.logic
+
+# sequencer through the OpenROAD flow into build/flow, then its checks on the final database
+flow:
+	$(PYTHON) -m dersa.flow
+
+# routing layers only (met1 to met5 and the cell boundary), so the wiring shows
+FLOW_GDS := build/flow/results/sky130hd/pulse_sequencer/base/6_final.gds
+flow-picture: $(FLOW_GDS)
+	$(PYTHON) -m dersa.layout_png $< doc/pulse_sequencer.png --width 500 --no-text \
+		--layers 68/20,69/20,70/20,71/20,72/20,235/4
+
+$(FLOW_GDS):
+	$(PYTHON) -m dersa.flow
 
 # python packages that the benches' post scripts and the tests import
 deps:
