@@ -98,6 +98,51 @@ The shared lines are brought out because one generator serves every channel of a
 
 In the whole-circuit benches the sequencer is co-simulated through ngspice's d_cosim with Icarus (`rtl/sequencer_cosim.sv`, `benches/sequencer.inc`), and its outputs reach the analog cells through the kit's sky130_fd_sc_hd__buf_2.
 
+### Testbench
+
+The bench `logic` of `signoff/dersa.toml` (`python3 -m dersa.logic`, or `make logic`) lints the RTL with Verilator (`--lint-only -Wall`, with `pulse_sequencer` and `sequencer_cosim` each on top) and then runs `rtl/pulse_sequencer_tb.sv` in Icarus. Every lint warning counts as one failure and is added to the testbench's failed checks in the figure `failures`. The bench exits non-zero when a tool is missing, the testbench stops before its closing line, or a count cannot be read. The ports' names `abort` and `short` are C++ words, so the port list waives Verilator's SYMRSVDWORD warning (see `doc/notes/sequencer-lint-cpp-words.md`).
+
+The testbench compares every pulse cycle by cycle with the expected runs of phases and with the code sampled at the start. It covers:
+- widths 1, 20 and 255, with interphase and short widths of 0, 1 and 255,
+- refused starts with zero widths and with widths unequal by one in both orders (1 against 2, 254 against 255), and a start on every busy edge of a pulse,
+- an abort on every edge of a pulse and just after it, held aborts, and aborts in the first and last cycles of a 255-cycle cathodic phase,
+- rst_n asserted in every state, both just after a clock edge and late in the cycle, held for three cycles with every input unknown, then a whole pulse after its release,
+- on every clock edge and every mid-cycle point from the first reset on: CATH and ANOD never high together, SHORT never high with either, the bits at 0 outside a pulse (IDLE and SHORT), and the electrode shorted whenever the sequencer is idle.
+
+`reset_unknowns` counts the output bits that are x or z at each of those points, every bit tested on its own, because Icarus 13 gives `$isunknown` of a concatenation as 1. In `signoff sim signoff/dersa.toml logic --corner tt` on a clean clone of commit 260cb14 the bench gave 0 failures, 0 lint warnings and 0 unknown output bits in 140,425 checks (RTL in Icarus, 1.6 s).
+
+### Layout flow
+
+The bench `flow` (`python3 -m dersa.flow`, or `make flow`) takes `rtl/pulse_sequencer.sv` through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on platform sky130hd, with `flow/config.mk` and `flow/constraint.sdc`, into `build/flow`, which it empties first. The flow repairs with two corners, slow (sky130_fd_sc_hd__ss_n40C_1v60) and fast (sky130_fd_sc_hd__ff_n40C_1v95). OpenROAD then reads `6_final.odb` once for the router's DRC check and the antenna check, and once for each corner with that corner's Liberty alone and parasitics extracted by the kit's OpenRCX rules (max for slow, min for fast). The figures `setup_slack_ns` and `hold_slack_ns` are the worse of the two corners. The bench exits non-zero when the flow fails, a report is missing or a figure cannot be read.
+
+| constraint | value |
+|---|---|
+| clock | clk, 1000 ns |
+| clock uncertainty | 0.25 ns |
+| input delay | at most 200 ns, at least 0 ns, from the clock at a register of the block |
+| output delay | at most 200 ns, at least 0 ns, from the same pin |
+| input driver | sky130_fd_sc_hd__buf_2 |
+| output load | 10 fF |
+| derate | 0.95 early and 1.05 late, on cells and nets |
+
+The port delays count from the clock as it reaches the block's registers, because the core logic that drives and reads the ports sits on the same balanced tree (see `doc/notes/flow-hold-port-budgets.md`).
+
+In `signoff sim signoff/dersa.toml flow --corner tt` on a clean clone of commit 260cb14 (the routed layout, extracted by OpenROAD, 110 s on two cores):
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 792.94 ns | 797.77 ns |
+| hold slack | 1.038 ns | 0.149 ns |
+
+| figure | value |
+|---|---|
+| routing DRC and antenna violations | 0 |
+| die | 90.695 um by 90.695 um, 8,226 um2 |
+| core | 7,408 um2 |
+| cells, without fill and tap cells | 455 (58 flip-flops, 10 clock buffers, 156 buffers from timing repair), 4,952 um2 |
+
+`make flow-picture` renders the routed block's metal layers into `doc/pulse_sequencer.png`.
+
 ## Array use
 
 A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line. The generator diode of that line then carries less current until it has replaced the charge, and every unit on the line, the same device at the same gate voltage, loses the same charge whatever the line capacitance. What a pulsing channel loses is therefore set by the number of starts that fall in its phase, not by their average rate.
@@ -130,7 +175,7 @@ The row array_starts holds the seven-start case in a 20 us phase at every corner
 
 ## Building and testing
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus shim, xschem, Magic, netgen and KLayout, Icarus Verilog, Python 3.11 with numpy (and the klayout module for the pictures), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus shim, xschem, Magic, netgen and KLayout, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with numpy (and the klayout module for the pictures), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -139,6 +184,9 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and the Ica
 | `make pictures` | renders the layout pictures in `doc/` from the built GDS |
 | `make test` | prints the open items, runs the pytest suite of the `dersa` package, and runs `signoff run` on every configuration in `signoff/` |
 | `make -C rtl bench` | runs the sequencer's self-checking testbench in Icarus |
+| `make logic` | lints the sequencer in Verilator and runs its testbench, as the bench `logic` does |
+| `make flow` | takes the sequencer through the OpenROAD flow into `build/flow` and checks the final database, as the bench `flow` does |
+| `make flow-picture` | renders `doc/pulse_sequencer.png` from the flow's GDS |
 | `make array-record` | runs the array bench's cases outside CI (10, 30 and 100 starts, each bit alone, 100 us phases) with `signoff sim` |
 
 `.ci/run` installs the Python packages it uses and calls `make test`.
@@ -151,6 +199,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 |---|---|---|---|
 | `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught |
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
+| `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | not in that run; by hand with `signoff sim` on a patched clean clone of commit 260cb14, 18 failures against 0 unpatched |
 
 ## CPU
 
@@ -187,6 +236,7 @@ The planted circuit fault reran fullscale at three corners (35 s). The two drawn
 | spice | generator, channel and the top cell dersa |
 | rtl | pulse sequencer, its d_cosim wrapper and testbench |
 | layout | Magic Tcl scripts of the drawn cells |
+| flow | OpenROAD flow configuration, constraints and the final database's checks |
 | benches | ngspice decks and their includes |
 | dersa | Python package: measurements that the benches use, layout pictures |
 | signoff | configuration, the locked limits copy, open items |
