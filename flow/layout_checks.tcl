@@ -1,5 +1,5 @@
 # Run apart from the timing sessions: check_drc after extract_parasitics in
-# one session reported about 1400 false shorts on a clean route.
+# one session reported about 1400 false violations on a clean route.
 read_db $::env(FINAL_ODB)
 
 # routing and antennas
