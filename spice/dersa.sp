@@ -7,7 +7,11 @@
 .subckt dersa VDD VDDH VSS VSSA IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC
 Xgenerator VDD VDDH VSS VSSA IREF VB0 VB1 VB2 VB3 VB4 VCD VPC VNC generator
 Xchannel VDD VDDH VSS VSSA VB0 VB1 VB2 VB3 VB4 VCD VPC VNC B0 B1 B2 B3 B4 CATH ANOD SHORT VMID ELEC channel
+Xwires VSS VB0 VB1 VB2 VB3 VB4 VCD VPC VNC ELEC dersa_wires
+.ends
 
+* Benches that place the generator and the channel on separate grounds use these loads on their own.
+.subckt dersa_wires VSS VB0 VB1 VB2 VB3 VB4 VCD VPC VNC ELEC
 * estimated wire loads, generator to channel, about 100 um of metal 2 each
 Cwire_vb0 VB0 VSS 20f
 Cwire_vb1 VB1 VSS 20f
