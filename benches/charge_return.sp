@@ -6,12 +6,13 @@ DERSA charge balance on a shared return, code 31, 20 us phases, before shorting
 
 .param return_ohm=0.45
 
-* VSSA on its own quiet return, VSS on the shared one
-Xdut VDD VDDH VSS 0 IREF VMID ELEC B0 B1 B2 B3 B4 CATH ANOD SHORT VB0 VB1 VB2 VB3 VB4 VCD VPC VNC dersa
+* The generator keeps its own ground, as it does in an array, and only the channel's VSS
+* sits on the shared return. VSSA stays on its own quiet return.
+Xgenerator VDD VDDH 0 0 IREF VB0 VB1 VB2 VB3 VB4 VCD VPC VNC generator
+Xchannel VDD VDDH VSS 0 VB0 VB1 VB2 VB3 VB4 VCD VPC VNC B0 B1 B2 B3 B4 CATH ANOD SHORT VMID ELEC channel
+Xwires 0 VB0 VB1 VB2 VB3 VB4 VCD VPC VNC ELEC dersa_wires
 
-* shared return, estimated, carrying 99 further full-scale channels as well
-* The further channels are a source of 99 times this block's own VSS current,
-* which counts its generator 99 times too and so overstates the drop.
+* shared return, estimated, carrying 99 further full-scale channels as copies of this one's VSS current
 Vreturn VSS vss_shared 0
 Rreturn vss_shared 0 {return_ohm}
 Fchannels 0 vss_shared Vreturn 99
