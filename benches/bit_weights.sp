@@ -1,34 +1,38 @@
 DERSA multibias array bit weights against the input branch
 
+.include ../build/xschem/bias_reference.spice
+
+* supplies, 1 ohm each
 Vdd vdd_source 0 {vdd}
 Rdd vdd_source VDD 1
+Vddh vddh_source 0 {vddh}
+Rddh vddh_source VDDH 1
+
+* reference, hung from the core supply
+Iref VDD IREF 25u
+Rref VDD IREF 10meg
+Cref VDD IREF 1p
 
 Xdut VDD 0 0 IARR PC VB0 VB1 VB2 VB3 VB4 multibias_array
 
-* array input, sunk as the reference's IARR sink would, current read through varr
-Varr IARR sink 0
-Iarr sink 0 25u
-Rarr sink 0 10meg
-Carr sink 0 1p
+* the reference feeds the array's input, read through varr, and sets PC and VCD
+Xreference VDD VDDH 0 IREF reference_iarr PC VCD VPC VNC bias_reference
+Varr IARR reference_iarr 0
 
-* cascode gate from a diode as the reference's, fed 3.125 uA
-Xpc PC PC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ipc PC 0 3.125u
-Rpc PC 0 10meg
-Cpc PC 0 1p
-
-* one channel unit on each line, drain held near the channel's summing node
-Vhold hold 0 0.35
-Vm0 hold d0 0
-Vm1 hold d1 0
-Vm2 hold d2 0
-Vm3 hold d3 0
-Vm4 hold d4 0
+* one channel unit on each line, all five into the channel's own cascode at VCD,
+* whose drain sits where the driver's input diode puts IDAC
+Vm0 sum d0 0
+Vm1 sum d1 0
+Vm2 sum d2 0
+Vm3 sum d3 0
+Vm4 sum d4 0
 Xu0 d0 VB0 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xu1 d1 VB1 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xu2 d2 VB2 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xu3 d3 VB3 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xu4 d4 VB4 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xcascode idac VCD sum 0 sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+Xinput idac idac VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
 
 * the same unit with its drain copied from its line, which carries the diode's own current,
 * so the array's share of the error reads apart from the drain-voltage share
@@ -48,8 +52,8 @@ Xr2 r2 VB2 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=
 Xr3 r3 VB3 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xr4 r4 VB4 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* 1023 further channels on each line
-.include vb_lines.inc
+* the shared lines as the rest of an array loads them
+.include array_lines.inc
 
 .control
 set num_threads=1
@@ -71,7 +75,8 @@ end
 let input_ua = 1e6*input
 let worst_error_pct = worst
 let worst_ratio_pct = worst_ratio
-print v(IARR) v(PC) v(VB0) v(VB4) input_ua
+let sum_v = v(sum)
+print v(IARR) v(PC) v(VB0) v(VB4) v(VCD) input_ua sum_v
 print error_0 error_1 error_2 error_3 error_4
 print ratio_0 ratio_1 ratio_2 ratio_3 ratio_4
 print worst_error_pct worst_ratio_pct
