@@ -56,13 +56,13 @@ signoff: netlists layout rtl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # array bench runs too long for CI, recorded in the README (section Array use)
-array-record: netlists
+array-record: netlists layout
 	$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
-		--at starts=10,30,100 --out build/record/array_starts
+		--at starts=6,7,8 --at phase=20u,100u --out build/record/array_starts
 	$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
-		--at starts=100 --at start_code=1,2,4,8,16 --at phase=20u,100u --out build/record/array_bits
+		--at starts=8 --at start_code=1,2,4,8,16 --at phase=100u --out build/record/array_bits
 	$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
-		--at phase=20u,100u --out build/record/array_rule
+		--at vssa_ohm=0.1 --at phase=20u,100u --out build/record/array_strap
 
 pending:
 	@echo "open items (signoff/pending):"
