@@ -39,7 +39,11 @@ The metal 3 band lies over the units, so the logic rows carry no bias line.
 
 ## Matching
 
-The five units are the same generator call (nfet_01v8, W = 6 um, L = 4 um, one finger, gate contact on the south side only, guard ring) in the same orientation, with the gate poly running north to south and the drain on the west. Each sits in its own guard ring, the rings of neighbouring units share their east and west sides, and every unit has the same wiring over it, so the five see equal surroundings without dummies. The diodes of multibias_array match them when drawn from the same call in the same orientation.
+The five units are the same generator call (nfet_01v8, W = 6 um, L = 4 um, one finger, gate contact on the south side only, guard ring) in the same orientation, with the gate poly running north to south and the drain on the west. Each sits in its own guard ring, and every unit has the same wiring over it. The diodes of multibias_array match them when drawn from the same call in the same orientation.
+
+The units' neighbours are not all alike. Bits 1 to 3 share their east and west ring sides with other units. Bit 4 shares its west side with bit 3 and faces the tile's own cascode on its source side, with 0.4 um between its ring and the cascode's thick-oxide marker. Bit 0 shares its east side with bit 1 and its ring ends 0.39 um from the tile's west edge, so in a row it faces the cascode of the tile to its west on its drain side, at the same 0.4 um. Every tile of a row repeats this except the first at the west end, whose bit 0 faces open field.
+
+A row of tiles therefore needs a dummy tile at its west end, with its bits tied to VSS, to give the first channel's bit 0 the same cascode beside it as every other bit 0. At the east end the last tile's units see what every other tile's units see, and only its cascode faces open field. A dummy tile is placed there too, so that both row ends are alike and the last cascode keeps a tile beside it.
 
 ## Substrate and wells
 

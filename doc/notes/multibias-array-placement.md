@@ -21,6 +21,19 @@ Rows are counted from the bottom of the cell. I is the input diode, 4 to 0 are t
 
 Away from its four centre places the core is symmetric about both of its centre lines, and bit 1 holds one diagonal of the centre. The centroids of the input diode and of bits 4 to 1 therefore lie exactly at the core's centre, and a linear gradient in either direction cancels in their ratios. Bit 0, a single unit, takes one place of the other diagonal, half a pitch off the centre in both directions, and the core dummy takes the mirror place.
 
+The map cancels linear gradients only. Bits 0 and 1 hold the four centre places and bit 2 the four places just above and below them, so bits 0 to 2 sit in the middle of the core. All eight bit 3 units lie on the core's outer ring, next to the dummy ring, and half of the bit 4 units do. The input diode is spread over the whole core. A gradient that grows with the square of the distance from the centre (a radial or bowl-shaped one) moves each branch by its units' mean squared distance from the centre, which the table gives for the 6.2 um by 9.4 um grid.
+
+| branch | units | on the core's outer ring | mean squared distance from the centre |
+|---|---|---|---|
+| bit 0 | 1 | 0 | 32 um2 |
+| bit 1 | 2 | 0 | 32 um2 |
+| bit 2 | 4 | 0 | 208 um2 |
+| input diode | 32 | 12 | 675 um2 |
+| bit 3 | 8 | 8 | 793 um2 |
+| bit 4 | 16 | 8 | 856 um2 |
+
+Bits 0 to 2 lie well inside the input's mean and bits 3 and 4 outside it, so such a gradient moves bits 0 to 2 against bits 3, 4 and the input, and shows in the ratios as a non-binary error. No gradient of this kind is simulated. A map that also balances the second moments needs more units per low bit, so it is left for the next redraw of the generator.
+
 ## Routing
 
 Each unit row carries seven horizontal metal2 tracks over the units (VDD, tap_in and tap_4 to tap_0) and an IARR gate line over the upper gate contacts. A unit's drain strip has its via on its own branch's track, its source strip on VDD, and its gate on the IARR line. Every row holds every track, so every unit lies under the same metal. The VDD track also lands on each n-tap strip it crosses.
