@@ -72,17 +72,17 @@ The labels tap_in and tap_4 to tap_0 sit on their buses too, so the extracted ne
 
 ## Results
 
-`signoff run signoff/multibias_array.toml -j 2` passes Magic and KLayout DRC with no error, matches the schematic in netgen, and holds the bit-weight row on the extracted cell. The bench reads each VBk line as a channel unit whose drain is held at 0.35 V, against its binary share of the current drawn from IARR. Its second figure, from a unit whose drain follows its own line, is the array's share of the error alone.
+`signoff run signoff/multibias_array.toml -j 1` on commit d8f91c3 passes Magic and KLayout DRC with no error, matches the schematic in netgen, and holds the bit-weight row on the extracted cell at tt and fast_hot. It misses the row at slow_cold, and that miss is listed in `signoff/pending`. The bench reads each VBk line as a channel unit against its binary share of the current that bias_reference draws from IARR. The five units' drains meet at a summing node under the channel's own cascode (nfet_g5v0d10v5, W = 25 um, L = 0.5 um, five fingers), whose gate is at VCD from bias_reference and whose drain sits on a copy of the driver's input diode. Its second figure, from a unit whose drain follows its own line, is the array's share of the error alone.
 
-| corner | worst bit-weight error | array share, worst bit |
-|---|---|---|
-| tt | -2.25% (bit 4) | +0.08% (bit 0) |
-| slow_cold | -2.25% (bit 4) | +0.04% (bit 0) |
-| fast_hot | -2.46% (bit 4) | -0.50% (bit 0) |
+| corner | summing node | worst bit-weight error | array share, worst bit |
+|---|---|---|---|
+| tt | 0.355 V | -2.19% (bit 4) | +0.08% (bit 0) |
+| slow_cold | 0.321 V | -2.60% (bit 4), missed | +0.04% (bit 0) |
+| fast_hot | 0.416 V | -1.68% (bit 4) | -0.50% (bit 0) |
 
-The limit is 2.5%, the full-scale budget's 0.5% for the array ratios and 2% for the generator diode against the channel unit. The diode term alone reaches about 2.4% at bit 4 at fast_hot, where the diode's drain sits at VB4 (0.77 V) and the unit's at 0.35 V. The array's share at fast_hot is the leakage of the further channels' off gate switches on VB0. Without those loads it is 0.01%.
+The limit is 2.5%, the full-scale budget's 0.5% for the array ratios and 2% for the generator diode against the channel unit. The diode term reaches 2.6% at bit 4 at slow_cold, where the diode's drain sits at VB4 (0.82 V) and the unit's at 0.32 V, as the note "Channel unit current against its generator diode" explains. The array's share at fast_hot is the leakage of the further channels' off gate switches on VB0. Without those loads it is 0.01%.
 
-The schematic gives 0.1% less error at bit 4 than the extraction. The difference comes from the diodes' nrd and nrs, which the sheet sets to 0.29/W while an extracted device takes the model's default of 0.14/W. With those two parameters removed from the schematic netlist, the two give the same figures.
+The schematic gives 0.12 to 0.13% less error at bit 4 than the extraction (`--schematic`: 2.06%, 2.47% and 1.56% at tt, slow_cold and fast_hot). The difference comes from the diodes' nrd and nrs, which the sheet sets to 0.29/W while an extracted device takes the model's default of 0.14/W. With those two parameters removed from the schematic netlist, the two gave the same figures when the bench still held the drains at 0.35 V.
 
 In the whole circuit, with the extracted array and every other cell as schematic:
 
