@@ -43,7 +43,7 @@ Findings
    * - L3
      - minor
      - Channels that start together move the shared lines by the sum of their gate charges, which the static m = 1023 load cannot show.
-     - The array rule is a count of starts in any phase window, given in the README with the loss per start per bit (see C2).
+     - The array rule is a count of starts in any phase window, given in the README with the loss per start per bit (see C2, and D2 for the count now in force).
      - Array bench: 10, 30 and 100 full-scale starts on one edge cost a full-scale channel 11.1, 33.4 and 111.2 pC in its 20 us phase at the worst corner (``make array-record``). Row array_starts holds 7 starts at every corner.
    * - L4
      - minor
@@ -73,7 +73,7 @@ Findings
    * - R1
      - serious
      - Each start charges a unit gate of about 0.13 pF from VB0, and turn-off dumps that charge to VSS. At 10 starts per microsecond the average draw equals the whole 0.78 uA VB0 branch, so VB0 sags and bit 0 collapses in every pulsing channel.
-     - The sustained-rate rule of at most 0.5 starts per microsecond is replaced by a count of at most 7 starts in any phase window of at least 20 us (see C2), which averages 0.35 per microsecond at 20 us phases.
+     - The sustained-rate rule of at most 0.5 starts per microsecond is replaced by a count of at most 7 starts in any phase window of at least 20 us (see C2, and D2, which lowered it to 6), which averages 0.35 per microsecond at 20 us phases.
      - ``signoff sim signoff/dersa.toml start_rate --corner tt`` (start_period 100 ns, the deck's own) and the same with ``--at start_period=2u`` (generator with the m = 1023 line loads, one channel at code 1, a stream of starts on VB0 for 100 us). At 10 starts per microsecond VB0 sags 36 mV and bit 0 of the pulsing channel loses 53%, so the case holds. At 0.5 starts per microsecond VB0 sags 1.5 mV and bit 0 loses 2.9%, and at 0.35 (``--at start_period=2.857u``) 1.0 mV and 2.0%.
    * - R2
      - serious
@@ -104,11 +104,11 @@ The first whole circuit was reviewed as it landed, from its netlists, benches, m
      - serious
      - With the channel units' sources on the driver's VSS, full scale moved about 1% per mV of ground difference, and 100 full-scale channels on 0.45 Ohm of shared return lift VSS by several mV, in the cathodic phase only.
      - The units, their gate pull-downs and the generator diodes return to VSSA, a port of channel_dac, multibias_array, generator, channel and dersa, apart from the VSS of the driver, shifters and switch.
-     - Row charge_shared_return, with VSS on 0.45 Ohm that also carries 99 further channels (8.3 to 8.4 mV in the cathodic phase): at most 31.7 pC over 30 samples (fast_hot sample 10), where the same sample gives 26.7 pC in row charge_balance on an ideal ground. At tt full scale moves from 95.28 to 95.36 uA (cathodic) and from 95.05 to 95.08 uA (anodic) (``signoff sim`` of the bench at ``return_ohm`` 0.45 and 0).
+     - Row charge_shared_return, with VSS on 0.45 Ohm that also carries 99 further channels (8.3 to 8.4 mV in the cathodic phase): at most 31.7 pC over 30 samples (fast_hot sample 10), where the same sample gives 26.7 pC in row charge_balance on an ideal ground. At tt full scale moves from 95.28 to 95.36 uA (cathodic) and from 95.05 to 95.08 uA (anodic) (``signoff sim`` of the bench at ``return_ohm`` 0.45 and 0). That bench still tied the generator's VSS to the shared return, which D3 corrects.
    * - C2
      - serious
      - Each start charges its unit gates from the VB lines, and every unit on a line loses the same charge while its diode replaces it, so 100 starts on one edge cost a full-scale channel more than the 94 pC limit in one phase.
-     - At most 7 starts in any window as long as the longest phase in use and at least 20 us, with the loss per start per bit in the README. Removing the charge from the precision lines (gates precharged from a separate line, or generator diodes of several units at as many times the current) changes the architecture and is not taken.
+     - At most 7 starts in any window as long as the longest phase in use and at least 20 us, with the loss per start per bit in the README. D2 lowered the count to 6. Removing the charge from the precision lines (gates precharged from a separate line, or generator diodes of several units at as many times the current) changes the architecture and is not taken.
      - Array bench at every corner (``make array-record``, schematic cells): about 1.11 pC per full-scale start in a 20 us phase and 1.15 pC for the whole loss, and 0.15 to 0.31 pC per start per bit. Row array_starts: 7 starts cost at most 7.79 pC (slow_cold), limit 9.4 pC.
    * - C3
      - minor
@@ -135,6 +135,61 @@ The first whole circuit was reviewed as it landed, from its netlists, benches, m
      - At the cathodic turn-on the electrode current peaks at -81.9 uA against a settled -64.7 uA (tt, code 21), and the anodic at +69.7 against +64.6 uA.
      - None. The output units leave deep triode at turn-on and hand their spare channel charge to the mirror gate, which adds 1.65 pC to the cathodic phase and 0.84 pC to the anodic phase at code 21. Every remedy found costs power, area or low-code accuracy, as the design note "Output current overshoot at phase turn-on" sets out.
      - Pulse bench, which prints each phase's peak beside its settled current (``signoff sim``, schematic cells): 79.8 against 64.1 uA (slow_cold) and 84.2 against 65.3 uA (fast_hot) in the cathodic phase.
+
+Review of the drawn core
+------------------------
+
+The core was reviewed again once multibias_array and channel_dac were drawn and every row had been run with both cells extracted. The reviewer read the layout scripts, the placement and tile notes, the new benches and the sign-off configurations, and simulated seven whole channels starting beside a pulsing one and the shared-return bench with the generator on its own ground. Each figure below names its run. The array and shared-return figures come from ``signoff sim`` with both drawn cells extracted and every other cell as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - D1
+     - serious
+     - The array rule allows too few pulses for cortical stimulation. At most 6 full-scale starts in any window as long as the longest phase give 1000 sites 300, 60 and 30 pulses per second a site with 20, 100 and 200 us windows, against phases of 100 to 200 us at a few hundred hertz, and nothing on chip enforces the rule. A linear filter on the unit gate, dummy switches or larger generator diodes only scale the loss, which is the dip's area times gm.
+     - None in this design. Keeping the start charge off the VB lines (each unit gate precharged from a low-impedance replica of its line before it joins the line) is the next design, with the isolated p-well of D3 and the cascoded diodes of D5, and it gets a review of its own. Until then the rule of D2 stands and the README states it.
+     - None yet. The array bench of D2 gives the loss per start that the next design must remove: 1.34 pC for a full-scale start over a 100 us phase at slow_cold.
+   * - D2
+     - serious
+     - The array bench's starting channels were hand copies of the channel's devices with m equal to the count, without the drawn tile, the driver, the switch or the shifters. Seven whole channels starting on one edge cost a full-scale channel 8.67 pC in a 20 us phase and 9.36 pC over a 100 us phase (slow_cold), against 7.79 and 8.08 pC from the copies, which left no room for starts in earlier windows under the rule of at most 7 starts.
+     - The starters are eight instances of ``channel`` itself, each its own instance with its own buffers, load and pad, started as the sequencer starts a pulse (bits and short on one edge, cathodic enable four cycles later). The rule is re-derived from that bench: at most 6 starts in any window as long as the longest phase in use and at least 20 us.
+     - Row array_starts, six starts in a 20 us phase: 7.30, 7.43 and 7.19 pC at tt, slow_cold and fast_hot, limit 9.4 pC (``signoff sim signoff/dersa.toml array`` at each corner, commit dcdd842). ``make array-record`` (commit 8ba90f8): six starts cost at most 8.02 pC over a 100 us phase, and 6, 7 and 8 starts are recorded at every corner with 20 and 100 us phases.
+   * - D3
+     - serious
+     - The channel units and the generator diodes have their sources on VSSA but their bulks on VSS. In an array the channel's VSS rises with its cathodic current and the generator's does not, but the shared-return bench tied both to the shared node, so the body term cancelled. With the generator on its own ground the nominal imbalance at 0.45 Ohm is 25.1, 21.8 and 27.5 pC (tt, slow_cold, fast_hot) against 10.1, 6.4 and 13.6 pC from the earlier bench, for a cathodic rise of 5.4 to 5.5 mV.
+     - Bench: the generator and the channel are placed apart, with the estimated wire loads of dersa between them (``dersa_wires``) and only the channel's VSS on the shared return. Design: none now. Units and diodes in an isolated p-well tapped to VSSA would remove the term and come with the redraw of D1. Until then the README budgets a channel's VSS rise in the cathodic phase at 6 mV, which costs 3.5 to 3.8 pC per mV.
+     - Row charge_shared_return on the corrected bench, 10 samples at each corner: worst 46.1 pC (fast_hot sample 10), limit 94 pC (``signoff sim signoff/dersa.toml charge_return --corner tt,slow_cold,fast_hot``, commit 7d75919). Nominal runs at 0.15, 0.45 and 1.0 Ohm give the budget's cost. The earlier bench (commit 3ef391e) run on the same cells gives 10.1, 6.4 and 13.6 pC.
+   * - D4
+     - serious
+     - Every active channel returns its DAC current on VSSA, and the array figures assumed VSSA ideal. A strap shared by a pulsing channel and its starters costs the pulsing channel charge for as long as both are in their phase, and many active channels lift a far tile's VSSA and lower its full scale. The README asked for upper-metal straps with no resistance target.
+     - The budget is at most 20 mOhm from any tile to the generator diodes' sources, for phases of at most 100 us, and in proportion less for longer phases (2 Ohm us). The array bench holds the victim and every starter on a 20 mOhm strap, and its far-tile deck adds 1023 further full-scale channels on that strap.
+     - Row array_starts runs on the 20 mOhm strap. Row array_far_tile: 93.62 uA at slow_cold with VSSA 0.48 mV up, limit 88 to 106 uA (``signoff sim signoff/dersa.toml array_far --corner slow_cold``, commit 5c53b46). ``make array-record`` with a 0.1 Ohm strap: 2.6 to 2.9 pC per start per Ohm over a 100 us phase.
+   * - D5
+     - minor
+     - The bit-weight bench held the unit's drain at 0.35 V, while the summing node under the channel's cascode sits at 0.32 V (slow_cold), 0.36 V (tt) and 0.42 V (fast_hot), so the row read optimistic at slow_cold and pessimistic at fast_hot.
+     - The bench takes the summing node from the channel's own cascode at VCD (nfet_g5v0d10v5 as in channel_dac, VCD and IARR from bias_reference, its drain on a copy of the driver's input diode). With it the row misses at slow_cold (2.60%, bit 4), and the miss is listed in ``signoff/pending``. The mend, generator diodes cascoded at the channel cascode's current density, changes multibias_array and comes with the redraw of D1.
+     - Row bit_weight_error: 2.19%, 2.60% and 1.68% at tt, slow_cold and fast_hot, limit 2.5% (``signoff run signoff/multibias_array.toml``, commit d8f91c3, SIGNOFF OPEN). The ss, 70 C, 1.62 V crossing now gives 1.75%, and the other two crossings 2.43% and 1.85% (``signoff sim signoff/multibias_array.toml bit_weights``, commit d8f91c3).
+   * - D6
+     - minor
+     - Row array_starts had only a maximum, so starting channels that never connect passed with no loss.
+     - The array bench prints the dip of every VB line, and row array_vb_dip holds the least of them at 0.1 mV or more, a third of what one full-scale start makes.
+     - Row array_vb_dip: 1.86, 1.88 and 1.83 mV at tt, slow_cold and fast_hot. The planted fault ``tests/faults/starter_bits_unconnected.patch`` feeds the starters' bit buffers from their anodic source, and the row then reads 0.0014 to 0.0030 mV and fails at every corner (``signoff run`` of a configuration holding only the array benches, their rows and the fault, commit dcdd842).
+   * - D7
+     - minor
+     - The common-centroid map cancels linear gradients only. Bits 0 to 2 sit in the middle of the core and bit 3 wholly on its outer ring, so a gradient that grows with the square of the distance from the centre moves bits 0 to 2 against bits 3, 4 and the input.
+     - None now. The placement note gives each branch's mean squared distance from the centre (32 um2 for bits 0 and 1, 208 um2 for bit 2, 675 um2 for the input, 793 and 856 um2 for bits 3 and 4). A map that also balances these needs more units per low bit and is left for the redraw of D1.
+     - None. No gradient of this kind is simulated.
+   * - D8
+     - minor
+     - Bits 1 to 3 of a tile face units on both sides, bit 4 faces the tile's own cascode and bit 0 the cascode of the tile to its west, and bit 0 of the first tile of a row faces nothing.
+     - The tile note says which units face which neighbours. Each row of tiles takes a dummy tile at its west end, which the first channel's bit 0 needs, and one at its east end so that both ends are alike. The README's array section states it.
+     - None. The neighbours were read from the tile script, and no row of tiles is drawn.
 
 Headroom
 --------
