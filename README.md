@@ -64,7 +64,7 @@ Rows of the project's own, in the same run:
 
 The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error, match their schematics in netgen, and signed off as SIGNOFF PASS in that run.
 
-Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run. The corner crossings, run outside CI, are recorded in `doc/crossings.md`. One row misses there: the generator's bit-weight error is 2.53% at ss, 70 C, VDD 1.62 V, and the case is listed in `signoff/pending`.
+Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run. The corner crossings, run outside CI, are recorded in `doc/crossings.md`, and every block meets its row there. Since the bit-weight bench took the summing node from the channel's own cascode (commit d8f91c3), the generator's bit-weight error is 2.60% at slow_cold, over the row's 2.5%, and that miss is listed in `signoff/pending`.
 
 ## Layout
 
@@ -102,31 +102,67 @@ In the whole-circuit benches the sequencer is co-simulated through ngspice's d_c
 
 A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line. The generator diode of that line then carries less current until it has replaced the charge, and every unit on the line, the same device at the same gate voltage, loses the same charge whatever the line capacitance. What a pulsing channel loses is therefore set by the number of starts that fall in its phase, not by their average rate.
 
-The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its 20 us cathodic phase, with the generator and its line loads, while further channels start at full scale on one edge 1 us into the phase. The starting channels' units, gate switches, cascodes and input diodes are kit devices with m equal to the count, one buffer driving each bit. The figure is the cathodic charge at the electrode against that of a run with no start. The tables come from `make array-record` with every cell as its schematic, made before the cells were drawn. In the CI run named under Results, with both drawn cells extracted, the seven-start row gives 7.77 to 7.79 pC.
+The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its cathodic phase. The generator sits on the diodes' ground with its line loads, and the victim and eight further channels share one VSSA strap of 20 mOhm back to it. Each further channel is an instance of `channel` (with channel_dac extracted), with its own kit buffers, 9.88 kOhm load and pad, and is started as the sequencer starts a pulse: its bits rise and its short opens on one edge 1 us into the victim's phase, and its cathodic enable follows four cycles later. Channels above the count stay idle. The figure is the victim's cathodic charge at the electrode against that of a run in which every further channel stays idle, and the bench also prints the dip of each VB line. The tables come from the three `signoff sim` commands of `make array-record`, run with the bench of commit 8ba90f8, whose circuit is the one in `benches/array.inc` today.
 
-| starts on one edge | lost charge at tt | slow_cold | fast_hot |
-|---|---|---|---|
-| 7 | 7.78 pC | 7.79 pC | 7.77 pC |
-| 10 | 11.1 pC | 11.1 pC | 11.1 pC |
-| 30 | 33.3 pC | 33.4 pC | 33.4 pC |
-| 100 | 110.6 pC | 111.2 pC | 111.0 pC |
+| starts on one edge | phase | lost charge at tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 6 | 20 us | 7.30 pC | 7.43 pC | 7.19 pC |
+| 6 | 100 us | 7.88 pC | 8.02 pC | 7.76 pC |
+| 7 | 20 us | 8.51 pC | 8.67 pC | 8.39 pC |
+| 7 | 100 us | 9.20 pC | 9.36 pC | 9.05 pC |
+| 8 | 20 us | 9.73 pC | 9.91 pC | 9.59 pC |
+| 8 | 100 us | 10.52 pC | 10.70 pC | 10.34 pC |
 
-Each bit was measured alone with 100 starts of that bit. The table gives the loss per start at the electrode, the worst of the three corners, in the 20 us phase and in a 100 us phase, which holds the whole loss. VB0 recovers slowest (a time constant near 13 us with the further channels on its line), so part of a bit-0 loss falls after a 20 us phase. The losses are nearly equal across bits because every unit has the same gate.
+The loss is linear in the count, 1.24 pC a start in a 20 us phase and 1.34 pC over a 100 us phase at slow_cold. Each bit was measured alone with eight starts of that bit in a 100 us phase. The table gives the loss per start at the electrode, the worst of the three corners, in the first 19 us after the start and over the whole phase. VB0 recovers slowest, so part of a bit-0 loss falls after a 20 us phase. The losses are nearly equal across bits because every unit has the same gate.
 
-| start | 20 us phase | whole loss |
+| start | first 19 us | whole loss |
 |---|---|---|
-| bit 0 | 0.154 pC | 0.192 pC |
-| bit 1 | 0.198 pC | 0.210 pC |
-| bit 2 | 0.230 pC | 0.232 pC |
-| bit 3 | 0.264 pC | 0.264 pC |
-| bit 4 | 0.309 pC | 0.309 pC |
-| code 31, from the 7-start case | 1.112 pC | 1.154 pC |
+| bit 0 | 0.206 pC | 0.237 pC |
+| bit 1 | 0.247 pC | 0.260 pC |
+| bit 2 | 0.279 pC | 0.288 pC |
+| bit 3 | 0.313 pC | 0.329 pC |
+| bit 4 | 0.358 pC | 0.389 pC |
+| code 31, from the six-start cases | 1.238 pC | 1.337 pC |
 
-At most 7 channels may start in any window as long as the longest phase in use, and never shorter than 20 us. Seven full-scale starts cost a full-scale channel at most 8.08 pC (tt, 100 us phase), within 9.4 pC, a tenth of the charge-balance limit, which leaves room for the tails of starts just before the window. Starts at lower codes can be counted by the table above. The rule replaces the earlier limit of 0.5 starts per microsecond, which let 10 starts fall in one 20 us phase. At the rule's average of 0.35 starts per microsecond the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=2.857u`) sags VB0 by 1.0 mV over 100 us and lowers bit 0 of a channel already pulsing by 2.0%.
+Every worst is at slow_cold. A single bit's start also carries the short and cathodic-enable edges and its channel's current on the strap, so the five bits add to 1.50 pC, a little more than a full-scale start.
 
-The quiet return must be strapped back to the generator on upper metal across the array. The tile's own VSSA line (1.4 um of metal 3) has about 1.2 Ohm per tile (estimated), and full scale moves about 0.9% per mV between a channel's VSSA and the generator diodes' sources, so 32 full-scale tiles fed from one end of that line alone would lift the far tile by about 15 mV (estimated).
+At most 6 channels may start in any window as long as the longest phase in use, and never shorter than 20 us. Six full-scale starts in a phase cost a full-scale channel at most 7.43 pC in a 20 us phase and 8.02 pC over a 100 us phase (slow_cold), within 9.4 pC, a tenth of the charge-balance limit. Starts in earlier windows add what they lose more than one window after they happen. For 20 us windows that is at most 0.10 pC a start (the whole loss less its first 19 us), and for 100 us windows only the strap term of the channels still in their pulse, 0.06 pC a start, so six starts in each earlier window keep the whole loss near 8.2 pC and 8.4 pC. Seven starts already cost 9.36 pC over a 100 us phase, with no room left for earlier ones. Starts at lower codes can be counted by the table above. For 1000 sites the rule allows 300, 60 and 30 pulses per second a site with 20, 100 and 200 us windows.
 
-The row array_starts holds the seven-start case in a 20 us phase at every corner in CI. The other cases take up to 105 s a run and are made outside CI by `make array-record`, which writes them to `build/record`.
+### VSSA strap
+
+Every active channel returns its DAC current (24.2 uA at full scale) on VSSA, and full scale falls by about 1.3% per mV of VSSA above the generator diodes' sources. The resistance from any tile to the diodes' sources must be at most 20 mOhm, with phases of at most 100 us. For longer phases the budget falls in proportion, so that its product with the longest phase stays within 2 Ohm us (8 mOhm at the sequencer's longest phase of 255 us). The tile's own VSSA line (1.4 um of metal 3, about 1.2 Ohm a tile, estimated) cannot carry this, so VSSA must be strapped to the generator on upper metal across the array.
+
+The budget comes from the array bench. A start's DAC current on a shared strap costs the victim for as long as both are in their phase, which the same bench measured with a strap of 0.1 Ohm (`make array-record`, commit 8ba90f8):
+
+| six starts on one edge | phase | 20 mOhm | 0.1 Ohm | per start per Ohm |
+|---|---|---|---|---|
+| tt | 100 us | 7.88 pC | 9.23 pC | 2.8 pC |
+| slow_cold | 100 us | 8.02 pC | 9.41 pC | 2.9 pC |
+| fast_hot | 100 us | 7.76 pC | 9.02 pC | 2.6 pC |
+| slow_cold | 20 us | 7.43 pC | 7.69 pC | 0.55 pC |
+
+At 20 mOhm the strap adds 0.06 pC a start to a 100 us phase, which the rule above allows for, while at 0.1 Ohm six starts alone cost 9.41 pC. With every one of 1023 further channels at full scale on the same 20 mOhm, the far tile's VSSA rises by 0.48 mV and its cathodic full scale is 93.62 uA at slow_cold, against 94.22 uA with the strap carrying only the bench's own channels (row array_far_tile, `benches/array_far.sp`, `signoff sim signoff/dersa.toml array_far --corner slow_cold` on commit 5c53b46).
+
+### Channel VSS
+
+The channel units and the generator diodes have their bulks on VSS. A channel's VSS carries its cathodic current and that of every channel sharing its return, while the generator's does not, so a VSS rise in the cathodic phase lowers the units' threshold and adds cathodic charge. The shared-return bench (`benches/charge_return.sp`) keeps the generator on its own ground and puts the channel's VSS on a return that also carries 99 further full-scale channels. Nominal runs at three return resistances (`signoff sim signoff/dersa.toml charge_return --corner tt,slow_cold,fast_hot --samples 0 --at return_ohm=0.15,0.45,1.0`, and the charge bench for the ideal ground, commit 7d75919):
+
+| shared return | VSS rise in the cathodic phase | imbalance at tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| ideal | 0 | 5.2 pC | 1.6 pC | 8.7 pC |
+| 0.15 Ohm | 1.8 mV | 11.7 pC | 8.2 pC | 14.9 pC |
+| 0.45 Ohm | 5.4 to 5.5 mV | 25.1 pC | 21.8 pC | 27.5 pC |
+| 1.0 Ohm | 12.2 to 12.4 mV | 50.5 pC | 47.6 pC | 51.6 pC |
+
+The rise costs 3.5 to 3.8 pC of imbalance per mV (the anodic phase rises a fifth as much in these runs). A channel's VSS may rise at most 6 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That costs at most 23 pC. The worst of 30 mismatch samples at 5.5 mV is 46.1 pC (row charge_shared_return), so the budget and the array rule's 9.4 pC leave about 36 pC of the 94 pC limit.
+
+### Rows of tiles
+
+The first channel_dac tile at the west end of a row has no cascode beside its bit 0, which every other tile's bit 0 has, so each row of tiles starts with a dummy tile with its bits tied to VSS. A dummy tile also ends each row at the east, so that both ends are alike. The design note "Channel DAC tile", section Matching, sets out which units face which neighbours.
+
+### In CI
+
+Row array_starts holds six starts in a 20 us phase at every corner, row array_vb_dip holds the least VB line dip of the same runs at 0.1 mV or more, and row array_far_tile holds the far tile's full scale at slow_cold. The other cases take 140 to 550 s a run on a loaded machine and are made outside CI by `make array-record`, which writes them to `build/record`.
 
 ## Building and testing
 
@@ -139,7 +175,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and the Ica
 | `make pictures` | renders the layout pictures in `doc/` from the built GDS |
 | `make test` | prints the open items, runs the pytest suite of the `dersa` package, and runs `signoff run` on every configuration in `signoff/` |
 | `make -C rtl bench` | runs the sequencer's self-checking testbench in Icarus |
-| `make array-record` | runs the array bench's cases outside CI (10, 30 and 100 starts, each bit alone, 100 us phases) with `signoff sim` |
+| `make array-record` | runs the array bench's cases outside CI (6, 7 and 8 starts, each bit alone, 100 us phases, a 0.1 Ohm strap) with `signoff sim` |
 
 `.ci/run` installs the Python packages it uses and calls `make test`.
 
@@ -151,6 +187,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 |---|---|---|---|
 | `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught |
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
+| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | not in that run; caught at every corner by `signoff run` of the array rows alone on commit dcdd842 (least dip 0.0014 to 0.0030 mV) |
 
 ## CPU
 
