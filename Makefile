@@ -56,8 +56,8 @@ signoff: netlists layout rtl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # array bench runs too long for CI, recorded in the README (section Array use)
-# Counts above the rule miss array_starts and single-bit starts leave four VB lines still,
-# which misses array_vb_dip, so a miss does not stop the later sets.
+# Counts above the rule miss array_starts, and a single bit's starts leave four VB lines undisturbed
+# and miss array_vb_dip, so a miss does not stop the later sets.
 array-record: netlists layout
 	-$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
 		--at starts=6,7,8 --at phase=20u,100u --out build/record/array_starts
