@@ -159,7 +159,7 @@ The core was reviewed again once multibias_array and channel_dac were drawn and 
      - serious
      - The array bench's starting channels were hand copies of the channel's devices with m equal to the count, without the drawn tile, the driver, the switch or the shifters. Seven whole channels starting on one edge cost a full-scale channel 8.67 pC in a 20 us phase and 9.36 pC over a 100 us phase (slow_cold), against 7.79 and 8.08 pC from the copies, which left no room for starts in earlier windows under the rule of at most 7 starts.
      - The starters are eight instances of ``channel`` itself, each its own instance with its own buffers, load and pad, started as the sequencer starts a pulse (bits and short on one edge, cathodic enable four cycles later). The rule is re-derived from that bench: at most 6 starts in any window as long as the longest phase in use and at least 20 us.
-     - Row array_starts, six starts in a 20 us phase: 7.30, 7.43 and 7.19 pC at tt, slow_cold and fast_hot, limit 9.4 pC (``signoff sim signoff/dersa.toml array`` at each corner, commit dcdd842). ``make array-record`` (commit 8ba90f8): six starts cost at most 8.02 pC over a 100 us phase, and 6, 7 and 8 starts are recorded at every corner with 20 and 100 us phases.
+     - Row array_starts, six starts in a 20 us phase: 7.30, 7.43 and 7.19 pC at tt, slow_cold and fast_hot, limit 9.4 pC (``signoff run`` of a configuration holding only the array benches, their rows and the fault, commit 9974087). ``make array-record`` (commit 8ba90f8): six starts cost at most 8.02 pC over a 100 us phase, and 6, 7 and 8 starts are recorded at every corner with 20 and 100 us phases.
    * - D3
      - serious
      - The channel units and the generator diodes have their sources on VSSA but their bulks on VSS. In an array the channel's VSS rises with its cathodic current and the generator's does not, but the shared-return bench tied both to the shared node, so the body term cancelled. With the generator on its own ground the nominal imbalance at 0.45 Ohm is 25.1, 21.8 and 27.5 pC (tt, slow_cold, fast_hot) against 10.1, 6.4 and 13.6 pC from the earlier bench, for a cathodic rise of 5.4 to 5.5 mV.
@@ -179,7 +179,7 @@ The core was reviewed again once multibias_array and channel_dac were drawn and 
      - minor
      - Row array_starts had only a maximum, so starting channels that never connect passed with no loss.
      - The array bench prints the dip of every VB line, and row array_vb_dip holds the least of them at 0.1 mV or more, a third of what one full-scale start makes.
-     - Row array_vb_dip: 1.86, 1.88 and 1.83 mV at tt, slow_cold and fast_hot. The planted fault ``tests/faults/starter_bits_unconnected.patch`` feeds the starters' bit buffers from their anodic source, and the row then reads 0.0014 to 0.0030 mV and fails at every corner (``signoff run`` of a configuration holding only the array benches, their rows and the fault, commit dcdd842).
+     - Row array_vb_dip: 1.86, 1.88 and 1.83 mV at tt, slow_cold and fast_hot. The planted fault ``tests/faults/starter_bits_unconnected.patch`` feeds the starters' bit buffers from their anodic source, and the row then reads 0.0014 to 0.0030 mV and fails at every corner (the same run).
    * - D7
      - minor
      - The common-centroid map cancels linear gradients only. Bits 0 to 2 sit in the middle of the core and bit 3 wholly on its outer ring, so a gradient that grows with the square of the distance from the centre moves bits 0 to 2 against bits 3, 4 and the input.

@@ -187,7 +187,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 |---|---|---|---|
 | `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught |
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
-| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | not in that run; caught at every corner by `signoff run` of the array rows alone on commit dcdd842 (least dip 0.0014 to 0.0030 mV) |
+| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | not in that run; caught at every corner by `signoff run` of a configuration holding only the array benches, their rows and this fault, on commit 9974087 (least dip 0.0014 to 0.0030 mV) |
 
 ## CPU
 
