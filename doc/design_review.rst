@@ -157,7 +157,7 @@ The core was reviewed again once multibias_array and channel_dac were drawn and 
      - None yet. The array bench of D2 gives the loss per start that the next design must remove: 1.34 pC for a full-scale start over a 100 us phase at slow_cold.
    * - D2
      - serious
-     - The array bench's starting channels were hand copies of the channel's devices with m equal to the count, without the drawn tile, the driver, the switch or the shifters. Seven whole channels starting on one edge cost a full-scale channel 8.67 pC in a 20 us phase and 9.36 pC over a 100 us phase (slow_cold), against 7.79 and 8.08 pC from the copies, which left no room for starts in earlier windows under the rule of at most 7 starts.
+     - The array bench's starting channels were hand copies of the channel's devices with m equal to the count, without the drawn tile, the driver, the switch or the shifters. Seven whole channels starting on one edge cost a full-scale channel 8.67 pC in a 20 us phase and 9.36 pC over a 100 us phase (slow_cold), against 7.79 pC (20 us, slow_cold) and at most 8.08 pC (100 us) from the copies, which left no room for starts in earlier windows under the rule of at most 7 starts.
      - The starters are eight instances of ``channel`` itself, each its own instance with its own buffers, load and pad, started as the sequencer starts a pulse (bits and short on one edge, cathodic enable four cycles later). The rule is re-derived from that bench: at most 6 starts in any window as long as the longest phase in use and at least 20 us.
      - Row array_starts, six starts in a 20 us phase: 7.30, 7.43 and 7.19 pC at tt, slow_cold and fast_hot, limit 9.4 pC (``signoff run`` of a configuration holding only the array benches, their rows and the fault, commit 9974087). ``make array-record`` (commit 8ba90f8): six starts cost at most 8.02 pC over a 100 us phase, and 6, 7 and 8 starts are recorded at every corner with 20 and 100 us phases.
    * - D3
@@ -179,7 +179,7 @@ The core was reviewed again once multibias_array and channel_dac were drawn and 
      - minor
      - Row array_starts had only a maximum, so starting channels that never connect passed with no loss.
      - The array bench prints the dip of every VB line, and row array_vb_dip holds the least of them at 0.1 mV or more, a third of what one full-scale start makes.
-     - Row array_vb_dip: 1.86, 1.88 and 1.83 mV at tt, slow_cold and fast_hot. The planted fault ``tests/faults/starter_bits_unconnected.patch`` feeds the starters' bit buffers from their anodic source, and the row then reads 0.0014 to 0.0030 mV and fails at every corner (the same run).
+     - Row array_vb_dip: 1.86, 1.88 and 1.83 mV at tt, slow_cold and fast_hot. The planted fault ``tests/faults/starter_bits_unconnected.patch`` feeds the starters' bit buffers from their anodic source, and the row then reads 0.0014 to 0.0030 mV and fails at every corner (the run named under D2).
    * - D7
      - minor
      - The common-centroid map cancels linear gradients only. Bits 0 to 2 sit in the middle of the core and bit 3 wholly on its outer ring, so a gradient that grows with the square of the distance from the centre moves bits 0 to 2 against bits 3, 4 and the input.
@@ -194,7 +194,7 @@ The core was reviewed again once multibias_array and channel_dac were drawn and 
 Headroom
 --------
 
-Least vds minus vdsat, in mV, of each group of devices that must saturate, over codes 15, 16 and 31 in the phase where each device conducts, from the headroom bench of the run above. Units and cascodes of one array branch share their nodes, so one replica stands for each branch. The devices of the drawn cells are read through replicas whose terminals follow the extraction's labelled nets, because an extracted device loses its schematic name. The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are not listed.
+Least vds minus vdsat, in mV, of each group of devices that must saturate, over codes 15, 16 and 31 in the phase where each device conducts, from the headroom bench of the CI run named at the top. Units and cascodes of one array branch share their nodes, so one replica stands for each branch. The devices of the drawn cells are read through replicas whose terminals follow the extraction's labelled nets, because an extracted device loses its schematic name. The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are not listed.
 
 .. list-table::
    :header-rows: 1
