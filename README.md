@@ -128,6 +128,8 @@ Every worst is at slow_cold. A single bit's start also carries the short and cat
 
 At most 6 channels may start in any window as long as the longest phase in use, and never shorter than 20 us. Six full-scale starts in a phase cost a full-scale channel at most 7.43 pC in a 20 us phase and 8.02 pC over a 100 us phase (slow_cold), within 9.4 pC, a tenth of the charge-balance limit. Starts in earlier windows add what they lose more than one window after they happen. For 20 us windows that is at most 0.10 pC a start (the whole loss less its first 19 us), and for 100 us windows only the strap term of the channels still in their pulse, 0.06 pC a start, so six starts in each earlier window keep the whole loss near 8.2 pC and 8.4 pC. Seven starts already cost 9.36 pC over a 100 us phase, with no room left for earlier ones. Starts at lower codes can be counted by the table above. For 1000 sites the rule allows 300, 60 and 30 pulses per second a site with 20, 100 and 200 us windows.
 
+The rule replaced an earlier limit of 0.5 starts per microsecond, which let 10 starts fall in one 20 us phase. At the rule's average of 0.3 starts per microsecond, the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=3.333u`, commit 8457851) sags VB0 by 0.94 mV over 100 us and lowers bit 0 of a channel already pulsing by 1.85%.
+
 ### VSSA strap
 
 Every active channel returns its DAC current (24.2 uA at full scale) on VSSA, and full scale falls by about 1.3% per mV of VSSA above the generator diodes' sources. The resistance from any tile to the diodes' sources must be at most 20 mOhm, with phases of at most 100 us. For longer phases the budget falls in proportion, so that its product with the longest phase stays within 2 Ohm us (8 mOhm at the sequencer's longest phase of 255 us). The tile's own VSSA line (1.4 um of metal 3, about 1.2 Ohm a tile, estimated) cannot carry this, so VSSA must be strapped to the generator on upper metal across the array.
