@@ -73,13 +73,15 @@ signoff: netlists layout rtl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # array bench runs too long for CI, recorded in the README (section Array use)
-array-record: netlists
-	$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
-		--at starts=10,30,100 --out build/record/array_starts
-	$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
-		--at starts=100 --at start_code=1,2,4,8,16 --at phase=20u,100u --out build/record/array_bits
-	$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
-		--at phase=20u,100u --out build/record/array_rule
+# Counts above the rule miss array_starts, and a single bit's starts leave four VB lines undisturbed
+# and miss array_vb_dip, so a miss does not stop the later sets.
+array-record: netlists layout
+	-$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--at starts=6,7,8 --at phase=20u,100u --out build/record/array_starts
+	-$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--at starts=8 --at start_code=1,2,4,8,16 --at phase=100u --out build/record/array_bits
+	-$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--at vssa_ohm=0.1 --at phase=20u,100u --out build/record/array_strap
 
 pending:
 	@echo "open items (signoff/pending):"
