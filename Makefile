@@ -9,7 +9,7 @@ PYTHON := python3
 JOBS := 2
 ARRAY_CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all deps netlists layout pictures flow-picture rtl logic flow test pytest signoff pending array-record clean
+.PHONY: all deps netlists layout pictures flow-picture rtl logic flow test pytest signoff pending array-record datasheet clean
 
 all: deps netlists layout rtl
 	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
@@ -82,6 +82,12 @@ array-record: netlists layout
 		--at starts=8 --at start_code=1,2,4,8,16 --at phase=100u --out build/record/array_bits
 	-$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
 		--at vssa_ohm=0.1 --at phase=20u,100u --out build/record/array_strap
+
+# datasheet from the finished CI run of a clean clone, RUN=path/to/clone (plots need matplotlib)
+RUN := .
+datasheet:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m dersa.datasheet --run $(RUN) --output doc/datasheet.md
 
 pending:
 	@echo "open items (signoff/pending):"

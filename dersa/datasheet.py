@@ -1,0 +1,739 @@
+"""The datasheet, written from one finished CI run.
+
+python3 -m dersa.datasheet --run CLONE writes doc/datasheet.md and its plots from
+CLONE/build/signoff after `.ci/run` has finished there. CLONE must be a clean
+checkout, because every figure names its commit.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import LSB, dnl_inl
+from .readers import DataError
+from .sources import Configuration, commit_of
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNER_TEXT = {
+    "tt": "tt, 27 C, VDD 1.8 V, VDDH 3.3 V",
+    "slow_cold": "ss, 0 C, VDD 1.62 V, VDDH 3.0 V",
+    "fast_hot": "ff, 70 C, VDD 1.98 V, VDDH 3.6 V",
+}
+DRAWN = ("multibias_array", "channel_dac")
+PLOT_WIDTH = 6.4
+PLOT_HEIGHT = 3.2
+PLOT_DPI = 90
+PLOT_LIMIT = 100_000
+
+
+def corner_of(where: str) -> str:
+    for corner in CORNERS:
+        if where == corner or where.startswith(corner + " ") or where.startswith(corner + ","):
+            return corner
+    raise DataError(f"no corner in {where!r}")
+
+
+def number(value: float, digits: int = 3) -> str:
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 10 ** digits:
+        return f"{value:,.0f}"
+    decimals = max(0, digits - 1 - int(np.floor(np.log10(magnitude))))
+    return f"{value:.{decimals}f}"
+
+
+class Run:
+    """The three sign-off configurations of one CI run of a clean checkout."""
+
+    def __init__(self, root: Path):
+        self.root = Path(root)
+        self.commit = commit_of(self.root)
+        folder = self.root / "build" / "signoff"
+        self.dersa = Configuration(folder / "dersa")
+        self.array = Configuration(folder / "multibias_array")
+        self.tile = Configuration(folder / "channel_dac")
+        self.pending = self._pending()
+
+    def _pending(self) -> list[tuple[str, str]]:
+        path = self.root / "signoff" / "pending"
+        try:
+            lines = path.read_text().splitlines()
+        except FileNotFoundError:
+            raise DataError(f"{path}: no such file") from None
+        rows = []
+        for line in lines:
+            if not line.strip() or line.startswith("#"):
+                continue
+            key, _, reason = line.strip().partition(" ")
+            rows.append((key, reason.strip()))
+        return rows
+
+    def by_corner(self, configuration: Configuration, row: str) -> dict[str, list[float]]:
+        values: dict[str, list[float]] = {}
+        for value in configuration.values(row):
+            values.setdefault(corner_of(value.where), []).append(value.value)
+        return values
+
+    def source(self, configuration: Configuration, row: str) -> str:
+        """Whether a row's figure comes from the extracted core, a drawn cell or schematics."""
+        definition = read_rows(self.root, configuration.name)[row]
+        bench = definition["figure"].partition(".")[0]
+        cells = configuration.cells(configuration.runs(bench)[0].path)
+        extracted = sorted(cell for cell, kind in cells.items()
+                           if kind == "extracted" and cell in DRAWN)
+        if set(DRAWN) <= set(extracted):
+            return "extracted core"
+        if extracted:
+            return "extracted " + " and ".join(extracted)
+        return "schematic"
+
+
+class Plots:
+    """Small PNG plots beside the datasheet, each checked against the size limit."""
+
+    def __init__(self, folder: Path, prefix: str):
+        import matplotlib
+
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as pyplot
+
+        self.pyplot = pyplot
+        self.folder = Path(folder)
+        self.prefix = prefix
+        self.written: list[Path] = []
+
+    def figure(self, rows: int = 1, columns: int = 1, height: float = PLOT_HEIGHT):
+        return self.pyplot.subplots(rows, columns, figsize=(PLOT_WIDTH, height),
+                                    squeeze=False)
+
+    def save(self, figure, name: str) -> str:
+        path = self.folder / f"{self.prefix}{name}.png"
+        figure.tight_layout()
+        figure.savefig(path, dpi=PLOT_DPI, metadata={"Software": None})
+        self.pyplot.close(figure)
+        size = path.stat().st_size
+        if size > PLOT_LIMIT:
+            raise DataError(f"{path}: {size} bytes, over the {PLOT_LIMIT} byte limit")
+        self.written.append(path)
+        return path.name
+
+
+class Datasheet:
+    def __init__(self, run: Run, plots: Plots):
+        self.run = run
+        self.plots = plots
+        self.parts: list[str] = []
+
+    def add(self, text: str = ""):
+        self.parts.append(text)
+
+    def table(self, header: list[str], rows: list[list[str]]):
+        self.add("| " + " | ".join(header) + " |")
+        self.add("|" + "---|" * len(header))
+        for row in rows:
+            self.add("| " + " | ".join(row) + " |")
+        self.add()
+
+    def text(self) -> str:
+        return "\n".join(self.parts).rstrip() + "\n"
+
+
+def read_rows(root: Path, configuration: str) -> dict[str, dict]:
+    """The [[spec]] rows of a configuration and of the files it includes."""
+    import tomllib
+
+    rows: dict[str, dict] = {}
+    path = root / "signoff" / f"{configuration}.toml"
+    seen = set()
+    while path is not None:
+        if path in seen:
+            raise DataError(f"{path}: included twice")
+        seen.add(path)
+        try:
+            document = tomllib.loads(path.read_text())
+        except FileNotFoundError:
+            raise DataError(f"{path}: no such file") from None
+        except tomllib.TOMLDecodeError as error:
+            raise DataError(f"{path}: {error}") from None
+        for row in document.get("spec", []):
+            rows[row["name"]] = row
+        include = document.get("include")
+        path = root / include if include else None
+    return rows
+
+
+def limit_text(row: dict) -> str:
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    raise DataError(f"row {row['name']} has no limit")
+
+
+def spread_text(values: list[float], row: dict, digits: int = 3) -> str:
+    """One value, or the mean, sigma and worst of a row's samples at one corner."""
+    if len(values) == 1:
+        return number(values[0], digits)
+    array = np.asarray(values)
+    if "max" in row and "min" not in row:
+        worst = array.max()
+    elif "min" in row and "max" not in row:
+        worst = array.min()
+    else:
+        return f"{number(array.min(), digits)} to {number(array.max(), digits)}"
+    return (f"{number(array.mean(), digits)} ± {number(array.std(ddof=1), 2)}, "
+            f"worst {number(worst, digits)}")
+
+
+BLOCK_DIAGRAM = """\
+```
+ IREF 25 uA
+     |
+ +---v------------+ IARR, PC +-----------------+
+ | bias_reference |--------->| multibias_array |
+ +---+-----+----+-+          +--------+--------+
+     |VCD  |VPC |VNC                  | VB0..VB4        shared lines, to every channel
+ ====|=====|====|=====================|=================================================
+     |     |    |                     |                  one channel
+     |     |    |              +------v------+
+     +-----|----|------------->| channel_dac |<--------- B[4:0]
+           |    |              +------+------+
+           |    |                     | IDAC (sink, 0 to 24.2 uA)
+           |    |             +-------v-------+
+           +----+------------>| output_driver |--- ELEC ---+--- 9.88 kOhm --- VMID
+                              +---^-------^---+            |
+                        CATH_H    |       | ANOD_H  +------+-------+
+                                  |       |         | short_switch |--- VMID
+                            +-----+-------+--+      +------^-------+
+ CATH, ANOD, SHORT -------->| level_shifter x3|-------------+ SHORT_H
+                            +-----------------+
+```"""
+
+PINS = [
+    ["VDD", "supply", "1.62 to 1.98 V", "core supply"],
+    ["VDDH", "supply", "3.0 to 3.6 V", "driver supply"],
+    ["VSS", "supply", "0 V", "ground of the driver, level shifters and shorting switch"],
+    ["VSSA", "supply", "0 V", "quiet return of the channel units and the generator diodes"],
+    ["IREF", "input", "about 0.8 V", "25 uA reference, sourced from VDD"],
+    ["VMID", "input", "VDDH/2", "return electrode"],
+    ["ELEC", "output", "0.45 V to VDDH - 0.45 V", "electrode"],
+    ["B0 to B4", "input", "core logic", "code, gated by the sequencer"],
+    ["CATH, ANOD, SHORT", "input", "core logic", "phase enables, at most one high"],
+    ["VB0 to VB4, VCD, VPC, VNC", "output", "bias", "shared lines to the further channels"],
+]
+
+
+def header(sheet: Datasheet):
+    run = sheet.run
+    sheet.add("# DERSA datasheet")
+    sheet.add()
+    sheet.add(f"Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of "
+              f"`.ci/run` on a clean clone of commit {run.commit}. Every figure below comes "
+              f"from that run unless its line names another. Change the generator, never "
+              f"this file.")
+    sheet.add()
+    sheet.add("DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes "
+              "of a cortical visual prosthesis. It drives 3.125 uA steps up to 96.875 uA into "
+              "each electrode in both phases. A multibias generator, shared by every channel "
+              "of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at "
+              "which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and "
+              "12.5 uA. Each channel holds those five units with their gate switches, one "
+              "cascode, a driver whose cascoded 1:4 mirrors source the anodic phase and sink "
+              "the cathodic phase, and a shorting switch. A pulse sequencer orders the "
+              "cathodic, interphase, anodic and short phases. There is no trim, so every "
+              "figure is untrimmed.")
+    sheet.add()
+    sheet.add(BLOCK_DIAGRAM)
+    sheet.add()
+    verdicts = ", ".join(f"{configuration.name} {configuration.verdict}"
+                         for configuration in (run.dersa, run.array, run.tile))
+    sheet.add(f"Sign-off verdicts of that run: {verdicts}. Items still open are listed under "
+              f"Open items.")
+    sheet.add()
+
+
+def pins(sheet: Datasheet):
+    sheet.add("## Pins")
+    sheet.add()
+    sheet.table(["pin", "direction", "level", "function"], PINS)
+    sheet.add("The shared lines are brought out because one generator serves every channel. "
+              "In the benches each carries the gates of 1023 further channels and 2 pF of "
+              "line (estimated).")
+    sheet.add()
+
+
+def conditions(sheet: Datasheet):
+    sheet.add("## Operating conditions")
+    sheet.add()
+    sheet.table(["condition", "value"], [
+        ["core supply VDD", "1.62 to 1.98 V"],
+        ["driver supply VDDH", "3.0 to 3.6 V"],
+        ["temperature", "0 to 70 C"],
+        ["reference IREF", "25 uA"],
+        ["load", "9.88 kOhm to VMID = VDDH/2, 2 pF of pad"],
+        ["sequencer clock", "1 MHz"],
+    ])
+    sheet.add("Every figure is given at the three corners below. Mismatch figures use the "
+              "kit's statistical models with the sign-off tool's fixed seeds.")
+    sheet.add()
+    sheet.table(["corner", "process, temperature, supplies"],
+                [[corner, CORNER_TEXT[corner]] for corner in CORNERS])
+
+
+def pulse(sheet: Datasheet):
+    run = sheet.run
+    rows = read_rows(run.root, "dersa")
+    sheet.add("## Biphasic pulse")
+    sheet.add()
+    sheet.add("The whole circuit runs with the pulse sequencer co-simulated (Icarus through "
+              "ngspice's d_cosim), its outputs reaching the analog cells through the kit's "
+              "sky130_fd_sc_hd__buf_2. The pulse is code 21 with widths of 10, 5, 10 and "
+              "10 cycles at 1 MHz (cathodic, interphase, anodic, short). The charge error is "
+              "each phase's charge against code times 3.125 uA times its width, and the "
+              "imbalance is anodic minus cathodic charge.")
+    sheet.add()
+    table = []
+    for corner in CORNERS:
+        folder = run.dersa.run("pulse", corner)
+        printed = run.dersa.printed(folder, "cathodic_error_pct", "anodic_error_pct",
+                                    "imbalance_pc", "cathodic_peak_ua", "cathodic_settled_ua",
+                                    "anodic_peak_ua", "anodic_settled_ua")
+        table.append([corner, number(printed["cathodic_error_pct"]),
+                      number(printed["anodic_error_pct"]), number(printed["imbalance_pc"]),
+                      f"{number(printed['cathodic_settled_ua'])} "
+                      f"({number(printed['cathodic_peak_ua'])})",
+                      f"{number(printed['anodic_settled_ua'])} "
+                      f"({number(printed['anodic_peak_ua'])})"])
+    sheet.table(["corner", "cathodic charge error, %", "anodic charge error, %",
+                 "imbalance, pC", "cathodic current, uA (turn-on peak)",
+                 "anodic current, uA (turn-on peak)"], table)
+    sheet.add(f"The specification's limit on the worse charge error is "
+              f"{limit_text(rows['function'])} at every corner. The turn-on peak lasts about "
+              f"200 ns. It comes from the gate charge that the output mirror units give up "
+              f"when they leave triode at turn-on, as the design note \"Output current "
+              f"overshoot at phase turn-on\" describes.")
+    sheet.add()
+
+    folder = run.dersa.run("pulse", "tt")
+    time, current, cathodic, anodic, short = run.dersa.table(
+        folder, "pulse.dat", "time", "i_elec", "cath", "anod", "short")
+    figure, axes = sheet.plots.figure(2, 1, height=4.0)
+    top, bottom = axes[0][0], axes[1][0]
+    top.plot(time * 1e6, current * 1e6, color="black", linewidth=1)
+    top.set_ylabel("ELEC current, uA")
+    top.grid(True, linewidth=0.3)
+    for offset, (name, level) in enumerate((("CATH", cathodic), ("ANOD", anodic),
+                                            ("SHORT", short))):
+        bottom.plot(time * 1e6, level / max(level.max(), 1e-3) + 1.5 * offset, linewidth=1,
+                    label=name)
+    bottom.set_yticks([0.5, 2.0, 3.5], ["CATH", "ANOD", "SHORT"])
+    bottom.set_xlabel("time, us")
+    for axis in (top, bottom):
+        axis.set_xlim(time[0] * 1e6, time[-1] * 1e6)
+    name = sheet.plots.save(figure, "pulse")
+    sheet.add(f"![Co-simulated pulse at tt, code 21](datasheet/{name})")
+    sheet.add()
+    sheet.add("Electrode current of the co-simulated pulse at tt, with the phase enables at "
+              "the cell inputs. Cathodic current is negative.")
+    sheet.add()
+
+
+def settling(sheet: Datasheet):
+    run = sheet.run
+    rows = read_rows(run.root, "dersa")
+    folder = run.dersa.run("settle", "slow_cold")
+    printed = run.dersa.printed(folder, "cath_ns", "anod_ns", "time_ns")
+    sheet.add("## Settling")
+    sheet.add()
+    sheet.add(f"The bits step from 0 to 31 on the same edge as a phase enable, so the drawn "
+              f"cells move during the measured step. Settling runs from the 50% point of the "
+              f"enable to the last time the current leaves a 1 LSB band around its final "
+              f"value. At slow_cold the cathodic step settles in "
+              f"{number(printed['cath_ns'])} ns and the anodic step in "
+              f"{number(printed['anod_ns'])} ns ({run.source(run.dersa, 'settling')}), "
+              f"against the specification's {limit_text(rows['settling'])}.")
+    sheet.add()
+    time, current, cathodic, anodic = run.dersa.table(folder, "settle.dat", "time", "i_elec",
+                                                      "cath", "anod")
+    figure, axes = sheet.plots.figure(1, 2)
+    for axis, level, title in ((axes[0][0], cathodic, "cathodic step"),
+                               (axes[0][1], anodic, "anodic step")):
+        rise = time[np.argmax(level > level.max() / 2)]
+        keep = (time >= rise - 0.2e-6) & (time <= rise + 1.5e-6)
+        final = current[keep][-1]
+        axis.plot((time[keep] - rise) * 1e9, current[keep] * 1e6, color="black",
+                  linewidth=1)
+        for edge in (-1, 1):
+            axis.axhline((final + edge * LSB) * 1e6, color="gray", linewidth=0.6,
+                         linestyle="--")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time from enable, ns")
+        axis.grid(True, linewidth=0.3)
+    axes[0][0].set_ylabel("ELEC current, uA")
+    name = sheet.plots.save(figure, "settling")
+    sheet.add(f"![Full-scale step at slow_cold](datasheet/{name})")
+    sheet.add()
+    sheet.add("Full-scale steps at slow_cold, with the 1 LSB band around the final current "
+              "dashed.")
+    sheet.add()
+
+
+def charge_balance(sheet: Datasheet):
+    run = sheet.run
+    rows = read_rows(run.root, "dersa")
+    values = run.by_corner(run.dersa, "charge_balance")
+    sheet.add("## Charge balance")
+    sheet.add()
+    sheet.add(f"A full-scale pulse with 20 us phases and 5 us of interphase is integrated at "
+              f"the electrode over each phase, edges included, before the short. The "
+              f"imbalance is the magnitude of anodic minus cathodic charge, against the "
+              f"specification's {limit_text(rows['charge_balance'])} at every corner with "
+              f"mismatch ({run.source(run.dersa, 'charge_balance')}). A phase carries "
+              f"about 1,940 pC, so the limit is 4.85% of it.")
+    sheet.add()
+    table = []
+    for corner in CORNERS:
+        if corner not in values:
+            raise DataError(f"charge_balance has no value at {corner}")
+        samples = np.asarray(values[corner])
+        table.append([corner, str(samples.size), number(samples.mean()),
+                      number(samples.std(ddof=1), 2), number(samples.max())])
+    sheet.table(["corner", "samples", "mean, pC", "sigma, pC", "worst, pC"], table)
+
+    figure, axes = sheet.plots.figure()
+    axis = axes[0][0]
+    for position, corner in enumerate(CORNERS):
+        samples = np.asarray(values[corner])
+        spread = np.linspace(-0.15, 0.15, samples.size)
+        axis.plot(position + spread, samples, "o", markersize=3, color="black")
+    axis.axhline(rows["charge_balance"]["max"], color="gray", linestyle="--", linewidth=0.8)
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set_ylabel("imbalance, pC")
+    axis.set_ylim(0, rows["charge_balance"]["max"] * 1.1)
+    axis.grid(True, axis="y", linewidth=0.3)
+    name = sheet.plots.save(figure, "charge")
+    sheet.add(f"![Charge imbalance of every sample](datasheet/{name})")
+    sheet.add()
+    sheet.add("Imbalance of every mismatch sample at each corner, with the limit dashed.")
+    sheet.add()
+
+
+def power(sheet: Datasheet):
+    run = sheet.run
+    rows = read_rows(run.root, "dersa")
+    folder = run.dersa.run("power", "tt")
+    printed = run.dersa.printed(folder, "cathodic_w", "anodic_w", "total_uw")
+    idle = run.dersa.printed(run.dersa.run("idle", "fast_hot"), "core_a", "driver_a",
+                             "channel_na")
+    sheet.add("## Power and idle current")
+    sheet.add()
+    sheet.add("Power is drawn from both supplies by the generator and one channel at code 31, "
+              "with the reference source hung from VDD. Idle current is one channel's own "
+              "supply current after 20 us of idle, taken from a transient.")
+    sheet.add()
+    sheet.table(["figure", "corner", "value", "limit"], [
+        ["power, cathodic phase", "tt", f"{number(printed['cathodic_w'] * 1e6)} uW", ""],
+        ["power, anodic phase", "tt", f"{number(printed['anodic_w'] * 1e6)} uW",
+         limit_text(rows["power"])],
+        ["idle channel, VDD", "fast_hot", f"{number(idle['core_a'] * 1e9)} nA", ""],
+        ["idle channel, VDDH", "fast_hot", f"{number(idle['driver_a'] * 1e9)} nA", ""],
+        ["idle channel, both supplies", "fast_hot", f"{number(idle['channel_na'])} nA",
+         f"{limit_text(rows['idle_current'])} (stretch)"],
+    ])
+    sheet.add("In an array the generator's share is paid once, and every idle channel adds "
+              "only its leakage.")
+    sheet.add()
+
+
+def layout(sheet: Datasheet):
+    run = sheet.run
+    sheet.add("## Layout")
+    sheet.add()
+    table = []
+    for configuration, cell, picture in ((run.array, "multibias_array", "multibias_array.png"),
+                                         (run.tile, "channel_dac", "channel_dac.png")):
+        area = configuration.figure(f"{cell}.area_um2")
+        wiring = configuration.figure(f"{cell}.wiring_fF")
+        table.append([cell, f"{area:,.0f} um2", f"{number(wiring)} fF", configuration.verdict,
+                      f"![{cell}]({picture})"])
+    sheet.table(["cell", "area", "extracted wiring capacitance", "sign-off", "picture"], table)
+    sheet.add("Both cells are drawn by Magic Tcl scripts, pass Magic's and the kit's KLayout "
+              "DRC, match their schematics in netgen and are simulated as their extractions "
+              "in every whole-circuit row. The other cells are simulated as schematics with "
+              "estimated wire loads.")
+    sheet.add()
+
+
+def open_items(sheet: Datasheet):
+    sheet.add("## Open items")
+    sheet.add()
+    if not sheet.run.pending:
+        sheet.add("Nothing is open.")
+        sheet.add()
+        return
+    sheet.add("These items of `signoff/pending` were open at the datasheet's run. Keys with "
+              "colons are judged by the sign-off tool, the others are the project's own.")
+    sheet.add()
+    sheet.table(["item", "state"], [[f"`{key}`", reason] for key, reason in sheet.run.pending])
+
+
+SEQUENCER_PORTS = [
+    ["clk", "in", "1", "1 MHz, so every width is in microseconds"],
+    ["rst_n", "in", "1", "asynchronous power-on reset, active low; outputs as in IDLE"],
+    ["start", "in", "1", "request for one pulse, sampled on the clock"],
+    ["abort", "in", "1", "ends the pulse with balanced charge, sampled on the clock"],
+    ["code", "in", "5", "amplitude, sampled at the start"],
+    ["cathodic_width, interphase_width, anodic_width, short_width", "in", "8 each",
+     "cycles, sampled at the start"],
+    ["bits", "out", "5", "code from SETUP to the end of ANODIC, else 0"],
+    ["cathodic, anodic, short", "out", "1 each", "phase enables, never two at once"],
+    ["busy", "out", "1", "high from the start to the end of the short phase"],
+    ["refused", "out", "1", "one-cycle pulse when a start is refused"],
+]
+
+
+def single_run(configuration: Configuration, bench: str):
+    runs = configuration.runs(bench)
+    if len(runs) != 1:
+        raise DataError(f"{configuration.name}: bench {bench} has {len(runs)} runs, "
+                        f"expected one")
+    return runs[0].path
+
+
+def sequencer(sheet: Datasheet):
+    run = sheet.run
+    rows = read_rows(run.root, "dersa")
+    logic = run.dersa.printed(single_run(run.dersa, "logic"), "failures", "reset_unknowns",
+                              "lint_warnings", "checks")
+    flow = run.dersa.printed(single_run(run.dersa, "flow"), "violations", "setup_slack_ns",
+                             "hold_slack_ns", "setup_slack_slow_ns", "setup_slack_fast_ns",
+                             "hold_slack_slow_ns", "hold_slack_fast_ns", "die_width_um",
+                             "die_height_um", "cells")
+    sheet.add("## Pulse sequencer")
+    sheet.add()
+    sheet.add("The sequencer (`rtl/pulse_sequencer.sv`) runs at 1 MHz. A start runs SETUP "
+              "(4 cycles, bits driven, short open), CATHODIC, INTERPHASE, ANODIC and SHORT for "
+              "their programmed widths, then IDLE, where the electrode stays shorted and the "
+              "bits are 0. A zero interphase or short width skips that phase.")
+    sheet.add()
+    sheet.table(["port", "direction", "width", "function"], SEQUENCER_PORTS)
+    sheet.add("A start is refused when the cathodic and anodic widths differ or either is "
+              "zero, because one cycle at full scale (96.9 pC) exceeds the charge-balance "
+              "limit, and when it arrives while busy. An abort after n cycles of CATHODIC "
+              "moves to ANODIC for exactly n cycles, then SHORT. An abort in INTERPHASE "
+              "starts ANODIC at once, one in SETUP returns to IDLE, and one in ANODIC or SHORT "
+              "changes nothing. rst_n is for power-on only.")
+    sheet.add()
+    sheet.add(f"The self-checking testbench, with Verilator's lint, made "
+              f"{int(logic['checks']):,} checks and gave {int(logic['failures'])} failures "
+              f"({int(logic['lint_warnings'])} lint warnings among them) and "
+              f"{int(logic['reset_unknowns'])} unknown output bits after reset (RTL in "
+              f"Icarus; limits {limit_text(rows['logic_bench'])} and "
+              f"{limit_text(rows['logic_reset'])}). The lint waives only Verilator's warning "
+              f"that the port names abort and short are C++ words.")
+    sheet.add()
+    sheet.add(f"The stock OpenROAD flow on sky130hd places and routes the sequencer in "
+              f"{number(flow['die_width_um'])} um by {number(flow['die_height_um'])} um with "
+              f"{int(flow['cells'])} cells, fill and taps excluded. With a 5% derate on cells "
+              f"and nets, read on the final database with one corner loaded at a time:")
+    sheet.add()
+    sheet.table(["figure", "slow (ss, -40 C, 1.60 V)", "fast (ff, -40 C, 1.95 V)", "limit"], [
+        ["setup slack", f"{number(flow['setup_slack_slow_ns'])} ns",
+         f"{number(flow['setup_slack_fast_ns'])} ns", limit_text(rows["flow_setup"])],
+        ["hold slack", f"{number(flow['hold_slack_slow_ns'])} ns",
+         f"{number(flow['hold_slack_fast_ns'])} ns", limit_text(rows["flow_hold"])],
+    ])
+    sheet.add(f"Routing DRC and antenna violations: {int(flow['violations'])}, against "
+              f"{limit_text(rows['flow_violations'])}.")
+    sheet.add()
+
+
+# parameter, configuration, row, condition
+CHARACTERISTICS = [
+    ("full-scale current, anodic", "dersa", "fullscale_anodic", "code 31"),
+    ("full-scale current, cathodic", "dersa", "fullscale_cathodic", "code 31"),
+    ("channel DAC sink current", "channel_dac", "dac_fullscale", "code 31, IDAC at 1.75 V"),
+    ("generator bit-weight error", "multibias_array", "bit_weight_error",
+     "worst bit, against its binary share of IARR"),
+    ("charge imbalance", "dersa", "charge_balance", "code 31, 20 us phases, 10 samples"),
+    ("charge imbalance on a shared return", "dersa", "charge_shared_return",
+     "as above, VSS on 0.45 Ohm shared with 99 channels"),
+    ("charge error of a co-simulated pulse", "dersa", "function", "code 21, worse phase"),
+    ("settling of a full-scale step", "dersa", "settling", "to 1 LSB, worse phase"),
+    ("power, both supplies", "dersa", "power", "code 31, worse phase"),
+    ("idle channel current", "dersa", "idle_current", "both supplies (stretch)"),
+    ("least saturation margin", "dersa", "headroom", "vds - vdsat, codes 15, 16, 31"),
+    ("driver anodic-to-cathodic ratio error", "dersa", "driver_ratio",
+     "sigma of 30 samples"),
+    ("shorting switch on-resistance", "dersa", "short_resistance", "ELEC at VMID"),
+    ("level shifter delay", "dersa", "level_shift_delay", "worse edge, one phase switch"),
+    ("model against transistors", "dersa", "model_agreement", "largest error, 32 codes"),
+]
+
+
+def characteristics(sheet: Datasheet):
+    run = sheet.run
+    configurations = {"dersa": run.dersa, "multibias_array": run.array,
+                      "channel_dac": run.tile}
+    rows = {name: read_rows(run.root, name) for name in configurations}
+    sheet.add("## Electrical characteristics")
+    sheet.add()
+    sheet.add("Where a row has mismatch samples, a cell gives their mean, sigma and worst "
+              "value. A dash marks a corner at which the row is not run. The column from "
+              "says whether the figure comes from the extracted core (both drawn cells "
+              "extracted, every other cell as its schematic), an extracted cell alone, or "
+              "the schematic.")
+    sheet.add()
+    table = []
+    for label, name, row, condition in CHARACTERISTICS:
+        configuration = configurations[name]
+        definition = rows[name][row]
+        values = run.by_corner(configuration, row)
+        cells = [spread_text(values[corner], definition) if corner in values else "-"
+                 for corner in CORNERS]
+        source = run.source(configuration, row)
+        unit = definition.get("unit", "")
+        table.append([label, condition, *cells, limit_text(definition), source] if not unit
+                     else [f"{label}, {unit}", condition, *cells, limit_text(definition),
+                           source])
+    sheet.table(["parameter", "condition", *CORNERS, "limit", "from"], table)
+
+
+# recorded outside CI by make array-record: the worst corner of each start, in pC at the
+# electrode of a full-scale channel, over the first 19 us after the start and its whole loss
+ARRAY_RECORD = ("`make array-record` with the array bench of commit 8ba90f8 (fast_hot bit "
+                "runs on commit 5c53b46), outside CI")
+LOSS_PER_START = [
+    ("bit 0", 0.206, 0.237),
+    ("bit 1", 0.247, 0.260),
+    ("bit 2", 0.279, 0.288),
+    ("bit 3", 0.313, 0.329),
+    ("bit 4", 0.358, 0.389),
+    ("code 31", 1.238, 1.337),
+]
+
+
+def array_use(sheet: Datasheet):
+    run = sheet.run
+    rows = read_rows(run.root, "dersa")
+    starts = run.by_corner(run.dersa, "array_starts")
+    dips = run.by_corner(run.dersa, "array_vb_dip")
+    far = run.by_corner(run.dersa, "array_far_tile")
+    shared = run.by_corner(run.dersa, "charge_shared_return")
+    counts = {run.dersa.printed(folder.path, "start_count")["start_count"]
+              for folder in run.dersa.runs("array")}
+    if len(counts) != 1:
+        raise DataError(f"array runs started {sorted(counts)} channels, expected one count")
+    count = int(counts.pop())
+
+    sheet.add("## Array use")
+    sheet.add()
+    sheet.add("One generator serves every channel of an array through the shared lines. A "
+              "start charges the enabled unit gates of the starting channel from the VB lines, "
+              "and every unit on a line then loses the same charge while the generator diode "
+              "replaces it, whatever the line capacitance. The loss of a pulsing channel is "
+              "therefore set by the number of starts that fall within its phase.")
+    sheet.add()
+    sheet.add(f"**Start rule.** At most {count} channels may start in any window as long as "
+              f"the longest phase in use, and never shorter than 20 us. Nothing on chip "
+              f"enforces the rule, so the system's scheduler must.")
+    sheet.add()
+    sheet.table(["figure", *CORNERS, "limit"], [
+        [f"charge lost by a full-scale channel in its 20 us cathodic phase, {count} "
+         f"whole-channel starts on one edge, pC",
+         *[number(max(starts[corner])) if corner in starts else "-" for corner in CORNERS],
+         limit_text(rows["array_starts"])],
+        ["least dip of the VB lines in the same runs, mV",
+         *[number(min(dips[corner])) if corner in dips else "-" for corner in CORNERS],
+         limit_text(rows["array_vb_dip"])],
+    ])
+    sheet.add(f"The loss per start at lower codes follows from the table below, "
+              f"{ARRAY_RECORD}. Each bit was started alone in eight channels in a 100 us "
+              f"phase, and each figure is the worst corner.")
+    sheet.add()
+    sheet.table(["start", "first 19 us, pC", "whole loss, pC"],
+                [[name, f"{early:.3f}", f"{whole:.3f}"] for name, early, whole in
+                 LOSS_PER_START])
+    sheet.add(f"**VSSA strap.** Every active channel returns its DAC current on VSSA, and "
+              f"full scale falls as a channel's VSSA rises above the generator diodes' "
+              f"sources. The resistance from any tile to those sources must be at most "
+              f"20 mOhm for phases up to 100 us, and its product with the longest phase in "
+              f"use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal "
+              f"across the array. A channel at the far end of 20 mOhm with 1023 further "
+              f"full-scale channels on the strap keeps a cathodic full scale of "
+              f"{number(min(far['slow_cold']))} uA at slow_cold, against "
+              f"{limit_text(rows['array_far_tile'])}.")
+    sheet.add()
+    sheet.add("**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS "
+              "rise in its cathodic phase adds cathodic charge (3.5 to 3.8 pC per mV in nominal "
+              "runs of the shared-return bench on commit 7d75919, outside CI). A "
+              "channel's VSS may rise at most 6 mV above the generator's ground in its "
+              "cathodic phase, from every cause. With the channel's VSS on 0.45 Ohm of return "
+              "shared with 99 further full-scale channels (about 5.5 mV), the worst "
+              "imbalance of 10 mismatch samples is "
+              + ", ".join(f"{number(max(shared[corner]))} pC at {corner}"
+                          for corner in CORNERS if corner in shared)
+              + f", against {limit_text(rows['charge_shared_return'])}.")
+    sheet.add()
+    sheet.add("**Row ends.** The first tile of a row has no cascode beside its bit 0 unit, so "
+              "every row of channel_dac tiles starts and ends with a dummy tile whose bits are "
+              "tied to VSS.")
+    sheet.add()
+
+
+SECTIONS = (header, pins, conditions, characteristics, pulse, settling, charge_balance,
+            power, sequencer, array_use, layout, open_items)
+
+
+def write(root: Path, output: Path) -> list[Path]:
+    run = Run(root)
+    folder = output.parent / output.stem
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.png"):
+        old.unlink()
+    sheet = Datasheet(run, Plots(folder, ""))
+    for section in SECTIONS:
+        section(sheet)
+    output.write_text(sheet.text())
+    return [output, *sheet.plots.written]
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m dersa.datasheet")
+    parser.add_argument("--run", type=Path, default=Path("."),
+                        help="clean checkout in which .ci/run has finished")
+    parser.add_argument("--output", type=Path, default=Path("doc/datasheet.md"))
+    options = parser.parse_args(argv)
+    try:
+        written = write(options.run.resolve(), options.output)
+    except (DataError, ValueError) as error:
+        print(f"dersa.datasheet: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+def linearity_samples(run: Run) -> list[tuple[np.ndarray, np.ndarray]]:
+    """Anodic and cathodic currents by code of every linearity sample."""
+    sweeps = []
+    for folder in run.dersa.samples("linearity", "slow_cold"):
+        code, anodic, cathodic = run.dersa.table(folder, "linearity.dat", "code", "anodic",
+                                                 "cathodic")
+        order = np.argsort(code)
+        if not np.array_equal(code[order], np.arange(32)):
+            raise DataError(f"{folder}: linearity.dat does not hold codes 0 to 31 once each")
+        sweeps.append((anodic[order], -cathodic[order]))
+    return sweeps
