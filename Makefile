@@ -62,7 +62,7 @@ $(FLOW_GDS):
 
 # python packages that the benches' post scripts and the tests import
 deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 test: deps netlists layout rtl pending pytest signoff
 

@@ -92,6 +92,25 @@ The generator's 63 PMOS units and one dummy form an 8 x 8 common-centroid core i
 
 The shared lines are brought out because one generator serves every channel of an array. In the benches they carry the gates of 1023 further channels and an estimated 2 pF of line each.
 
+## Model
+
+`dersa/model.py` predicts the electrode current of every code in both phases from block runs of the same corner:
+
+I(code, phase) = G(phase, Idac) x Idac / (1 + 9.88 kOhm / Rout(phase, Idac)), with Idac = I0 + sum over the enabled bits of (Ik - I0)
+
+I0 is the DAC's current at code 0 and Ik its current with bit k alone. Each Ik is taken at the summing node's real voltage, which the whole code's current sets, so Idac is solved by iteration. The second factor is the share of the driver's current that its output resistance loses when the load moves ELEC away from VMID.
+
+The bench `model` (`python3 -m dersa.model_bench`) runs four decks through the sign-off header and netlist at its corner:
+
+| deck | circuit | gives |
+|---|---|---|
+| `benches/model_bits.sp` | generator and channel_dac, IDAC held by the driver's input diode, each bit alone with an ideal sink on the summing node swept from 0 to 26 uA | Ik against the total DAC current |
+| `benches/model_driver.sp` | generator and output_driver on an ideal input current, ELEC at VMID, then swung by up to 1.2 V | G and Rout of each phase against the input current |
+| `benches/model_mismatch.sp` | 100 instances each of the channel unit and the generator diode at every VB line, of the generator's PMOS unit and of the driver's PMOS and NMOS mirror units, each held at its full-scale operating point, with the kit's mismatch on and a fixed seed | the relative current sigma of each device |
+| `benches/model_sweep.sp` | the whole of dersa, 32 codes in both phases | the transistor currents that the model is judged against |
+
+No parameter comes from the last deck. The bench prints `error_lsb`, the largest magnitude of model minus transistors over the 32 codes and both phases in units of 3.125 uA, each bit's error against its binary share of 25 uA in %, G at codes 1 and 31 and Rout at codes 16 and 31 in each phase, and the measured sigmas. The yield estimate draws 2000 channels (seed 20261): each bit takes the mean of its PMOS branch over the 32 input units, the channel unit over its generator diode, and each phase's gain its mirror units over their input unit. `dnl_yield` is the share of draws whose DNL, with the endpoint LSB, is within 1 LSB in both phases, printed with the median, 95th percentile and worst DNL. The bench also writes `model_transfer.dat` and `model_dnl.dat` into its run folder for the datasheet. A failed simulation, an error line in a log or a file that cannot be read ends the bench with a non-zero exit status. It takes about 2.5 minutes a corner on one core.
+
 ## Sequencer
 
 `rtl/pulse_sequencer.sv` runs at 1 MHz, so every width is in microseconds. A start runs SETUP (4 cycles, bits driven, short open), CATHODIC, INTERPHASE, ANODIC and SHORT, then IDLE, where the electrode stays shorted and the bits are 0. A start with unequal or zero cathodic and anodic widths, or one that arrives while busy, is refused. An abort after n cycles of the cathodic phase moves to an anodic phase of exactly n cycles, then SHORT. An abort in INTERPHASE starts the anodic phase at once, and one in SETUP returns to IDLE. rst_n is for power-on only and leaves the outputs as in IDLE.
@@ -237,6 +256,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 |---|---|---|---|
 | `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught |
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
+| `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | not in that run; by hand with `signoff sim` of the model bench on a patched copy, 7.79 to 7.93 LSB at the three corners |
 | `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | not in that run; by hand with `signoff sim` on a patched clean clone of commit 260cb14, 18 failures against 0 unpatched |
 | `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | not in that run; caught at every corner by `signoff run` of a configuration holding only the array benches, their rows and this fault, on commit 9974087 (least dip 0.0014 to 0.0030 mV) |
 
@@ -277,7 +297,7 @@ The planted circuit fault reran fullscale at three corners (35 s). The two drawn
 | layout | Magic Tcl scripts of the drawn cells |
 | flow | OpenROAD flow configuration, constraints and the final database's checks |
 | benches | ngspice decks and their includes |
-| dersa | Python package: measurements that the benches use, layout pictures |
+| dersa | Python package: measurements that the benches use, the model and its bench, the datasheet writer, layout pictures |
 | signoff | configuration, the locked limits copy, open items |
 | tests | pytest, with cases/ and the planted faults in faults/ |
 | doc | design review, corner crossings, design notes and layout pictures |
