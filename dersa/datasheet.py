@@ -689,8 +689,165 @@ def array_use(sheet: Datasheet):
     sheet.add()
 
 
-SECTIONS = (header, pins, conditions, characteristics, pulse, settling, charge_balance,
-            power, sequencer, array_use, layout, open_items)
+def linearity_samples(run: Run) -> list[tuple[np.ndarray, np.ndarray]]:
+    """Anodic and cathodic currents by code of every linearity sample."""
+    sweeps = []
+    for folder in run.dersa.samples("linearity", "slow_cold"):
+        code, anodic, cathodic = run.dersa.table(folder, "linearity.dat", "code", "anodic",
+                                                 "cathodic")
+        order = np.argsort(code)
+        if not np.array_equal(code[order], np.arange(32)):
+            raise DataError(f"{folder}: linearity.dat does not hold codes 0 to 31 once each")
+        sweeps.append((anodic[order], -cathodic[order]))
+    return sweeps
+
+
+MODEL_TABLE = [
+    ("model against transistors, largest error", "error_lsb", "LSB"),
+    ("bit 0 error against 0.78125 uA", "bit0_error_pct", "%"),
+    ("bit 1 error against 1.5625 uA", "bit1_error_pct", "%"),
+    ("bit 2 error against 3.125 uA", "bit2_error_pct", "%"),
+    ("bit 3 error against 6.25 uA", "bit3_error_pct", "%"),
+    ("bit 4 error against 12.5 uA", "bit4_error_pct", "%"),
+    ("driver gain G, anodic, code 31", "anodic_gain_code31", ""),
+    ("driver gain G, cathodic, code 31", "cathodic_gain_code31", ""),
+    ("output resistance Rout, anodic, code 31", "anodic_rout_code31_mohm", "MOhm"),
+    ("output resistance Rout, cathodic, code 31", "cathodic_rout_code31_mohm", "MOhm"),
+    ("share of 2000 draws with DNL within 1 LSB", "dnl_yield", ""),
+    ("predicted DNL, median", "dnl_median_lsb", "LSB"),
+    ("predicted DNL, 95th percentile", "dnl_p95_lsb", "LSB"),
+    ("predicted DNL, worst of 2000", "dnl_worst_lsb", "LSB"),
+]
+
+
+def linearity(sheet: Datasheet):
+    run = sheet.run
+    rows = read_rows(run.root, "dersa")
+    model = {corner: run.dersa.printed(run.dersa.run("model", corner),
+                                       *[name for _, name, _ in MODEL_TABLE])
+             for corner in CORNERS}
+    sweeps = linearity_samples(run)
+    dnl = np.array([[dnl_inl(phase).dnl for phase in sweep] for sweep in sweeps])
+    inl = np.array([[dnl_inl(phase).inl for phase in sweep] for sweep in sweeps])
+    sample_dnl = np.abs(dnl).max(axis=(1, 2))
+    sample_inl = np.abs(inl).max(axis=(1, 2))
+    share = np.mean(run.by_corner(run.dersa, "linearity")["slow_cold"])
+
+    sheet.add("## Linearity and the model")
+    sheet.add()
+    sheet.add("DNL and INL use the endpoint LSB, (I31 - I0)/31, in each phase. The "
+              f"specification asks that at least 38 of 40 mismatch samples at slow_cold have "
+              f"DNL within 0.8 LSB in both phases and both full scales within 88 to 106 uA. "
+              f"In the run, the share was {share:.3f} of {len(sweeps)} samples "
+              f"(limit {limit_text(rows['linearity'])}), with the worst DNL "
+              f"{sample_dnl.max():.2f} LSB and the worst INL {sample_inl.max():.2f} LSB "
+              f"({run.source(run.dersa, 'linearity')}).")
+    sheet.add()
+    sheet.add("The model predicts I(code, phase) = G(phase, Idac) x Idac / (1 + 9.88 kOhm / "
+              "Rout(phase, Idac)), where Idac is the sum of the enabled bit currents, each "
+              "taken at the summing node's real voltage. Its parameters come from block runs "
+              "of the same corner (generator with channel_dac for the bit currents, "
+              "output_driver alone for G and Rout, a mismatch run of the units, diodes, "
+              "array units and mirror units for the sigmas of the draws), and it is judged "
+              "against a separate 32-code transistor sweep of the whole circuit.")
+    sheet.add()
+    table = []
+    for label, name, unit in MODEL_TABLE:
+        text = f"{label}, {unit}" if unit else label
+        table.append([text, *[number(model[corner][name]) for corner in CORNERS]])
+    sheet.table(["model figure", *CORNERS], table)
+    sheet.add(f"The specification holds the model within {limit_text(rows['model_agreement'])} "
+              f"of the transistors at every corner, and its predicted DNL within 1 LSB in "
+              f"{limit_text(rows['model_dnl_yield'])} of 2000 draws (stretch).")
+    sheet.add()
+
+    # transfer, model over transistors
+    figure, axes = sheet.plots.figure(1, 2)
+    left, right = axes[0][0], axes[0][1]
+    markers = {"tt": "o", "slow_cold": "s", "fast_hot": "^"}
+    for corner in CORNERS:
+        folder = run.dersa.run("model", corner)
+        code, *columns = run.dersa.table(folder, "model_transfer.dat", "code",
+                                         "anodic_sweep", "cathodic_sweep", "anodic_model",
+                                         "cathodic_model")
+        anodic_sweep, cathodic_sweep, anodic_model, cathodic_model = columns
+        if corner == "tt":
+            left.plot(code, anodic_sweep * 1e6, "o", markersize=3, color="black",
+                      label="transistors, anodic")
+            left.plot(code, -cathodic_sweep * 1e6, "s", markersize=3, color="gray",
+                      label="transistors, cathodic")
+            left.plot(code, anodic_model * 1e6, color="black", linewidth=0.8, label="model")
+            left.plot(code, -cathodic_model * 1e6, color="black", linewidth=0.8)
+        for phase, model_current, sweep_current in (
+                ("anodic", anodic_model, anodic_sweep),
+                ("cathodic", cathodic_model, cathodic_sweep)):
+            right.plot(code, (model_current - sweep_current) / LSB * 1e3, markers[corner],
+                       markersize=3, fillstyle="none" if phase == "cathodic" else "full",
+                       label=f"{corner}, {phase}")
+    left.set_xlabel("code")
+    left.set_ylabel("ELEC current at tt, uA")
+    left.legend(fontsize=7)
+    right.set_xlabel("code")
+    right.set_ylabel("model minus transistors, mLSB")
+    right.legend(fontsize=6, ncol=2)
+    for axis in (left, right):
+        axis.grid(True, linewidth=0.3)
+    name = sheet.plots.save(figure, "transfer")
+    sheet.add(f"![Model over transistors](datasheet/{name})")
+    sheet.add()
+    sheet.add("Transfer curve of the transistors and the model at tt (cathodic current "
+              "negative), and the model's error at every code and corner, filled for the "
+              "anodic phase and open for the cathodic phase.")
+    sheet.add()
+
+    # DNL and INL by code, the 40 samples
+    figure, axes = sheet.plots.figure(1, 2)
+    for axis, values, title in ((axes[0][0], dnl, "DNL"), (axes[0][1], inl, "INL")):
+        start = 1 if title == "DNL" else 0
+        codes = np.arange(start, 32)
+        for sample in values:
+            for phase in sample:
+                axis.plot(codes, phase, color="black", linewidth=0.3, alpha=0.5)
+        axis.set_xlabel("code")
+        axis.set_ylabel(f"{title}, LSB")
+        axis.grid(True, linewidth=0.3)
+    axes[0][0].axhline(0.8, color="gray", linestyle="--", linewidth=0.8)
+    axes[0][0].axhline(-0.8, color="gray", linestyle="--", linewidth=0.8)
+    name = sheet.plots.save(figure, "dnl_inl")
+    sheet.add(f"![DNL and INL of the 40 samples](datasheet/{name})")
+    sheet.add()
+    sheet.add(f"DNL and INL by code of the {len(sweeps)} mismatch samples at slow_cold, both "
+              f"phases, with the DNL limit of 0.8 LSB dashed.")
+    sheet.add()
+
+    # worst DNL, samples beside the model's draws
+    draws = run.dersa.table(run.dersa.run("model", "slow_cold"), "model_dnl.dat",
+                            "dnl_lsb")[0]
+    figure, axes = sheet.plots.figure()
+    axis = axes[0][0]
+    top = max(draws.max(), sample_dnl.max()) * 1.05
+    bins = np.linspace(0, top, 30)
+    axis.hist(draws, bins=bins, density=True, color="lightgray", edgecolor="gray",
+              label=f"model, {draws.size} draws")
+    axis.hist(sample_dnl, bins=bins, density=True, histtype="step", color="black",
+              linewidth=1.2, label=f"transistors, {sample_dnl.size} samples")
+    axis.set_xlabel("worst DNL of a channel, both phases, LSB")
+    axis.set_ylabel("density")
+    axis.legend(fontsize=8)
+    name = sheet.plots.save(figure, "dnl_spread")
+    sheet.add(f"![Worst DNL, samples and model draws](datasheet/{name})")
+    sheet.add()
+    sheet.add(f"Worst DNL of each channel at slow_cold: the model's 2000 draws (median "
+              f"{number(np.median(draws))}, 95th percentile "
+              f"{number(np.percentile(draws, 95))} LSB) beside the {sample_dnl.size} "
+              f"transistor samples (median {number(np.median(sample_dnl))}, largest "
+              f"{number(sample_dnl.max())} LSB). The samples come from the sign-off tool's "
+              f"mismatch draws of the whole circuit, the model's from the measured sigmas.")
+    sheet.add()
+
+
+SECTIONS = (header, pins, conditions, characteristics, linearity, pulse, settling,
+            charge_balance, power, sequencer, array_use, layout, open_items)
 
 
 def write(root: Path, output: Path) -> list[Path]:
@@ -724,16 +881,3 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
-
-
-def linearity_samples(run: Run) -> list[tuple[np.ndarray, np.ndarray]]:
-    """Anodic and cathodic currents by code of every linearity sample."""
-    sweeps = []
-    for folder in run.dersa.samples("linearity", "slow_cold"):
-        code, anodic, cathodic = run.dersa.table(folder, "linearity.dat", "code", "anodic",
-                                                 "cathodic")
-        order = np.argsort(code)
-        if not np.array_equal(code[order], np.arange(32)):
-            raise DataError(f"{folder}: linearity.dat does not hold codes 0 to 31 once each")
-        sweeps.append((anodic[order], -cathodic[order]))
-    return sweeps
