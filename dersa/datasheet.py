@@ -464,11 +464,16 @@ def layout(sheet: Datasheet):
         wiring = configuration.figure(f"{cell}.wiring_fF")
         table.append([cell, f"{area:,.0f} um2", f"{number(wiring)} fF", configuration.verdict,
                       f"![{cell}]({picture})"])
+    flow = run.dersa.printed(single_run(run.dersa, "flow"), "die_area_um2", "cells")
+    table.append(["pulse_sequencer", f"{flow['die_area_um2']:,.0f} um2",
+                  "", "routed by the OpenROAD flow", "![pulse_sequencer](pulse_sequencer.png)"])
     sheet.table(["cell", "area", "extracted wiring capacitance", "sign-off", "picture"], table)
-    sheet.add("Both cells are drawn by Magic Tcl scripts, pass Magic's and the kit's KLayout "
-              "DRC, match their schematics in netgen and are simulated as their extractions "
-              "in every whole-circuit row. The other cells are simulated as schematics with "
-              "estimated wire loads.")
+    sheet.add("multibias_array and channel_dac are drawn by Magic Tcl scripts, pass Magic's "
+              "and the kit's KLayout DRC, match their schematics in netgen and are simulated "
+              "as their extractions in every whole-circuit row. A sign-off of OPEN means that "
+              "every failing row is listed under Open items. The other analog cells are "
+              "simulated as schematics with estimated wire loads. The sequencer is placed and "
+              "routed by the stock OpenROAD flow on sky130hd.")
     sheet.add()
 
 

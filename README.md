@@ -27,7 +27,7 @@ DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesi
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 09d4410, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted, and "schematic" a block bench whose cells are all undrawn. Mismatch rows use the kit's statistical models with the tool's fixed seeds.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 84ac41c, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted, "schematic" a block bench whose cells are all undrawn, and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
@@ -37,34 +37,41 @@ Every figure below is from the CI run of `.ci/run` on a clean clone of commit 09
 | charge balance, code 31, 20 us phases | at most 94 pC | 31.1 pC | slow_cold sample 7, 30 samples over 3 corners | extracted core | met |
 | settling of a full-scale step | at most 1000 ns | 319 ns | slow_cold | extracted core | met |
 | power, both supplies | at most 1300 uW | 652 uW | tt | extracted core | met |
-| model against transistors | at most 0.3 LSB | not measured | | | open: the model is not built |
-| model DNL yield (stretch) | at least 0.99 | not measured | | | open: the model is not built |
+| model against transistors | at most 0.3 LSB | 0.0047 LSB | slow_cold (0.0036 at tt, 0.0031 at fast_hot) | model against the extracted core | met |
+| model DNL yield (stretch) | at least 0.99 | 1.000 | every corner, 2000 draws | model | met |
 | idle channel current (stretch) | at most 100 nA | 21.5 nA | fast_hot | extracted core | met |
 | function at tt, code 21 | at most 10 % | 1.63 % | tt | extracted core | met |
 | function at every corner, code 21 | at most 10 % | 2.46 % | slow_cold | extracted core | met |
-| logic bench and reset test | 0 failures, 0 unknowns | not in signoff yet | | | open |
-| flow violations and slack | 0, at least 0 ns | not measured | | | open: the flow script is not written |
+| logic bench | 0 failures | 0 of 140,425 checks, 0 lint warnings | | RTL | met |
+| reset test | 0 unknown outputs | 0 | | RTL | met |
+| flow violations | 0 | 0 | | routed | met |
+| flow setup slack, 5% derate | at least 0 ns | 792.9 ns | slow | routed | met |
+| flow hold slack, 5% derate | at least 0 ns | 0.149 ns | fast | routed | met |
 
 Rows of the project's own, in the same run:
 
-| row | limit | worst | where | from |
-|---|---|---|---|---|
-| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 72 mV (anodic output units) | slow_cold | extracted core |
-| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.61 % | tt | extracted core |
-| charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt | extracted core |
-| charge imbalance with VSS on 0.45 Ohm of return shared with 99 further full-scale channels | at most 94 pC | 31.7 pC (26.7 pC for the same sample on an ideal ground) | fast_hot sample 10, 30 samples over 3 corners | extracted core |
-| charge lost by a full-scale channel in its 20 us phase when 7 channels start on one edge | at most 9.4 pC | 7.79 pC | slow_cold | extracted core |
-| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 1.37 % | slow_cold | extracted core |
-| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.33 % | slow_cold | extracted core |
-| shorting switch on-resistance with ELEC at VMID | at most 2000 Ohm | 894 Ohm | slow_cold | schematic |
-| level shifter delay, worse of rise and fall, loaded by one phase switch | at most 20 ns | 2.38 ns | slow_cold | schematic |
-| sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.83 % (0.80 % at tt) | slow_cold | schematic |
-| generator bit-weight error, a channel unit at each VBk into 0.35 V against its binary share of IARR | at most 2.5 % | 2.46 % (bit 4) | fast_hot | extracted multibias_array |
-| channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.64 uA | slow_cold (23.99 at fast_hot) | extracted channel_dac |
+| row | limit | worst | where | from | status |
+|---|---|---|---|---|---|
+| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 72 mV (anodic output units) | slow_cold | extracted core | met |
+| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.61 % | tt | extracted core | met |
+| charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt | extracted core | met |
+| charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 46.1 pC | fast_hot sample 10, 30 samples over 3 corners | extracted core | met |
+| charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.43 pC | slow_cold | extracted core | met |
+| least VB line dip in the same runs | at least 0.1 mV | 1.83 mV | fast_hot | extracted core | met |
+| cathodic full scale at the far end of 20 mOhm of VSSA with 1023 further full-scale channels | 88 to 106 uA | 93.62 uA | slow_cold | extracted core | met |
+| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 1.37 % | slow_cold | extracted core | met |
+| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.33 % | slow_cold | extracted core | met |
+| shorting switch on-resistance with ELEC at VMID | at most 2000 Ohm | 894 Ohm | slow_cold | schematic | met |
+| level shifter delay, worse of rise and fall, loaded by one phase switch | at most 20 ns | 2.38 ns | slow_cold | schematic | met |
+| sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.83 % (0.80 % at tt) | slow_cold | schematic | met |
+| generator bit-weight error, channel units at each VBk into the channel's own cascode, against their binary share of IARR | at most 2.5 % | 2.60 % (bit 4) | slow_cold (2.19 at tt, 1.68 at fast_hot) | extracted multibias_array | missed, listed |
+| channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.64 uA | slow_cold (23.99 at fast_hot) | extracted channel_dac | met |
 
-The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error, match their schematics in netgen, and signed off as SIGNOFF PASS in that run.
+The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error and match their schematics in netgen. The verdicts of that run were SIGNOFF PASS for dersa and channel_dac, and SIGNOFF OPEN for multibias_array, whose bit-weight row misses at slow_cold.
 
-Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run. The corner crossings, run outside CI, are recorded in `doc/crossings.md`, and every block meets its row there. Since the bit-weight bench took the summing node from the channel's own cascode (commit d8f91c3), the generator's bit-weight error is 2.60% at slow_cold, over the row's 2.5%, and that miss is listed in `signoff/pending`.
+The bit-weight miss is a systematic term common to the five bits. Each generator diode has its drain at its own gate (VBk, 0.5 to 0.8 V), while the channel units sit at the summing node, which the channel's cascode holds at 0.32 V at slow_cold, and channel-length modulation of the L = 4 um unit over that difference takes about 2.2 to 2.6% from every bit. The row held 2.25% while its bench fixed the units' drains at 0.35 V. Feeding the array from an ideal 25 uA sink and an ideal cascode bias instead of bias_reference changes the figure by under 0.01% (2.61%, `signoff sim` of the same bench at slow_cold on a copy of commit 646e74b), so the term is the diodes' drain voltage alone. It lowers full scale by the same share, which the full-scale rows absorb (94.2 uA at slow_cold), and leaves linearity almost unchanged. The summing node cannot rise at slow_cold, where VCD already sits near the core rail. The mend, each diode cascoded at the channel cascode's current density, adds devices and a port to multibias_array and changes the architecture, so it waits for the redraw and review of the next design. Until then the row stays listed in `signoff/pending`.
+
+Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run. The corner crossings, run outside CI, are recorded in `doc/crossings.md`, and every block meets its row there.
 
 ## Layout
 
@@ -244,6 +251,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and the Ica
 | `make logic` | lints the sequencer in Verilator and runs its testbench, as the bench `logic` does |
 | `make flow` | takes the sequencer through the OpenROAD flow into `build/flow` and checks the final database, as the bench `flow` does |
 | `make flow-picture` | renders `doc/pulse_sequencer.png` from the flow's GDS |
+| `make datasheet RUN=CLONE` | writes `doc/datasheet.md` and its plots from the finished CI run of a clean clone (installs matplotlib if it is missing) |
 | `make array-record` | runs the array bench's cases outside CI (6, 7 and 8 starts, each bit alone, 100 us phases, a 0.1 Ohm strap) with `signoff sim` |
 
 `.ci/run` installs the Python packages it uses and calls `make test`.
@@ -256,36 +264,40 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 |---|---|---|---|
 | `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught |
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
-| `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | not in that run; by hand with `signoff sim` of the model bench on a patched copy, 7.79 to 7.93 LSB at the three corners |
-| `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | not in that run; by hand with `signoff sim` on a patched clean clone of commit 260cb14, 18 failures against 0 unpatched |
-| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | not in that run; caught at every corner by `signoff run` of a configuration holding only the array benches, their rows and this fault, on commit 9974087 (least dip 0.0014 to 0.0030 mV) |
+| `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.79 to 7.93 LSB at the three corners |
+| `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | caught, 18 failures |
+| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | caught, least dip 0.0014 to 0.0030 mV at the three corners |
 
 ## CPU
 
-The time of every simulation in the CI run named under Results, taken from the timestamps of each run's files (each run is one ngspice thread, eight at a time on eight cores):
+The time of every simulation in the CI run named under Results, taken from the timestamps of each run's files (each run is one ngspice thread, or one flow of two cores, eight at a time on eight cores):
 
 | bench | runs | seconds a run | seconds |
 |---|---|---|---|
-| linearity | 40 | 35 | 1387 |
-| charge_return | 30 | 19 | 573 |
-| charge | 30 | 17 | 507 |
-| driver_ratio | 60 | 4 | 262 |
-| array | 3 | 22 | 65 |
-| pulse | 3 | 22 | 65 |
-| fullscale | 3 | 10 | 31 |
-| pulse_code20 | 1 | 19 | 19 |
-| abort | 1 | 19 | 19 |
-| settle | 1 | 16 | 16 |
-| restart_code2 | 1 | 14 | 14 |
-| headroom | 3 | 5 | 14 |
-| restart_code1 | 1 | 13 | 13 |
-| level_shift | 3 | 4 | 12 |
-| power | 1 | 10 | 10 |
+| linearity | 40 | 34 | 1347 |
+| charge_return | 30 | 18 | 549 |
+| model | 3 | 174 | 523 |
+| charge | 30 | 15 | 444 |
+| driver_ratio | 60 | 4 | 219 |
+| array | 3 | 67 | 200 |
+| flow | 1 | 146 | 146 |
+| array_far | 1 | 64 | 64 |
+| pulse | 3 | 18 | 55 |
+| fullscale | 3 | 9 | 26 |
+| abort | 1 | 18 | 18 |
+| pulse_code20 | 1 | 17 | 17 |
+| settle | 1 | 15 | 15 |
+| headroom | 3 | 4 | 13 |
+| restart_code1 | 1 | 11 | 11 |
+| restart_code2 | 1 | 11 | 11 |
+| level_shift | 3 | 3 | 10 |
+| power | 1 | 9 | 9 |
 | idle | 1 | 2 | 2 |
+| logic | 1 | 1 | 1 |
 | short_switch | 1 | under 1 | 0 |
-| total | 183 | | 3011 |
+| total | 189 | | 3681 |
 
-The planted circuit fault reran fullscale at three corners (35 s). The two drawn cells took 11 s (channel_dac) and 22 s (multibias_array) for DRC, LVS, extraction, their rows and the layout fault. The spec check of dersa took 394 s of wall time, and the whole of `.ci/run` 7 min 22 s on eight cores, so about 25 minutes can be expected on two. Outside CI, a run of the array bench with a 100 us phase takes 85 to 105 s, and `make array-record` about 2200 s in all.
+The four planted faults of dersa (fullscale, model and array at three corners each, and the logic bench once) took 260 s of wall time, the model's three runs most of it. The two drawn cells took about 10 s each for DRC, LVS, extraction, their rows and the layout fault. The spec check of dersa took 497 s of wall time, and the whole of `.ci/run` 13 min 4 s on eight cores while other jobs shared the machine, so about 35 to 40 minutes can be expected on two. Outside CI, `make array-record` takes about 12,000 s of run time.
 
 ## Folders
 
