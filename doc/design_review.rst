@@ -139,7 +139,7 @@ The first whole circuit was reviewed as it landed, from its netlists, benches, m
 Review of the drawn core
 ------------------------
 
-The core was reviewed again once multibias_array and channel_dac were drawn and every row had been run with both cells extracted. The reviewer read the layout scripts, the placement and tile notes, the new benches and the sign-off configurations, and simulated seven whole channels starting beside a pulsing one and the shared-return bench with the generator on its own ground. Each figure below names its run. The array and shared-return figures come from ``signoff sim`` with both drawn cells extracted and every other cell as its schematic.
+The core was reviewed again once multibias_array and channel_dac were drawn and every row had been run with both cells extracted. The review covered the layout scripts, the placement and tile notes, the new benches and the sign-off configurations, with simulations of seven whole channels starting beside a pulsing one and of the shared-return bench with the generator on its own ground. Each figure below names its run. The array and shared-return figures come from ``signoff sim`` with both drawn cells extracted and every other cell as its schematic.
 
 .. list-table::
    :header-rows: 1
