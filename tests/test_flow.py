@@ -53,14 +53,14 @@ def test_bad_figures_fail(text, message):
 # corner timing
 
 def test_corner_slacks():
-    assert corner_slacks(case("flow_corner_slow.log")) == (792.9364, 1.0382)
+    assert corner_slacks(case("flow_corner_slow.txt")) == (792.9364, 1.0382)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("flow_corner_unconstrained.log", "check_setup"),
-    ("flow_corner_no_clock.log", "no constrained path"),
-    ("flow_corner_no_hold.log", "hold_slack_ns"),
-    ("flow_corner_garbled.log", "hold_slack_ns"),
+    ("flow_corner_unconstrained.txt", "check_setup"),
+    ("flow_corner_no_clock.txt", "no constrained path"),
+    ("flow_corner_no_hold.txt", "hold_slack_ns"),
+    ("flow_corner_garbled.txt", "hold_slack_ns"),
 ])
 def test_bad_corner_log_fails(name, message):
     with pytest.raises(DataError, match=message):

@@ -19,22 +19,22 @@ def case(name):
 # testbench counts
 
 def test_clean_bench_counts():
-    assert bench_counts(case("logic_bench_clean.log")) == {
+    assert bench_counts(case("logic_bench_clean.txt")) == {
         "checks": 120, "failures": 0, "reset_unknowns": 0}
 
 
 def test_failures_and_unknowns_kept_apart():
-    counts = bench_counts(case("logic_bench_failing.log"))
+    counts = bench_counts(case("logic_bench_failing.txt"))
     assert counts["failures"] == 3
     assert counts["reset_unknowns"] == 7
 
 
 @pytest.mark.parametrize("name, message", [
-    ("logic_bench_watchdog.log", "stopped before"),
-    ("logic_bench_garbled.log", "not a count"),
-    ("logic_bench_no_unknowns.log", "reset_unknowns"),
-    ("logic_bench_repeated.log", "printed twice"),
-    ("logic_bench_no_checks.log", "no check"),
+    ("logic_bench_watchdog.txt", "stopped before"),
+    ("logic_bench_garbled.txt", "not a count"),
+    ("logic_bench_no_unknowns.txt", "reset_unknowns"),
+    ("logic_bench_repeated.txt", "printed twice"),
+    ("logic_bench_no_checks.txt", "no check"),
 ])
 def test_bad_bench_log_fails(name, message):
     with pytest.raises(DataError, match=message):
@@ -49,8 +49,8 @@ def test_empty_bench_log_fails():
 # lint
 
 def test_lint_warnings_counted():
-    assert lint_warnings(case("logic_lint_two_warnings.log")) == 2
-    assert lint_warnings(case("logic_lint_clean.log")) == 0
+    assert lint_warnings(case("logic_lint_two_warnings.txt")) == 2
+    assert lint_warnings(case("logic_lint_clean.txt")) == 0
 
 
 def test_lint_warnings_add_to_failures():
