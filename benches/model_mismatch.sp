@@ -12,6 +12,7 @@ DERSA model, current mismatch of the channel units, generator branches and drive
 .include $MODEL_BIAS
 
 * each instance draws its own mismatch, so every device below is its own instance
+* the channel unit of channel_dac, which the generator diodes repeat
 .subckt ten_channel_units drain gate
 X0 drain gate 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 X1 drain gate 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -25,6 +26,7 @@ X8 drain gate 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 
 X9 drain gate 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
 
+* the PMOS unit of the multibias array
 .subckt ten_array_units drain gate supply
 X0 drain gate supply supply sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 X1 drain gate supply supply sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -38,6 +40,7 @@ X8 drain gate supply supply sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32
 X9 drain gate supply supply sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
+* the PMOS mirror unit of output_driver
 .subckt ten_driver_pmos drain gate supply
 X0 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
 X1 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
@@ -51,6 +54,7 @@ X8 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.
 X9 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
 .ends
 
+* the NMOS mirror unit of output_driver
 .subckt ten_driver_nmos drain gate
 X0 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 X1 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74

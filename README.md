@@ -114,7 +114,7 @@ The bench `model` (`python3 -m dersa.model_bench`) runs four decks through the s
 | `benches/model_bits.sp` | generator and channel_dac, IDAC held by the driver's input diode, each bit alone with an ideal sink on the summing node swept from 0 to 26 uA | Ik against the total DAC current |
 | `benches/model_driver.sp` | generator and output_driver on an ideal input current, ELEC at VMID, then swung by up to 1.2 V | G and Rout of each phase against the input current |
 | `benches/model_mismatch.sp` | 100 instances each of the channel unit and the generator diode at every VB line, of the generator's PMOS unit and of the driver's PMOS and NMOS mirror units, each held at its full-scale operating point, with the kit's mismatch on and a fixed seed | the relative current sigma of each device |
-| `benches/model_sweep.sp` | the whole of dersa, 32 codes in both phases | the transistor currents that the model is judged against |
+| `benches/model_sweep.sp` | the whole of dersa, 32 codes in both phases, the same circuit as the linearity bench (`benches/code_sweep.inc`) | the transistor currents that the model is judged against |
 
 No parameter comes from the last deck. The bench prints `error_lsb`, the largest magnitude of model minus transistors over the 32 codes and both phases in units of 3.125 uA, each bit's error against its binary share of 25 uA in %, G at codes 1 and 31 and Rout at codes 16 and 31 in each phase, and the measured sigmas. The yield estimate draws 2000 channels (seed 20261): each bit takes the mean of its PMOS branch over the 32 input units, the channel unit over its generator diode, and each phase's gain its mirror units over their input unit. `dnl_yield` is the share of draws whose DNL, with the endpoint LSB, is within 1 LSB in both phases, printed with the median, 95th percentile and worst DNL. The bench also writes `model_transfer.dat` and `model_dnl.dat` into its run folder for the datasheet. A failed simulation, an error line in a log or a file that cannot be read ends the bench with a non-zero exit status. It takes about 2.5 minutes a corner on one core.
 
