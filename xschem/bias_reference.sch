@@ -421,7 +421,7 @@ C {devices/lab_pin.sym} 3520 -100 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {replica of the channel cascode, W/L 6.5 at 3.125 uA} 3560 -85 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 100 0 0 {name=MNDB
 W=0.5
-L=5.5
+L=7.5
 nf=1
 mult=1
 ad=0.145
@@ -437,4 +437,4 @@ C {devices/lab_pin.sym} 3520 70 0 0 {name=l85 sig_type=std_logic lab=drop_vcd}
 C {devices/lab_pin.sym} 3480 100 2 0 {name=l86 sig_type=std_logic lab=VCD}
 C {devices/lab_pin.sym} 3520 130 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3520 100 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {triode, W/L 0.09 drops the MSB vdsat plus 0.11 V} 3560 115 0 0 0.15 0.15 {}
+T {triode, W/L 0.067 holds SUM at 0.39 V at slow_cold, so the units' CLM against their diodes stays under 2%} 3560 115 0 0 0.15 0.15 {}
