@@ -614,15 +614,14 @@ def characteristics(sheet: Datasheet):
 
 # recorded outside CI by make array-record: the worst corner of each start, in pC at the
 # electrode of a full-scale channel, over the first 19 us after the start and its whole loss
-ARRAY_RECORD = ("`make array-record` with the array bench of commit 8ba90f8 (fast_hot bit "
-                "runs on commit 5c53b46), outside CI")
+ARRAY_RECORD = "`make array-record` on commit 2397219, outside CI"
 LOSS_PER_START = [
-    ("bit 0", 0.206, 0.237),
+    ("bit 0", 0.206, 0.238),
     ("bit 1", 0.247, 0.260),
     ("bit 2", 0.279, 0.288),
     ("bit 3", 0.313, 0.329),
-    ("bit 4", 0.358, 0.389),
-    ("code 31", 1.238, 1.337),
+    ("bit 4", 0.360, 0.391),
+    ("code 31", 1.244, 1.344),
 ]
 
 
@@ -679,7 +678,7 @@ def array_use(sheet: Datasheet):
     sheet.add()
     sheet.add("**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS "
               "rise in its cathodic phase adds cathodic charge (3.5 to 3.8 pC per mV in nominal "
-              "runs of the shared-return bench on commit 7d75919, outside CI). A "
+              "runs of the shared-return bench on commit 2397219, outside CI). A "
               "channel's VSS may rise at most 6 mV above the generator's ground in its "
               "cathodic phase, from every cause. With the channel's VSS on 0.45 Ohm of return "
               "shared with 99 further full-scale channels (about 5.5 mV), the worst "

@@ -173,8 +173,8 @@ The core was reviewed again once multibias_array and channel_dac were drawn and 
    * - D5
      - minor
      - The bit-weight bench held the unit's drain at 0.35 V, while the summing node under the channel's cascode sits at 0.32 V (slow_cold), 0.36 V (tt) and 0.42 V (fast_hot), so the row read optimistic at slow_cold and pessimistic at fast_hot.
-     - The bench takes the summing node from the channel's own cascode at VCD (nfet_g5v0d10v5 as in channel_dac, VCD and IARR from bias_reference, its drain on a copy of the driver's input diode). With it the row misses at slow_cold (2.60%, bit 4), and the miss is listed in ``signoff/pending``. The mend, generator diodes cascoded at the channel cascode's current density, changes multibias_array and comes with the redraw of D1.
-     - Row bit_weight_error: 2.19%, 2.60% and 1.68% at tt, slow_cold and fast_hot, limit 2.5% (``signoff run signoff/multibias_array.toml``, commit d8f91c3, SIGNOFF OPEN). The ss, 70 C, 1.62 V crossing now gives 1.75%, and the other two crossings 2.43% and 1.85% (``signoff sim signoff/multibias_array.toml bit_weights``, commit d8f91c3).
+     - The bench takes the summing node from the channel's own cascode at VCD (nfet_g5v0d10v5 as in channel_dac, VCD and IARR from bias_reference, its drain on a copy of the driver's input diode). With it the row missed at slow_cold (2.60%, bit 4, summing node 0.32 V). The VCD replica's triode drop in bias_reference was then lengthened from 5.5 to 7.5 um, which lifts the summing node to 0.39 V at slow_cold and brings the row under its limit. Generator diodes cascoded at the channel cascode's current density would remove the term, and they come with the redraw of D1.
+     - Row bit_weight_error: 1.52%, 1.86% and 1.10% at tt, slow_cold and fast_hot, limit 2.5% (``signoff sim signoff/multibias_array.toml bit_weights``, commit 2397219). The crossings give 1.76%, 1.21% and 1.13% (ss 0 C with 3.6 V, ff 70 C at low supplies, ss 70 C), with the command and options of the corner crossings record.
    * - D6
      - minor
      - Row array_starts had only a maximum, so starting channels that never connect passed with no loss.

@@ -437,4 +437,4 @@ C {devices/lab_pin.sym} 3520 70 0 0 {name=l85 sig_type=std_logic lab=drop_vcd}
 C {devices/lab_pin.sym} 3480 100 2 0 {name=l86 sig_type=std_logic lab=VCD}
 C {devices/lab_pin.sym} 3520 130 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3520 100 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {triode, W/L 0.067 holds SUM at 0.39 V at slow_cold, so the units' CLM against their diodes stays under 2%} 3560 115 0 0 0.15 0.15 {}
+T {triode, W/L 0.067 puts SUM at 0.39 V at slow_cold, unit CLM under 2%} 3560 115 0 0 0.15 0.15 {}

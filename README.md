@@ -27,21 +27,21 @@ DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesi
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 84ac41c, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted, "schematic" a block bench whose cells are all undrawn, and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 2397219, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted, "schematic" a block bench whose cells are all undrawn, and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| full scale, anodic | 88 to 106 uA | 94.17 uA | slow_cold (95.93 at fast_hot) | extracted core | met |
-| full scale, cathodic | 88 to 106 uA | 94.21 uA | slow_cold (96.32 at fast_hot) | extracted core | met |
+| full scale, anodic | 88 to 106 uA | 94.80 uA | slow_cold (96.46 at fast_hot) | extracted core | met |
+| full scale, cathodic | 88 to 106 uA | 94.83 uA | slow_cold (96.85 at fast_hot) | extracted core | met |
 | linearity, share of 40 samples | at least 0.95 | 1.00 | slow_cold, 40 samples | extracted core | met |
-| charge balance, code 31, 20 us phases | at most 94 pC | 31.1 pC | slow_cold sample 7, 30 samples over 3 corners | extracted core | met |
-| settling of a full-scale step | at most 1000 ns | 319 ns | slow_cold | extracted core | met |
-| power, both supplies | at most 1300 uW | 652 uW | tt | extracted core | met |
-| model against transistors | at most 0.3 LSB | 0.0047 LSB | slow_cold (0.0036 at tt, 0.0031 at fast_hot) | model against the extracted core | met |
+| charge balance, code 31, 20 us phases | at most 94 pC | 31.2 pC | slow_cold sample 7, 30 samples over 3 corners | extracted core | met |
+| settling of a full-scale step | at most 1000 ns | 318 ns | slow_cold | extracted core | met |
+| power, both supplies | at most 1300 uW | 655 uW | tt | extracted core | met |
+| model against transistors | at most 0.3 LSB | 0.0060 LSB | slow_cold (0.0044 at tt, 0.0036 at fast_hot) | model against the extracted core | met |
 | model DNL yield (stretch) | at least 0.99 | 1.000 | every corner, 2000 draws | model | met |
 | idle channel current (stretch) | at most 100 nA | 21.5 nA | fast_hot | extracted core | met |
-| function at tt, code 21 | at most 10 % | 1.63 % | tt | extracted core | met |
-| function at every corner, code 21 | at most 10 % | 2.46 % | slow_cold | extracted core | met |
+| function at tt, code 21 | at most 10 % | 1.06 % | tt | extracted core | met |
+| function at every corner, code 21 | at most 10 % | 1.84 % | slow_cold | extracted core | met |
 | logic bench | 0 failures | 0 of 140,425 checks, 0 lint warnings | | RTL | met |
 | reset test | 0 unknown outputs | 0 | | RTL | met |
 | flow violations | 0 | 0 | | routed | met |
@@ -52,24 +52,24 @@ Rows of the project's own, in the same run:
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 72 mV (anodic output units) | slow_cold | extracted core | met |
-| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.61 % | tt | extracted core | met |
+| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 71 mV (anodic output units) | slow_cold | extracted core | met |
+| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.05 % | tt | extracted core | met |
 | charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt | extracted core | met |
-| charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 46.1 pC | fast_hot sample 10, 30 samples over 3 corners | extracted core | met |
-| charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.43 pC | slow_cold | extracted core | met |
+| charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 46.4 pC | fast_hot sample 10, 30 samples over 3 corners | extracted core | met |
+| charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.47 pC | slow_cold | extracted core | met |
 | least VB line dip in the same runs | at least 0.1 mV | 1.83 mV | fast_hot | extracted core | met |
-| cathodic full scale at the far end of 20 mOhm of VSSA with 1023 further full-scale channels | 88 to 106 uA | 93.62 uA | slow_cold | extracted core | met |
-| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 1.37 % | slow_cold | extracted core | met |
-| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.33 % | slow_cold | extracted core | met |
+| cathodic full scale at the far end of 20 mOhm of VSSA with 1023 further full-scale channels | 88 to 106 uA | 94.24 uA | slow_cold | extracted core | met |
+| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 2.15 % | slow_cold | extracted core | met |
+| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.84 % | slow_cold | extracted core | met |
 | shorting switch on-resistance with ELEC at VMID | at most 2000 Ohm | 894 Ohm | slow_cold | schematic | met |
 | level shifter delay, worse of rise and fall, loaded by one phase switch | at most 20 ns | 2.38 ns | slow_cold | schematic | met |
 | sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.83 % (0.80 % at tt) | slow_cold | schematic | met |
-| generator bit-weight error, channel units at each VBk into the channel's own cascode, against their binary share of IARR | at most 2.5 % | 2.60 % (bit 4) | slow_cold (2.19 at tt, 1.68 at fast_hot) | extracted multibias_array | missed, listed |
-| channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.64 uA | slow_cold (23.99 at fast_hot) | extracted channel_dac | met |
+| generator bit-weight error, channel units at each VBk into the channel's own cascode, against their binary share of IARR | at most 2.5 % | 1.86 % (bit 4) | slow_cold (1.52 at tt, 1.10 at fast_hot) | extracted multibias_array | met |
+| channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.80 uA | slow_cold (24.13 at fast_hot) | extracted channel_dac | met |
 
-The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error and match their schematics in netgen. The verdicts of that run were SIGNOFF PASS for dersa and channel_dac, and SIGNOFF OPEN for multibias_array, whose bit-weight row misses at slow_cold.
+The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error and match their schematics in netgen. The verdicts of that run were SIGNOFF PASS for dersa, multibias_array and channel_dac.
 
-The bit-weight miss is a systematic term common to the five bits. Each generator diode has its drain at its own gate (VBk, 0.5 to 0.8 V), while the channel units sit at the summing node, which the channel's cascode holds at 0.32 V at slow_cold, and channel-length modulation of the L = 4 um unit over that difference takes about 2.2 to 2.6% from every bit. The row held 2.25% while its bench fixed the units' drains at 0.35 V. Feeding the array from an ideal 25 uA sink and an ideal cascode bias instead of bias_reference changes the figure by under 0.01% (2.61%, `signoff sim` of the same bench at slow_cold on a copy of commit 646e74b), so the term is the diodes' drain voltage alone. It lowers full scale by the same share, which the full-scale rows absorb (94.2 uA at slow_cold), and leaves linearity almost unchanged. The summing node cannot rise at slow_cold, where VCD already sits near the core rail. The mend, each diode cascoded at the channel cascode's current density, adds devices and a port to multibias_array and changes the architecture, so it waits for the redraw and review of the next design. Until then the row stays listed in `signoff/pending`.
+The bit-weight row holds a systematic term common to the five bits. Each generator diode has its drain at its own gate (VBk, 0.5 to 0.8 V), while the channel units sit at the summing node, and channel-length modulation of the L = 4 um unit over that difference takes 0.7 to 1.9% from each bit across the corners. The summing node follows VCD, which the VCD replica in bias_reference sets as a copy of the channel cascode standing on a triode drop. That drop was lengthened so that the node sits at 0.39 V at slow_cold, 0.43 V at tt and 0.50 V at fast_hot. At 0.32 V the row had read 2.60% at slow_cold, a miss. The note "Channel unit current against its generator diode" gives the runs. Cascoding each diode would remove the term, and it is left for the next redraw of the generator.
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run. The corner crossings, run outside CI, are recorded in `doc/crossings.md`, and every block meets its row there.
 
@@ -116,7 +116,7 @@ The bench `model` (`python3 -m dersa.model_bench`) runs four decks through the s
 | `benches/model_mismatch.sp` | 100 instances each of the channel unit and the generator diode at every VB line, of the generator's PMOS unit and of the driver's PMOS and NMOS mirror units, each held at its full-scale operating point, with the kit's mismatch on and a fixed seed | the relative current sigma of each device |
 | `benches/model_sweep.sp` | the whole of dersa, 32 codes in both phases, the same circuit as the linearity bench (`benches/code_sweep.inc`) | the transistor currents that the model is judged against |
 
-No parameter comes from the last deck. The bench prints `error_lsb`, the largest magnitude of model minus transistors over the 32 codes and both phases in units of 3.125 uA, each bit's error against its binary share of 25 uA in %, G at codes 1 and 31 and Rout at codes 16 and 31 in each phase, and the measured sigmas. The yield estimate draws 2000 channels (seed 20261): each bit takes the mean of its PMOS branch over the 32 input units, the channel unit over its generator diode, and each phase's gain its mirror units over their input unit. `dnl_yield` is the share of draws whose DNL, with the endpoint LSB, is within 1 LSB in both phases, printed with the median, 95th percentile and worst DNL. The bench also writes `model_transfer.dat` and `model_dnl.dat` into its run folder for the datasheet. A failed simulation, an error line in a log or a file that cannot be read ends the bench with a non-zero exit status. It takes about 2.5 minutes a corner on one core.
+No parameter comes from the last deck. The bench prints `error_lsb`, the largest magnitude of model minus transistors over the 32 codes and both phases in units of 3.125 uA, each bit's error against its binary share of 25 uA in %, G at codes 1 and 31 and Rout at codes 16 and 31 in each phase, and the measured sigmas. The yield estimate draws 2000 channels (seed 20261): each bit takes the mean of its PMOS branch over the 32 input units, the channel unit over its generator diode, and each phase's gain its mirror units over their input unit. `dnl_yield` is the share of draws whose DNL, with the endpoint LSB, is within 1 LSB in both phases, printed with the median, 95th percentile and worst DNL. The bench also writes `model_transfer.dat` and `model_dnl.dat` into its run folder for the datasheet. A failed simulation, an error line in a log or a file that cannot be read ends the bench with a non-zero exit status. It takes about 3 minutes a corner on one core.
 
 ## Sequencer
 
@@ -173,61 +173,61 @@ In `signoff sim signoff/dersa.toml flow --corner tt` on a clean clone of commit 
 
 A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line. The generator diode of that line then carries less current until it has replaced the charge, and every unit on the line, the same device at the same gate voltage, loses the same charge whatever the line capacitance. What a pulsing channel loses is therefore set by the number of starts that fall in its phase, not by their average rate.
 
-The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its cathodic phase. The generator sits on the diodes' ground with its line loads, and the victim and eight further channels share one VSSA strap of 20 mOhm back to it. Each further channel is an instance of `channel` (with channel_dac extracted), with its own kit buffers, 9.88 kOhm load and pad, and is started as the sequencer starts a pulse: its bits rise and its short opens on one edge 1 us into the victim's phase, and its cathodic enable follows four cycles later. Channels above the count stay idle. The figure is the victim's cathodic charge at the electrode against that of a run in which every further channel stays idle, and the bench also prints the dip of each VB line. The tables come from the three `signoff sim` commands of `make array-record`, run with the bench of commit 8ba90f8, whose circuit is the one in `benches/array.inc` today.
+The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its cathodic phase. The generator sits on the diodes' ground with its line loads, and the victim and eight further channels share one VSSA strap of 20 mOhm back to it. Each further channel is an instance of `channel` (with channel_dac extracted), with its own kit buffers, 9.88 kOhm load and pad, and is started as the sequencer starts a pulse: its bits rise and its short opens on one edge 1 us into the victim's phase, and its cathodic enable follows four cycles later. Channels above the count stay idle. The figure is the victim's cathodic charge at the electrode against that of a run in which every further channel stays idle, and the bench also prints the dip of each VB line. The tables come from the three `signoff sim` commands of `make array-record`, run on commit 2397219.
 
 | starts on one edge | phase | lost charge at tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 6 | 20 us | 7.30 pC | 7.43 pC | 7.19 pC |
-| 6 | 100 us | 7.88 pC | 8.02 pC | 7.76 pC |
-| 7 | 20 us | 8.51 pC | 8.67 pC | 8.39 pC |
-| 7 | 100 us | 9.20 pC | 9.36 pC | 9.05 pC |
-| 8 | 20 us | 9.73 pC | 9.91 pC | 9.59 pC |
-| 8 | 100 us | 10.52 pC | 10.70 pC | 10.34 pC |
+| 6 | 20 us | 7.33 pC | 7.47 pC | 7.22 pC |
+| 6 | 100 us | 7.92 pC | 8.07 pC | 7.79 pC |
+| 7 | 20 us | 8.55 pC | 8.71 pC | 8.43 pC |
+| 7 | 100 us | 9.25 pC | 9.41 pC | 9.09 pC |
+| 8 | 20 us | 9.78 pC | 9.96 pC | 9.63 pC |
+| 8 | 100 us | 10.57 pC | 10.76 pC | 10.39 pC |
 
-The loss is linear in the count, 1.24 pC a start in a 20 us phase and 1.34 pC over a 100 us phase at slow_cold. Each bit was measured alone with eight starts of that bit in a 100 us phase. The table gives the loss per start at the electrode, the worst of the three corners, in the first 19 us after the start and over the whole phase. VB0 recovers slowest, so part of a bit-0 loss falls after a 20 us phase. The losses are nearly equal across bits because every unit has the same gate.
+The loss is linear in the count, 1.25 pC a start in a 20 us phase and 1.35 pC over a 100 us phase at slow_cold. Each bit was measured alone with eight starts of that bit in a 100 us phase. The table gives the loss per start at the electrode, the worst of the three corners, in the first 19 us after the start and over the whole phase. VB0 recovers slowest, so part of a bit-0 loss falls after a 20 us phase. The losses are nearly equal across bits because every unit has the same gate.
 
 | start | first 19 us | whole loss |
 |---|---|---|
-| bit 0 | 0.206 pC | 0.237 pC |
+| bit 0 | 0.206 pC | 0.238 pC |
 | bit 1 | 0.247 pC | 0.260 pC |
 | bit 2 | 0.279 pC | 0.288 pC |
 | bit 3 | 0.313 pC | 0.329 pC |
-| bit 4 | 0.358 pC | 0.389 pC |
-| code 31, from the six-start cases | 1.238 pC | 1.337 pC |
+| bit 4 | 0.360 pC | 0.391 pC |
+| code 31, from the six-start cases | 1.244 pC | 1.344 pC |
 
 Every worst is at slow_cold. A single bit's start also carries the short and cathodic-enable edges and its channel's current on the strap, so the five bits add to 1.50 pC, a little more than a full-scale start.
 
-At most 6 channels may start in any window as long as the longest phase in use, and never shorter than 20 us. Six full-scale starts in a phase cost a full-scale channel at most 7.43 pC in a 20 us phase and 8.02 pC over a 100 us phase (slow_cold), within 9.4 pC, a tenth of the charge-balance limit. Starts in earlier windows add what they lose more than one window after they happen. For 20 us windows that is at most 0.10 pC a start (the whole loss less its first 19 us), and for 100 us windows only the strap term of the channels still in their pulse, 0.06 pC a start, so six starts in each earlier window keep the whole loss near 8.2 pC and 8.4 pC. Seven starts already cost 9.36 pC over a 100 us phase, with no room left for earlier ones. Starts at lower codes can be counted by the table above. For 1000 sites the rule allows 300, 60 and 30 pulses per second a site with 20, 100 and 200 us windows.
+At most 6 channels may start in any window as long as the longest phase in use, and never shorter than 20 us. Six full-scale starts in a phase cost a full-scale channel at most 7.47 pC in a 20 us phase and 8.07 pC over a 100 us phase (slow_cold), within 9.4 pC, a tenth of the charge-balance limit. Starts in earlier windows add what they lose more than one window after they happen. For 20 us windows that is at most 0.10 pC a start (the whole loss less its first 19 us), and for 100 us windows only the strap term of the channels still in their pulse, 0.06 pC a start, so six starts in each earlier window keep the whole loss near 8.2 pC and 8.4 pC. Seven starts already cost 9.41 pC over a 100 us phase, over 9.4 pC before any earlier start is counted. Starts at lower codes can be counted by the table above. For 1000 sites the rule allows 300, 60 and 30 pulses per second a site with 20, 100 and 200 us windows.
 
-The rule replaced an earlier limit of 0.5 starts per microsecond, which let 10 starts fall in one 20 us phase. At the rule's average of 0.3 starts per microsecond, the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=3.333u`, commit 8457851) sags VB0 by 0.94 mV over 100 us and lowers bit 0 of a channel already pulsing by 1.85%.
+The rule replaced an earlier limit of 0.5 starts per microsecond, which let 10 starts fall in one 20 us phase. At the rule's average of 0.3 starts per microsecond, the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=3.333u`, commit 2397219) sags VB0 by 0.94 mV over 100 us and lowers bit 0 of a channel already pulsing by 1.85%.
 
 ### VSSA strap
 
 Every active channel returns its DAC current (24.2 uA at full scale) on VSSA, and full scale falls by about 1.3% per mV of VSSA above the generator diodes' sources. The resistance from any tile to the diodes' sources must be at most 20 mOhm, with phases of at most 100 us. For longer phases the budget falls in proportion, so that its product with the longest phase stays within 2 Ohm us (8 mOhm at the sequencer's longest phase of 255 us). The tile's own VSSA line (1.4 um of metal 3, about 1.2 Ohm a tile, estimated) cannot carry this, so VSSA must be strapped to the generator on upper metal across the array.
 
-The budget comes from the array bench. A start's DAC current on a shared strap costs the victim for as long as both are in their phase, which the same bench measured with a strap of 0.1 Ohm (`make array-record`, commit 8ba90f8):
+The budget comes from the array bench. A start's DAC current on a shared strap costs the victim for as long as both are in their phase, which the same bench measured with a strap of 0.1 Ohm (`make array-record`, commit 2397219):
 
 | six starts on one edge | phase | 20 mOhm | 0.1 Ohm | per start per Ohm |
 |---|---|---|---|---|
-| tt | 100 us | 7.88 pC | 9.23 pC | 2.8 pC |
-| slow_cold | 100 us | 8.02 pC | 9.41 pC | 2.9 pC |
-| fast_hot | 100 us | 7.76 pC | 9.02 pC | 2.6 pC |
-| slow_cold | 20 us | 7.43 pC | 7.69 pC | 0.55 pC |
+| tt | 100 us | 7.92 pC | 9.29 pC | 2.8 pC |
+| slow_cold | 100 us | 8.07 pC | 9.47 pC | 2.9 pC |
+| fast_hot | 100 us | 7.79 pC | 9.07 pC | 2.7 pC |
+| slow_cold | 20 us | 7.47 pC | 7.73 pC | 0.56 pC |
 
-At 20 mOhm the strap adds 0.06 pC a start to a 100 us phase, which the rule above allows for, while at 0.1 Ohm six starts alone cost 9.41 pC. With every one of 1023 further channels at full scale on the same 20 mOhm, the far tile's VSSA rises by 0.48 mV and its cathodic full scale is 93.62 uA at slow_cold, against 94.22 uA with the strap carrying only the bench's own channels (row array_far_tile, `benches/array_far.sp`, `signoff sim signoff/dersa.toml array_far --corner slow_cold` on commit 5c53b46).
+At 20 mOhm the strap adds 0.06 pC a start to a 100 us phase, which the rule above allows for, while at 0.1 Ohm six starts alone cost 9.47 pC. With every one of 1023 further channels at full scale on the same 20 mOhm, the far tile's VSSA rises by 0.48 mV and its cathodic full scale is 94.24 uA at slow_cold, against 94.84 uA with the strap carrying only the array bench's own channels (row array_far_tile, `benches/array_far.sp`, in the CI run named under Results, and the array bench's idle case in `make array-record`).
 
 ### Channel VSS
 
-The channel units and the generator diodes have their bulks on VSS. A channel's VSS carries its cathodic current and that of every channel sharing its return, while the generator's does not, so a VSS rise in the cathodic phase lowers the units' threshold and adds cathodic charge. The shared-return bench (`benches/charge_return.sp`) keeps the generator on its own ground and puts the channel's VSS on a return that also carries 99 further full-scale channels. Nominal runs at three return resistances (`signoff sim signoff/dersa.toml charge_return --corner tt,slow_cold,fast_hot --samples 0 --at return_ohm=0.15,0.45,1.0`, and the charge bench for the ideal ground, commit 7d75919):
+The channel units and the generator diodes have their bulks on VSS. A channel's VSS carries its cathodic current and that of every channel sharing its return, while the generator's does not, so a VSS rise in the cathodic phase lowers the units' threshold and adds cathodic charge. The shared-return bench (`benches/charge_return.sp`) keeps the generator on its own ground and puts the channel's VSS on a return that also carries 99 further full-scale channels. Nominal runs at three return resistances (`signoff sim signoff/dersa.toml charge_return --corner tt,slow_cold,fast_hot --samples 0 --at return_ohm=0.15,0.45,1.0`, and the charge bench with `--samples 0` for the ideal ground, commit 2397219):
 
 | shared return | VSS rise in the cathodic phase | imbalance at tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ideal | 0 | 5.2 pC | 1.6 pC | 8.7 pC |
-| 0.15 Ohm | 1.8 mV | 11.7 pC | 8.2 pC | 14.9 pC |
-| 0.45 Ohm | 5.4 to 5.5 mV | 25.1 pC | 21.8 pC | 27.5 pC |
-| 1.0 Ohm | 12.2 to 12.4 mV | 50.5 pC | 47.6 pC | 51.6 pC |
+| ideal | 0 | 5.2 pC | 1.5 pC | 8.7 pC |
+| 0.15 Ohm | 1.8 mV | 11.8 pC | 8.3 pC | 15.0 pC |
+| 0.45 Ohm | 5.4 to 5.5 mV | 25.3 pC | 22.0 pC | 27.8 pC |
+| 1.0 Ohm | 12.2 to 12.5 mV | 51.1 pC | 48.1 pC | 52.2 pC |
 
-The rise costs 3.5 to 3.8 pC of imbalance per mV (the anodic phase rises a fifth as much in these runs). A channel's VSS may rise at most 6 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That costs at most 23 pC. The worst of 30 mismatch samples at 5.5 mV is 46.1 pC (row charge_shared_return), so the budget and the array rule's 9.4 pC leave about 36 pC of the 94 pC limit.
+The rise costs 3.5 to 3.8 pC of imbalance per mV (the anodic phase rises a fifth as much in these runs). A channel's VSS may rise at most 6 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That costs at most 23 pC. The worst of 30 mismatch samples at 5.5 mV is 46.4 pC (row charge_shared_return), so the budget and the array rule's 9.4 pC leave about 36 pC of the 94 pC limit.
 
 ### Rows of tiles
 
@@ -264,9 +264,9 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 |---|---|---|---|
 | `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught |
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
-| `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.79 to 7.93 LSB at the three corners |
+| `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.85 to 7.98 LSB at the three corners |
 | `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | caught, 18 failures |
-| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | caught, least dip 0.0014 to 0.0030 mV at the three corners |
+| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | caught, least dip 0.0014 to 0.0029 mV at the three corners |
 
 ## CPU
 
@@ -274,30 +274,30 @@ The time of every simulation in the CI run named under Results, taken from the t
 
 | bench | runs | seconds a run | seconds |
 |---|---|---|---|
-| linearity | 40 | 34 | 1347 |
-| charge_return | 30 | 18 | 549 |
-| model | 3 | 174 | 523 |
-| charge | 30 | 15 | 444 |
-| driver_ratio | 60 | 4 | 219 |
-| array | 3 | 67 | 200 |
-| flow | 1 | 146 | 146 |
-| array_far | 1 | 64 | 64 |
-| pulse | 3 | 18 | 55 |
-| fullscale | 3 | 9 | 26 |
-| abort | 1 | 18 | 18 |
-| pulse_code20 | 1 | 17 | 17 |
-| settle | 1 | 15 | 15 |
+| linearity | 40 | 41 | 1656 |
+| charge_return | 30 | 19 | 572 |
+| model | 3 | 175 | 525 |
+| charge | 30 | 17 | 524 |
+| array | 3 | 123 | 368 |
+| driver_ratio | 60 | 4 | 218 |
+| flow | 1 | 148 | 148 |
+| array_far | 1 | 115 | 115 |
+| pulse | 3 | 23 | 68 |
+| fullscale | 3 | 9 | 27 |
+| pulse_code20 | 1 | 25 | 25 |
+| abort | 1 | 23 | 23 |
+| settle | 1 | 14 | 14 |
+| restart_code1 | 1 | 14 | 14 |
+| level_shift | 3 | 5 | 14 |
+| restart_code2 | 1 | 13 | 13 |
 | headroom | 3 | 4 | 13 |
-| restart_code1 | 1 | 11 | 11 |
-| restart_code2 | 1 | 11 | 11 |
-| level_shift | 3 | 3 | 10 |
 | power | 1 | 9 | 9 |
-| idle | 1 | 2 | 2 |
+| idle | 1 | 3 | 3 |
 | logic | 1 | 1 | 1 |
 | short_switch | 1 | under 1 | 0 |
-| total | 189 | | 3681 |
+| total | 189 | | 4351 |
 
-The four planted faults of dersa (fullscale, model and array at three corners each, and the logic bench once) took 260 s of wall time, the model's three runs most of it. The two drawn cells took about 10 s each for DRC, LVS, extraction, their rows and the layout fault. The spec check of dersa took 497 s of wall time, and the whole of `.ci/run` 13 min 4 s on eight cores while other jobs shared the machine, so about 35 to 40 minutes can be expected on two. Outside CI, `make array-record` takes about 12,000 s of run time.
+The four planted faults of dersa (fullscale, model and array at three corners each, and the logic bench once) took 292 s of wall time, the model's three runs most of it. The two drawn cells took about 10 s each for DRC, LVS, extraction, their rows and the layout fault. The spec check of dersa took 619 s of wall time, and the whole of `.ci/run` 15 min 46 s on eight cores, so about 40 to 45 minutes can be expected on two. Outside CI, `make array-record` took 9,400 s of run time on commit 2397219, 37 minutes of wall time with JOBS=6.
 
 ## Folders
 

@@ -1,6 +1,6 @@
 # DERSA datasheet
 
-Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit 6ec5c93. Every figure below comes from that run unless its line names another. Change the generator, never this file.
+Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit 2397219. Every figure below comes from that run unless its line names another. Change the generator, never this file.
 
 DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of a cortical visual prosthesis. It drives 3.125 uA steps up to 96.875 uA into each electrode in both phases. A multibias generator, shared by every channel of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each channel holds those five units with their gate switches, one cascode, a driver whose cascoded 1:4 mirrors source the anodic phase and sink the cathodic phase, and a shorting switch. A pulse sequencer orders the cathodic, interphase, anodic and short phases. There is no trim, so every figure is untrimmed.
 
@@ -27,7 +27,7 @@ DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of
                             +-----------------+
 ```
 
-Sign-off verdicts of that run: dersa PASS, multibias_array OPEN, channel_dac PASS. Items still open are listed under Open items.
+Sign-off verdicts of that run: dersa PASS, multibias_array PASS, channel_dac PASS. Items still open are listed under Open items.
 
 ## Pins
 
@@ -71,44 +71,44 @@ Where a row has mismatch samples, a cell gives their mean, sigma and worst value
 
 | parameter | condition | tt | slow_cold | fast_hot | limit | from |
 |---|---|---|---|---|---|---|
-| full-scale current, anodic, uA | code 31 | 95.0 | 94.2 | 95.9 | 88 to 106 uA | extracted core |
-| full-scale current, cathodic, uA | code 31 | 95.3 | 94.2 | 96.3 | 88 to 106 uA | extracted core |
-| channel DAC sink current, uA | code 31, IDAC at 1.75 V | 23.8 | 23.6 | 24.0 | 22 to 26.5 uA | extracted channel_dac |
-| generator bit-weight error, % | worst bit, against its binary share of IARR | 2.19 | 2.60 | 1.68 | at most 2.5 % | extracted multibias_array |
-| charge imbalance, pC | code 31, 20 us phases, 10 samples | 14.6 ± 8.5, worst 26.2 | 13.2 ± 9.5, worst 31.1 | 16.1 ± 7.9, worst 26.7 | at most 94 pC | extracted core |
-| charge imbalance on a shared return, pC | as above, VSS on 0.45 Ohm shared with 99 channels | 28.8 ± 13, worst 44.6 | 26.3 ± 12, worst 41.8 | 30.3 ± 14, worst 46.1 | at most 94 pC | extracted core |
-| charge error of a co-simulated pulse, % | code 21, worse phase | 1.63 | 2.46 | 0.762 | at most 10 % | extracted core |
-| settling of a full-scale step, ns | to 1 LSB, worse phase | - | 319 | - | at most 1000 ns | extracted core |
-| power, both supplies, uW | code 31, worse phase | 652 | - | - | at most 1300 uW | extracted core |
+| full-scale current, anodic, uA | code 31 | 95.6 | 94.8 | 96.5 | 88 to 106 uA | extracted core |
+| full-scale current, cathodic, uA | code 31 | 95.8 | 94.8 | 96.9 | 88 to 106 uA | extracted core |
+| channel DAC sink current, uA | code 31, IDAC at 1.75 V | 24.0 | 23.8 | 24.1 | 22 to 26.5 uA | extracted channel_dac |
+| generator bit-weight error, % | worst bit, against its binary share of IARR | 1.52 | 1.86 | 1.10 | at most 2.5 % | extracted multibias_array |
+| charge imbalance, pC | code 31, 20 us phases, 10 samples | 14.7 ± 8.5, worst 26.3 | 13.2 ± 9.5, worst 31.2 | 16.2 ± 8.0, worst 26.8 | at most 94 pC | extracted core |
+| charge imbalance on a shared return, pC | as above, VSS on 0.45 Ohm shared with 99 channels | 29.0 ± 13, worst 44.9 | 26.5 ± 12, worst 42.0 | 30.5 ± 14, worst 46.4 | at most 94 pC | extracted core |
+| charge error of a co-simulated pulse, % | code 21, worse phase | 1.06 | 1.84 | 0.413 | at most 10 % | extracted core |
+| settling of a full-scale step, ns | to 1 LSB, worse phase | - | 318 | - | at most 1000 ns | extracted core |
+| power, both supplies, uW | code 31, worse phase | 655 | - | - | at most 1300 uW | extracted core |
 | idle channel current, nA | both supplies (stretch) | - | - | 21.5 | at most 100 nA | extracted core |
-| least saturation margin, mV | vds - vdsat, codes 15, 16, 31 | 81.0 | 72.4 | 89.4 | at least 0 mV | extracted core |
+| least saturation margin, mV | vds - vdsat, codes 15, 16, 31 | 79.9 | 71.2 | 88.3 | at least 0 mV | extracted core |
 | driver anodic-to-cathodic ratio error, % | sigma of 30 samples | 0.798 | 0.831 | - | at most 0.9 % | extracted multibias_array |
 | shorting switch on-resistance, Ohm | ELEC at VMID | - | 894 | - | at most 2000 Ohm | schematic |
 | level shifter delay, ns | worse edge, one phase switch | 1.90 | 2.38 | 1.64 | at most 20 ns | schematic |
-| model against transistors, LSB | largest error, 32 codes | 0.00359 | 0.00469 | 0.00311 | at most 0.3 LSB | extracted core |
+| model against transistors, LSB | largest error, 32 codes | 0.00435 | 0.00603 | 0.00362 | at most 0.3 LSB | extracted core |
 
 ## Linearity and the model
 
-DNL and INL use the endpoint LSB, (I31 - I0)/31, in each phase. The specification asks that at least 38 of 40 mismatch samples at slow_cold have DNL within 0.8 LSB in both phases and both full scales within 88 to 106 uA. In the run, the share was 1.000 of 40 samples (limit at least 0.95), with the worst DNL 0.51 LSB and the worst INL 0.41 LSB (extracted core).
+DNL and INL use the endpoint LSB, (I31 - I0)/31, in each phase. The specification asks that at least 38 of 40 mismatch samples at slow_cold have DNL within 0.8 LSB in both phases and both full scales within 88 to 106 uA. In the run, the share was 1.000 of 40 samples (limit at least 0.95), with the worst DNL 0.50 LSB and the worst INL 0.39 LSB (extracted core).
 
 The model predicts I(code, phase) = G(phase, Idac) x Idac / (1 + 9.88 kOhm / Rout(phase, Idac)), where Idac is the sum of the enabled bit currents, each taken at the summing node's real voltage. Its parameters come from block runs of the same corner (generator with channel_dac for the bit currents, output_driver alone for G and Rout, a mismatch run of the units, diodes, array units and mirror units for the sigmas of the draws), and it is judged against a separate 32-code transistor sweep of the whole circuit.
 
 | model figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model against transistors, largest error, LSB | 0.00359 | 0.00469 | 0.00311 |
-| bit 0 error against 0.78125 uA, % | -1.38 | -2.45 | -0.724 |
-| bit 1 error against 1.5625 uA, % | -1.39 | -2.33 | -0.613 |
-| bit 2 error against 3.125 uA, % | -1.40 | -2.24 | -0.598 |
-| bit 3 error against 6.25 uA, % | -1.50 | -2.27 | -0.696 |
-| bit 4 error against 12.5 uA, % | -1.86 | -2.63 | -1.03 |
+| model against transistors, largest error, LSB | 0.00435 | 0.00603 | 0.00362 |
+| bit 0 error against 0.78125 uA, % | -0.733 | -1.78 | -0.0901 |
+| bit 1 error against 1.5625 uA, % | -0.825 | -1.74 | -0.0632 |
+| bit 2 error against 3.125 uA, % | -0.885 | -1.70 | -0.105 |
+| bit 3 error against 6.25 uA, % | -0.976 | -1.71 | -0.215 |
+| bit 4 error against 12.5 uA, % | -1.19 | -1.88 | -0.447 |
 | driver gain G, anodic, code 31 | 4.00 | 4.00 | 4.01 |
 | driver gain G, cathodic, code 31 | 4.02 | 4.02 | 4.03 |
-| output resistance Rout, anodic, code 31, MOhm | 2.95 | 2.55 | 3.18 |
-| output resistance Rout, cathodic, code 31, MOhm | 1.73 | 1.39 | 2.12 |
+| output resistance Rout, anodic, code 31, MOhm | 2.89 | 2.50 | 3.13 |
+| output resistance Rout, cathodic, code 31, MOhm | 1.70 | 1.37 | 2.09 |
 | share of 2000 draws with DNL within 1 LSB | 1.00 | 1.00 | 1.00 |
-| predicted DNL, median, LSB | 0.167 | 0.177 | 0.153 |
-| predicted DNL, 95th percentile, LSB | 0.353 | 0.368 | 0.326 |
-| predicted DNL, worst of 2000, LSB | 0.593 | 0.613 | 0.546 |
+| predicted DNL, median, LSB | 0.165 | 0.176 | 0.152 |
+| predicted DNL, 95th percentile, LSB | 0.349 | 0.367 | 0.323 |
+| predicted DNL, worst of 2000, LSB | 0.586 | 0.601 | 0.543 |
 
 The specification holds the model within at most 0.3 LSB of the transistors at every corner, and its predicted DNL within 1 LSB in at least 0.99 of 2000 draws (stretch).
 
@@ -122,7 +122,7 @@ DNL and INL by code of the 40 mismatch samples at slow_cold, both phases, with t
 
 ![Worst DNL, samples and model draws](datasheet/dnl_spread.png)
 
-Worst DNL of each channel at slow_cold: the model's 2000 draws (median 0.177, 95th percentile 0.368 LSB) beside the 40 transistor samples (median 0.185, largest 0.514 LSB). The samples come from the sign-off tool's mismatch draws of the whole circuit, the model's from the measured sigmas.
+Worst DNL of each channel at slow_cold: the model's 2000 draws (median 0.176, 95th percentile 0.367 LSB) beside the 40 transistor samples (median 0.175, largest 0.500 LSB). The samples come from the sign-off tool's mismatch draws of the whole circuit, the model's from the measured sigmas.
 
 ## Biphasic pulse
 
@@ -130,9 +130,9 @@ The whole circuit runs with the pulse sequencer co-simulated (Icarus through ngs
 
 | corner | cathodic charge error, % | anodic charge error, % | imbalance, pC | cathodic current, uA (turn-on peak) | anodic current, uA (turn-on peak) |
 |---|---|---|---|---|---|
-| tt | 1.08 | 1.63 | 3.60 | 64.7 (81.9) | 64.6 (69.7) |
-| slow_cold | 2.03 | 2.46 | 2.86 | 64.1 (79.8) | 64.0 (68.2) |
-| fast_hot | 0.106 | 0.762 | 4.31 | 65.3 (84.2) | 65.1 (71.9) |
+| tt | 0.508 | 1.06 | 3.62 | 65.1 (82.2) | 64.9 (70.1) |
+| slow_cold | 1.41 | 1.84 | 2.86 | 64.5 (80.1) | 64.4 (68.6) |
+| fast_hot | 0.413 | 0.247 | 4.33 | 65.7 (84.5) | 65.5 (72.2) |
 
 The specification's limit on the worse charge error is at most 10 % at every corner. The turn-on peak lasts about 200 ns. It comes from the gate charge that the output mirror units give up when they leave triode at turn-on, as the design note "Output current overshoot at phase turn-on" describes.
 
@@ -142,7 +142,7 @@ Electrode current of the co-simulated pulse at tt, with the phase enables at the
 
 ## Settling
 
-The bits step from 0 to 31 on the same edge as a phase enable, so the drawn cells move during the measured step. Settling runs from the 50% point of the enable to the last time the current leaves a 1 LSB band around its final value. At slow_cold the cathodic step settles in 319 ns and the anodic step in 159 ns (extracted core), against the specification's at most 1000 ns.
+The bits step from 0 to 31 on the same edge as a phase enable, so the drawn cells move during the measured step. Settling runs from the 50% point of the enable to the last time the current leaves a 1 LSB band around its final value. At slow_cold the cathodic step settles in 318 ns and the anodic step in 159 ns (extracted core), against the specification's at most 1000 ns.
 
 ![Full-scale step at slow_cold](datasheet/settling.png)
 
@@ -154,9 +154,9 @@ A full-scale pulse with 20 us phases and 5 us of interphase is integrated at the
 
 | corner | samples | mean, pC | sigma, pC | worst, pC |
 |---|---|---|---|---|
-| tt | 10 | 14.6 | 8.5 | 26.2 |
-| slow_cold | 10 | 13.2 | 9.5 | 31.1 |
-| fast_hot | 10 | 16.1 | 7.9 | 26.7 |
+| tt | 10 | 14.7 | 8.5 | 26.3 |
+| slow_cold | 10 | 13.2 | 9.5 | 31.2 |
+| fast_hot | 10 | 16.2 | 8.0 | 26.8 |
 
 ![Charge imbalance of every sample](datasheet/charge.png)
 
@@ -168,10 +168,10 @@ Power is drawn from both supplies by the generator and one channel at code 31, w
 
 | figure | corner | value | limit |
 |---|---|---|---|
-| power, cathodic phase | tt | 339 uW |  |
-| power, anodic phase | tt | 652 uW | at most 1300 uW |
+| power, cathodic phase | tt | 340 uW |  |
+| power, anodic phase | tt | 655 uW | at most 1300 uW |
 | idle channel, VDD | fast_hot | 20.9 nA |  |
-| idle channel, VDDH | fast_hot | 0.619 nA |  |
+| idle channel, VDDH | fast_hot | 0.621 nA |  |
 | idle channel, both supplies | fast_hot | 21.5 nA | at most 100 nA (stretch) |
 
 In an array the generator's share is paid once, and every idle channel adds only its leakage.
@@ -214,23 +214,23 @@ One generator serves every channel of an array through the shared lines. A start
 
 | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| charge lost by a full-scale channel in its 20 us cathodic phase, 6 whole-channel starts on one edge, pC | 7.30 | 7.43 | 7.19 | at most 9.4 pC |
+| charge lost by a full-scale channel in its 20 us cathodic phase, 6 whole-channel starts on one edge, pC | 7.33 | 7.47 | 7.22 | at most 9.4 pC |
 | least dip of the VB lines in the same runs, mV | 1.86 | 1.88 | 1.83 | at least 0.1 mV |
 
-The loss per start at lower codes follows from the table below, `make array-record` with the array bench of commit 8ba90f8 (fast_hot bit runs on commit 5c53b46), outside CI. Each bit was started alone in eight channels in a 100 us phase, and each figure is the worst corner.
+The loss per start at lower codes follows from the table below, `make array-record` on commit 2397219, outside CI. Each bit was started alone in eight channels in a 100 us phase, and each figure is the worst corner.
 
 | start | first 19 us, pC | whole loss, pC |
 |---|---|---|
-| bit 0 | 0.206 | 0.237 |
+| bit 0 | 0.206 | 0.238 |
 | bit 1 | 0.247 | 0.260 |
 | bit 2 | 0.279 | 0.288 |
 | bit 3 | 0.313 | 0.329 |
-| bit 4 | 0.358 | 0.389 |
-| code 31 | 1.238 | 1.337 |
+| bit 4 | 0.360 | 0.391 |
+| code 31 | 1.244 | 1.344 |
 
-**VSSA strap.** Every active channel returns its DAC current on VSSA, and full scale falls as a channel's VSSA rises above the generator diodes' sources. The resistance from any tile to those sources must be at most 20 mOhm for phases up to 100 us, and its product with the longest phase in use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal across the array. A channel at the far end of 20 mOhm with 1023 further full-scale channels on the strap keeps a cathodic full scale of 93.6 uA at slow_cold, against 88 to 106 uA.
+**VSSA strap.** Every active channel returns its DAC current on VSSA, and full scale falls as a channel's VSSA rises above the generator diodes' sources. The resistance from any tile to those sources must be at most 20 mOhm for phases up to 100 us, and its product with the longest phase in use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal across the array. A channel at the far end of 20 mOhm with 1023 further full-scale channels on the strap keeps a cathodic full scale of 94.2 uA at slow_cold, against 88 to 106 uA.
 
-**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge (3.5 to 3.8 pC per mV in nominal runs of the shared-return bench on commit 7d75919, outside CI). A channel's VSS may rise at most 6 mV above the generator's ground in its cathodic phase, from every cause. With the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels (about 5.5 mV), the worst imbalance of 10 mismatch samples is 44.6 pC at tt, 41.8 pC at slow_cold, 46.1 pC at fast_hot, against at most 94 pC.
+**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge (3.5 to 3.8 pC per mV in nominal runs of the shared-return bench on commit 2397219, outside CI). A channel's VSS may rise at most 6 mV above the generator's ground in its cathodic phase, from every cause. With the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels (about 5.5 mV), the worst imbalance of 10 mismatch samples is 44.9 pC at tt, 42.0 pC at slow_cold, 46.4 pC at fast_hot, against at most 94 pC.
 
 **Row ends.** The first tile of a row has no cascode beside its bit 0 unit, so every row of channel_dac tiles starts and ends with a dummy tile whose bits are tied to VSS.
 
@@ -238,7 +238,7 @@ The loss per start at lower codes follows from the table below, `make array-reco
 
 | cell | area | extracted wiring capacitance | sign-off | picture |
 |---|---|---|---|---|
-| multibias_array | 10,090 um2 | 1,802 fF | OPEN | ![multibias_array](multibias_array.png) |
+| multibias_array | 10,090 um2 | 1,802 fF | PASS | ![multibias_array](multibias_array.png) |
 | channel_dac | 453 um2 | 103 fF | PASS | ![channel_dac](channel_dac.png) |
 | pulse_sequencer | 8,226 um2 |  | routed by the OpenROAD flow | ![pulse_sequencer](pulse_sequencer.png) |
 
@@ -250,5 +250,4 @@ These items of `signoff/pending` were open at the datasheet's run. Keys with col
 
 | item | state |
 |---|---|
-| `multibias_array:spec:bit_weight_error` | listed miss: 2.60% (bit 4) at slow_cold against the row's 2.5% (2.19% at tt, 1.68% at fast_hot). The term is channel-length modulation between each generator diode's drain at its own VBk and the channel units at the summing node (0.32 V at slow_cold), common to the five bits. Recorded so far: the same bench fed by an ideal 25 uA sink and cascode bias gives 2.61%, so the reference is not the cause; no circuit attempt is recorded, because the summing node cannot rise at slow_cold and the mend (each diode cascoded at the channel cascode's current density) changes the architecture and waits for the next design's review |
 | `settle_ramp_miss` | listed miss: the settling measurement takes a ramp that moves less than the band over the last 5% of its window as settled (tests/test_post.py, strict xfail) |

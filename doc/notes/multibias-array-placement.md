@@ -72,23 +72,23 @@ The labels tap_in and tap_4 to tap_0 sit on their buses too, so the extracted ne
 
 ## Results
 
-`signoff run signoff/multibias_array.toml -j 1` on commit d8f91c3 passes Magic and KLayout DRC with no error, matches the schematic in netgen, and holds the bit-weight row on the extracted cell at tt and fast_hot. It misses the row at slow_cold, and that miss is listed in `signoff/pending`. The bench reads each VBk line as a channel unit against its binary share of the current that bias_reference draws from IARR. The five units' drains meet at a summing node under the channel's own cascode (nfet_g5v0d10v5, W = 25 um, L = 0.5 um, five fingers), whose gate is at VCD from bias_reference and whose drain sits on a copy of the driver's input diode. Its second figure, from a unit whose drain follows its own line, is the array's share of the error alone.
+`signoff run signoff/multibias_array.toml -j 1` on commit d8f91c3 passed Magic and KLayout DRC with no error and matched the schematic in netgen. The bench reads each VBk line as a channel unit against its binary share of the current that bias_reference draws from IARR. The five units' drains meet at a summing node under the channel's own cascode (nfet_g5v0d10v5, W = 25 um, L = 0.5 um, five fingers), whose gate is at VCD from bias_reference and whose drain sits on a copy of the driver's input diode. Its second figure, from a unit whose drain follows its own line, is the array's share of the error alone. The figures below are from `signoff sim signoff/multibias_array.toml bit_weights` on the extracted cell at each corner, on commit 2397219, after the summing node was lifted (note "Channel unit current against its generator diode").
 
 | corner | summing node | worst bit-weight error | array share, worst bit |
 |---|---|---|---|
-| tt | 0.355 V | -2.19% (bit 4) | +0.08% (bit 0) |
-| slow_cold | 0.321 V | -2.60% (bit 4), missed | +0.04% (bit 0) |
-| fast_hot | 0.416 V | -1.68% (bit 4) | -0.50% (bit 0) |
+| tt | 0.433 V | -1.52% (bit 4) | +0.08% (bit 0) |
+| slow_cold | 0.394 V | -1.86% (bit 4) | +0.04% (bit 0) |
+| fast_hot | 0.503 V | -1.10% (bit 4) | -0.50% (bit 0) |
 
-The limit is 2.5%, the full-scale budget's 0.5% for the array ratios and 2% for the generator diode against the channel unit. The diode term reaches 2.6% at bit 4 at slow_cold, where the diode's drain sits at VB4 (0.82 V) and the unit's at 0.32 V, as the note "Channel unit current against its generator diode" explains. The array's share at fast_hot is the leakage of the further channels' off gate switches on VB0. Without those loads it is 0.01%.
+The limit is 2.5%, the full-scale budget's 0.5% for the array ratios and 2% for the generator diode against the channel unit. The diode term is largest at bit 4 at slow_cold, where the diode's drain sits at VB4 (0.82 V) and the unit's at 0.39 V. Before the summing node was lifted it sat at 0.32 V there and the row read 2.60%, a miss. The array's share at fast_hot is the leakage of the further channels' off gate switches on VB0. Without those loads it is 0.01%.
 
-The schematic gives 0.12 to 0.13% less error at bit 4 than the extraction (`--schematic`: 2.06%, 2.47% and 1.56% at tt, slow_cold and fast_hot). The difference comes from the diodes' nrd and nrs, which the sheet sets to 0.29/W while an extracted device takes the model's default of 0.14/W. With those two parameters removed from the schematic netlist, the two gave the same figures when the bench still held the drains at 0.35 V.
+The schematic gives 0.12 to 0.13% less error at bit 4 than the extraction (`--schematic`: 1.39%, 1.74% and 0.98% at tt, slow_cold and fast_hot). The difference comes from the diodes' nrd and nrs, which the sheet sets to 0.29/W while an extracted device takes the model's default of 0.14/W. With those two parameters removed from the schematic netlist, the two gave the same figures when the bench still held the drains at 0.35 V.
 
-In the whole circuit, with the extracted array and every other cell as schematic:
+In the whole circuit, with the extracted array and every other cell as schematic (commit 2397219):
 
 | run | extracted array | schematic |
 |---|---|---|
-| `signoff sim signoff/dersa.toml fullscale --corner tt -j 2` | 94.95 uA anodic, 95.17 uA cathodic | 95.05 uA anodic, 95.27 uA cathodic |
-| `signoff sim signoff/dersa.toml headroom --corner slow_cold -j 2` | 72.6 mV | 72.4 mV |
+| `signoff sim signoff/dersa.toml fullscale --corner tt` | 95.63 uA anodic, 95.85 uA cathodic | 95.63 uA anodic, 95.85 uA cathodic |
+| `signoff sim signoff/dersa.toml headroom --corner slow_cold` | 71.2 mV | 71.2 mV |
 
 The schematic column is the same command with `--schematic`.
