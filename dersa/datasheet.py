@@ -769,6 +769,7 @@ def linearity(sheet: Datasheet):
     figure, axes = sheet.plots.figure(1, 2)
     left, right = axes[0][0], axes[0][1]
     markers = {"tt": "o", "slow_cold": "s", "fast_hot": "^"}
+    differences = []
     for corner in CORNERS:
         folder = run.dersa.run("model", corner)
         code, *columns = run.dersa.table(folder, "model_transfer.dat", "code",
@@ -785,7 +786,9 @@ def linearity(sheet: Datasheet):
         for phase, model_current, sweep_current in (
                 ("anodic", anodic_model, anodic_sweep),
                 ("cathodic", cathodic_model, cathodic_sweep)):
-            right.plot(code, (model_current - sweep_current) / LSB * 1e3, markers[corner],
+            difference = (model_current - sweep_current) / LSB * 1e3
+            differences.append(difference)
+            right.plot(code, difference, markers[corner],
                        markersize=3, fillstyle="none" if phase == "cathodic" else "full",
                        label=f"{corner}, {phase}")
     left.set_xlabel("code")
@@ -793,7 +796,11 @@ def linearity(sheet: Datasheet):
     left.legend(fontsize=7)
     right.set_xlabel("code")
     right.set_ylabel("model minus transistors, mLSB")
-    right.legend(fontsize=6, ncol=2)
+    # headroom above the points keeps the legend off them
+    low, high = float(np.min(differences)), float(np.max(differences))
+    span = max(high - low, 1e-3)
+    right.set_ylim(low - 0.05 * span, high + 0.45 * span)
+    right.legend(fontsize=6, ncol=2, loc="upper left")
     for axis in (left, right):
         axis.grid(True, linewidth=0.3)
     name = sheet.plots.save(figure, "transfer")
