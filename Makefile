@@ -9,7 +9,7 @@ PYTHON := python3
 JOBS := 2
 ARRAY_CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all deps netlists layout pictures flow-picture rtl logic flow test pytest signoff pending array-record datasheet clean
+.PHONY: all deps netlists layout pictures flow-picture rtl logic flow test pytest signoff pending array-record driver-study datasheet clean
 
 all: deps netlists layout rtl
 	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
@@ -82,6 +82,20 @@ array-record: netlists layout
 		--at starts=8 --at start_code=1,2,4,8,16 --at phase=100u --out build/record/array_bits
 	-$(SIGNOFF) sim signoff/dersa.toml array --corner $(ARRAY_CORNERS) -j $(JOBS) \
 		--at vssa_ohm=0.1 --at phase=20u,100u --out build/record/array_strap
+
+# driver study outside CI, recorded in doc/notes/driver-topology.md: the steered driver against the
+# earlier one at its own size and shrunk to the driver_ratio row's edge, turn-on at three codes and
+# the phase ratio over 30 samples
+STUDY_SHRINK := 1,0.85
+driver-study: netlists layout
+	-$(SIGNOFF) sim signoff/dersa.toml driver_steered --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--at code=1,2,31 --out build/record/driver_steered
+	-$(SIGNOFF) sim signoff/dersa.toml driver_earlier --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--at code=1,2,31 --at shrink=$(STUDY_SHRINK) --out build/record/driver_earlier
+	-$(SIGNOFF) sim signoff/dersa.toml driver_steered --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--samples 30 --at code=31 --out build/record/driver_steered_ratio
+	-$(SIGNOFF) sim signoff/dersa.toml driver_earlier --corner $(ARRAY_CORNERS) -j $(JOBS) \
+		--samples 30 --at code=31 --at shrink=$(STUDY_SHRINK) --out build/record/driver_earlier_ratio
 
 # datasheet from the finished CI run of a clean clone, RUN=path/to/clone (plots need matplotlib)
 RUN := .

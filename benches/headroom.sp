@@ -66,39 +66,27 @@ foreach phase 0 1
     compose dac values m_mu0 m_mu1 m_mu2 m_mu3 m_mu4 m_mc
     print m_mu0 m_mu1 m_mu2 m_mu3 m_mu4 m_mc
 
-    * driver, both phases
-    let m_mpi = abs(@m.xdut.xchannel.xdriver.xmpi.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpi.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpci = abs(@m.xdut.xchannel.xdriver.xmpci.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpci.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpk = abs(@m.xdut.xchannel.xdriver.xmpk.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpk.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpck = abs(@m.xdut.xchannel.xdriver.xmpck.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpck.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mni = abs(@m.xdut.xchannel.xdriver.xmni.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmni.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let m_mnci = abs(@m.xdut.xchannel.xdriver.xmnci.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmnci.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    compose driver values m_mpi m_mpci m_mpk m_mpck m_mni m_mnci
-    print m_mpi m_mpci m_mpk m_mpck m_mni m_mnci
+    * driver PMOS, on in both phases
+    let m_mpi = abs(@m.xh_mpi.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xh_mpi.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let m_mpci = abs(@m.xh_mpci.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xh_mpci.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    let m_mpa = abs(@m.xh_mpa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xh_mpa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+    compose driver values m_mpi m_mpci m_mpa
+    print m_mpi m_mpci m_mpa
 
-    * driver output stack of the phase
+    * driver path of the phase: the steering cascode to ELEC, or the NMOS mirror
     if $phase = 1
-    let m_mpa0 = abs(@m.xdut.xchannel.xdriver.xmpa0.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpa0.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpa1 = abs(@m.xdut.xchannel.xdriver.xmpa1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpa1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpa2 = abs(@m.xdut.xchannel.xdriver.xmpa2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpa2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpa3 = abs(@m.xdut.xchannel.xdriver.xmpa3.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpa3.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpca0 = abs(@m.xdut.xchannel.xdriver.xmpca0.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpca0.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpca1 = abs(@m.xdut.xchannel.xdriver.xmpca1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpca1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpca2 = abs(@m.xdut.xchannel.xdriver.xmpca2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpca2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let m_mpca3 = abs(@m.xdut.xchannel.xdriver.xmpca3.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmpca3.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-      compose output values m_mpa0 m_mpa1 m_mpa2 m_mpa3 m_mpca0 m_mpca1 m_mpca2 m_mpca3
-      print m_mpa0 m_mpa1 m_mpa2 m_mpa3 m_mpca0 m_mpca1 m_mpca2 m_mpca3
+      let m_mpce = abs(@m.xh_mpce.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xh_mpce.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+      compose output values m_mpce
+      print m_mpce
     else
-    let m_mnk0 = abs(@m.xdut.xchannel.xdriver.xmnk0.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmnk0.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let m_mnk1 = abs(@m.xdut.xchannel.xdriver.xmnk1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmnk1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let m_mnk2 = abs(@m.xdut.xchannel.xdriver.xmnk2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmnk2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let m_mnk3 = abs(@m.xdut.xchannel.xdriver.xmnk3.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmnk3.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let m_mnck0 = abs(@m.xdut.xchannel.xdriver.xmnck0.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmnck0.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let m_mnck1 = abs(@m.xdut.xchannel.xdriver.xmnck1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmnck1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let m_mnck2 = abs(@m.xdut.xchannel.xdriver.xmnck2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmnck2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let m_mnck3 = abs(@m.xdut.xchannel.xdriver.xmnck3.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xchannel.xdriver.xmnck3.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-      compose output values m_mnk0 m_mnk1 m_mnk2 m_mnk3 m_mnck0 m_mnck1 m_mnck2 m_mnck3
-      print m_mnk0 m_mnk1 m_mnk2 m_mnk3 m_mnck0 m_mnck1 m_mnck2 m_mnck3
+      let m_mpcn = abs(@m.xh_mpcn.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xh_mpcn.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+      let m_mpx = abs(@m.xh_mpx.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xh_mpx.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+      let m_mnci = abs(@m.xh_mnci.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xh_mnci.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+      let m_mnd = abs(@m.xh_mnd.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xh_mnd.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+      let m_mnk = abs(@m.xh_mnk.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xh_mnk.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+      let m_mnce = abs(@m.xh_mnce.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xh_mnce.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+      compose output values m_mpcn m_mpx m_mnci m_mnd m_mnk m_mnce
+      print m_mpcn m_mpx m_mnci m_mnd m_mnk m_mnce
     end
 
     compose each values vecmin(generator) vecmin(dac) vecmin(driver) vecmin(output)

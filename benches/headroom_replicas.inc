@@ -59,3 +59,33 @@ Xh_dmu2 h_sum h_g2 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=1
 Xh_dmu3 h_sum h_g3 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xh_dmu4 h_sum h_g4 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xh_dmc h_idac h_vcd h_sum 0 sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+
+* driver nets
+* The driver's units and cascodes are vectored instances whose units share every net, so one replica stands for each group.
+Eh_vddh h_vddh 0 VDDH 0 1
+Eh_vpc h_vpc 0 VPC 0 1
+Eh_vnc h_vnc 0 VNC 0 1
+Eh_elec h_elec 0 ELEC 0 1
+Eh_di h_di 0 xdut.xchannel.xdriver.di 0 1
+Eh_da h_da 0 xdut.xchannel.xdriver.da 0 1
+Eh_ga h_ga 0 xdut.xchannel.xdriver.ga 0 1
+Eh_gs h_gs 0 xdut.xchannel.xdriver.gs 0 1
+Eh_gx h_gx 0 xdut.xchannel.xdriver.gx 0 1
+Eh_gn h_gn 0 xdut.xchannel.xdriver.gn 0 1
+Eh_sn h_sn 0 xdut.xchannel.xdriver.sn 0 1
+Eh_sk h_sk 0 xdut.xchannel.xdriver.sk 0 1
+Eh_gk h_gk 0 xdut.xchannel.xdriver.gk 0 1
+
+* driver PMOS, units and cascodes
+Xh_mpi h_di h_idac h_vddh h_vddh sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+Xh_mpci h_idac h_vpc h_di h_vddh sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xh_mpa h_da h_idac h_vddh h_vddh sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+Xh_mpce h_elec h_ga h_da h_vddh sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xh_mpcn h_gx h_gs h_da h_vddh sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xh_mpx h_gn h_gn h_gx h_vddh sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* driver NMOS, units and cascodes
+Xh_mnci h_gn h_vnc h_sn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xh_mnd h_sn h_gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+Xh_mnk h_sk h_gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+Xh_mnce h_elec h_gk h_sk 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (CODES, LSB, charge_balance, charge_error_pct, dnl_inl, phase_peak,
-                      phase_windows, settling_time, window_mean)
+from .measure import (CODES, LSB, charge_balance, charge_error_pct, dnl_inl, phase_charge,
+                      phase_peak, phase_windows, settling_time, window_mean)
 from .readers import DataError, read_wrdata
 
 DNL_LIMIT = 0.8
@@ -173,6 +173,34 @@ def pulse(folder: Path, options) -> dict[str, float]:
     }
 
 
+def turn_on(folder: Path, options) -> dict[str, float]:
+    """Each phase's peak against its settled current, the charge its turn-on adds, and its settling.
+
+    The extra charge is the phase's charge over its enable less the settled
+    current times the enable's length, positive when the phase delivers more
+    than its settled current would. Settling runs from the enable's rise to
+    the last time the current leaves the band around the settled current.
+    """
+    time, current, cathodic, anodic = columns(folder / "turn_on.dat", "time", "i_elec",
+                                              "cath", "anod")
+    windows = biphasic_windows(time, cathodic, anodic, options.vdd / 2, 0)
+    figures = {}
+    for name, (start, stop), direction in zip(("cathodic", "anodic"), windows, (-1, 1)):
+        peak = phase_peak(time, current, start, stop, direction=direction)
+        settled = direction * peak.settled
+        if settled <= 0:
+            raise DataError(f"turn_on.dat: the {name} phase carries no current in its direction")
+        extra = direction * phase_charge(time, current, start, stop) - settled * (stop - start)
+        settle = settling_time(time, current, start, options.band, stop, final=peak.settled)
+        figures[f"{name}_peak_ratio"] = direction * peak.peak / settled
+        figures[f"{name}_peak_ua"] = direction * peak.peak * 1e6
+        figures[f"{name}_settled_ua"] = settled * 1e6
+        figures[f"{name}_extra_pc"] = extra * 1e12
+        figures[f"{name}_settle_ns"] = settle * 1e9
+    return {"peak_ratio": max(figures["cathodic_peak_ratio"], figures["anodic_peak_ratio"]),
+            **figures}
+
+
 def parser() -> argparse.ArgumentParser:
     main_parser = argparse.ArgumentParser(prog="python3 -m dersa.post")
     benches = main_parser.add_subparsers(dest="bench", required=True)
@@ -204,6 +232,11 @@ def parser() -> argparse.ArgumentParser:
     bench.add_argument("--vdd", type=float, default=1.8)
     bench.add_argument("--tail", type=float, default=2e-6)
     bench.set_defaults(handler=pulse)
+
+    bench = benches.add_parser("turn_on")
+    bench.add_argument("--band", type=float, default=LSB)
+    bench.add_argument("--vdd", type=float, default=1.8)
+    bench.set_defaults(handler=turn_on)
     return main_parser
 
 

@@ -257,6 +257,53 @@ def test_bad_pulse_input_fails(tmp_path, case, name, options):
     assert figures == {}
 
 
+# turn-on
+
+@pytest.mark.parametrize("case, cathodic, anodic", [
+    # each phase settles at 10 uA after a spike that decays linearly: 20 uA over 1 us, 15 uA over 0.5 us
+    ("turn_on_cathodic_worse.dat", (2.0, 5.0, 687.5), (1.5, 1.25, 187.5)),
+    ("turn_on_anodic_worse.dat", (1.5, 1.25, 187.5), (2.0, 5.0, 687.5)),
+])
+def test_turn_on_peaks_in_either_order(tmp_path, case, cathodic, anodic):
+    figures = run_ok(tmp_path, "turn_on", case)
+    assert figures["peak_ratio"] == pytest.approx(2.0, rel=1e-6)
+    for phase, (ratio, extra_pc, settle_ns) in (("cathodic", cathodic), ("anodic", anodic)):
+        assert figures[f"{phase}_peak_ratio"] == pytest.approx(ratio, rel=1e-6)
+        assert figures[f"{phase}_peak_ua"] == pytest.approx(10 * ratio, rel=1e-6)
+        assert figures[f"{phase}_settled_ua"] == pytest.approx(10, rel=1e-6)
+        assert figures[f"{phase}_extra_pc"] == pytest.approx(extra_pc, rel=1e-3)
+        assert figures[f"{phase}_settle_ns"] == pytest.approx(settle_ns, rel=1e-3)
+
+
+def test_turn_on_ignores_spikes_of_the_other_sign(tmp_path):
+    figures = run_ok(tmp_path, "turn_on", "turn_on_reverse_spikes.dat")
+    assert figures["peak_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["cathodic_settled_ua"] == pytest.approx(10, rel=1e-6)
+    assert figures["anodic_settled_ua"] == pytest.approx(10, rel=1e-6)
+    assert figures["cathodic_extra_pc"] < 0
+    assert figures["anodic_extra_pc"] < 0
+
+
+def test_turn_on_band_option(tmp_path):
+    # a 5 uA band is left at 15 uA, 0.5 us into the 20 uA cathodic spike
+    figures = run_ok(tmp_path, "turn_on", "turn_on_cathodic_worse.dat", ["--band", "5e-6"])
+    assert figures["cathodic_settle_ns"] == pytest.approx(500, rel=1e-3)
+    assert figures["anodic_settle_ns"] == 0
+
+
+@pytest.mark.parametrize("case, name", [
+    ("turn_on_dead_anodic.dat", None),
+    ("charge_no_cathodic.dat", "turn_on.dat"),
+    ("settle_anodic_worse.dat", "turn_on.dat"),
+    ("wrdata_text_cell.dat", "turn_on.dat"),
+    (None, None),
+])
+def test_bad_turn_on_input_fails(tmp_path, case, name):
+    code, figures, error = post(tmp_path, "turn_on", case, name=name)
+    assert code != 0
+    assert figures == {}
+
+
 # run folder
 
 def test_missing_run_folder_fails(tmp_path):

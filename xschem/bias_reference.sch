@@ -208,15 +208,15 @@ C {devices/lab_pin.sym} 1520 130 0 0 {name=l39 sig_type=std_logic lab=shield_vpc
 C {devices/lab_pin.sym} 1520 100 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {shield, keeps VDDH off the core devices} 1560 115 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -200 0 0 {name=MPVC
-W=5.16
+W=2.58
 L=0.5
 nf=1
 mult=1
-ad=1.4964
-as=1.4964
-pd=10.9
-ps=10.9
-nrd=0.0562 nrs=0.0562
+ad=0.7482
+as=0.7482
+pd=5.74
+ps=5.74
+nrd=0.1124 nrs=0.1124
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -225,10 +225,10 @@ C {devices/lab_pin.sym} 1520 -230 0 0 {name=l41 sig_type=std_logic lab=drop_vpc}
 C {devices/lab_pin.sym} 1480 -200 2 0 {name=l42 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1520 -170 0 0 {name=l43 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1520 -200 0 0 {name=l44 sig_type=std_logic lab=VDDH}
-T {replica of the driver cascode, W/L 10.3 at 3.125 uA} 1560 -185 0 0 0.15 0.15 {}
+T {replica of the driver cascode, W/L 5.16 at 3.125 uA} 1560 -185 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -400 0 0 {name=MPVB
 W=2.3
-L=2
+L=3
 nf=1
 mult=1
 ad=0.667
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 1520 -430 0 0 {name=l45 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 1480 -400 2 0 {name=l46 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=l47 sig_type=std_logic lab=drop_vpc}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l48 sig_type=std_logic lab=VDDH}
-T {W/L 1.15, drops the driver unit vdsat plus 0.07 V} 1560 -385 0 0 0.15 0.15 {}
+T {W/L 0.77, drops the driver unit vdsat plus 0.1 V} 1560 -385 0 0 0.15 0.15 {}
 T {VDDH mirror for the VNC and VCD replicas} 2000 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MKMIR
 W=32
@@ -362,15 +362,15 @@ C {devices/lab_pin.sym} 3020 -400 0 0 {name=l72 sig_type=std_logic lab=VDDH}
 T {1:1 mirror, L 4 for output resistance} 3060 -385 0 0 0.15 0.15 {}
 T {VNC replica} 3000 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 -100 0 0 {name=MNNC
-W=2.58
+W=1.29
 L=0.5
 nf=1
 mult=1
-ad=0.7482
-as=0.7482
-pd=5.74
-ps=5.74
-nrd=0.1124 nrs=0.1124
+ad=0.3741
+as=0.3741
+pd=3.16
+ps=3.16
+nrd=0.2248 nrs=0.2248
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -379,10 +379,10 @@ C {devices/lab_pin.sym} 3020 -130 0 0 {name=l73 sig_type=std_logic lab=VNC}
 C {devices/lab_pin.sym} 2980 -100 2 0 {name=l74 sig_type=std_logic lab=VNC}
 C {devices/lab_pin.sym} 3020 -70 0 0 {name=l75 sig_type=std_logic lab=drop_vnc}
 C {devices/lab_pin.sym} 3020 -100 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {replica of the driver cascode, W/L 5.2 at 3.125 uA} 3060 -85 0 0 0.15 0.15 {}
+T {replica of the driver cascode, W/L 2.58 at 3.125 uA} 3060 -85 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 100 0 0 {name=MNNB
 W=1
-L=2.5
+L=4
 nf=1
 mult=1
 ad=0.29
@@ -398,7 +398,7 @@ C {devices/lab_pin.sym} 3020 70 0 0 {name=l77 sig_type=std_logic lab=drop_vnc}
 C {devices/lab_pin.sym} 2980 100 2 0 {name=l78 sig_type=std_logic lab=VNC}
 C {devices/lab_pin.sym} 3020 130 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3020 100 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {W/L 0.4, drops the driver unit vdsat plus 0.1 V} 3060 115 0 0 0.15 0.15 {}
+T {W/L 0.25, drops the driver unit vdsat plus 0.12 V} 3060 115 0 0 0.15 0.15 {}
 T {VCD replica} 3500 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 -100 0 0 {name=MNCD
 W=3.23
