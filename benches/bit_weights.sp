@@ -32,7 +32,7 @@ Xu2 d2 VB2 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=
 Xu3 d3 VB3 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xu4 d4 VB4 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xcascode idac VCD sum 0 sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-Xinput idac idac VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
+Xinput idac idac VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 
 * the same unit with its drain copied from its line, which carries the diode's own current,
 * so the array's share of the error reads apart from the drain-voltage share

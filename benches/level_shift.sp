@@ -1,4 +1,4 @@
-DERSA level shifter delay, core enable to driver domain, loaded by the cascode gate switches
+DERSA level shifter delay, core enable to driver domain, loaded by one steering pair's gate switches
 
 Vdd vdd_source 0 {vdd}
 Rdd vdd_source VDD 1
@@ -10,10 +10,15 @@ Vin in_source 0 pwl(0 0 2u 0 2.002u {vdd} 4u {vdd} 4.002u 0)
 Xdrive in_source 0 0 VDD VDD IN sky130_fd_sc_hd__buf_2
 Xshift VDD VDDH 0 IN OUT OUTB level_shifter
 
-* load: the transmission gate and pull-down of one phase switch, with its wire
-Xload_n 0 OUT 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_p VDDH OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_d 0 OUTB 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* load: the gate switches of one steering pair, with their wires; each output holds an NMOS and a
+* PMOS half of the two transmission gates and one of the two off pulls
+Xload_n VPC OUT VPC 0 sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xload_p VPC OUT VPC VDDH sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xload_u VDDH OUT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xload_nb VPC OUTB VPC 0 sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xload_pb VPC OUTB VPC VDDH sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xload_ub VDDH OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Vpc VPC 0 {vddh-1.4}
 Cout OUT 0 20f
 Coutb OUTB 0 20f
 

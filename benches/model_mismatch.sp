@@ -42,30 +42,30 @@ X9 drain gate supply supply sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32
 
 * the PMOS mirror unit of output_driver
 .subckt ten_driver_pmos drain gate supply
-X0 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
-X1 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
-X2 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
-X3 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
-X4 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
-X5 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
-X6 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
-X7 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
-X8 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
-X9 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=106 L=3.8 nf=4 ad=15.37 as=23.055 pd=107.16 ps=160.74
+X0 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+X1 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+X2 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+X3 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+X4 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+X5 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+X6 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+X7 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+X8 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
+X9 drain gate supply supply sky130_fd_pr__pfet_g5v0d10v5 W=44 L=1.6 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 .ends
 
 * the NMOS mirror unit of output_driver
 .subckt ten_driver_nmos drain gate
-X0 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-X1 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-X2 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-X3 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-X4 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-X5 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-X6 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-X7 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-X8 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-X9 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+X0 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+X1 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+X2 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+X3 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+X4 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+X5 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+X6 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+X7 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+X8 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
+X9 drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=17.4 L=2.9 nf=2 ad=2.523 as=5.046 pd=17.98 ps=35.96
 .ends
 
 .subckt hundred_channel_units drain gate

@@ -184,8 +184,10 @@ def draw(mismatch: Mismatch, count: int = DRAWS, seed: int = SEED) -> Draws:
     Bit k of the array is the mean of its 2^k PMOS units over the mean of the
     32 input units, and the channel unit copies the generator diode at VBk, so
     e_k = ratio_k (1 + u_k) / (1 + d_k) - 1. The anodic gain is the mean of the
-    four output units over the input unit; the cathodic gain also carries the
-    PMOS copy over the input unit and the NMOS mirror.
+    four PMOS output units over the input unit. The cathodic phase steers the
+    same four PMOS outputs into four NMOS diode units, so its gain carries the
+    anodic gain times the mean of the four NMOS outputs over the mean of the
+    four diodes.
     """
     if count < 1:
         raise ValueError(f"count must be positive, got {count}")
@@ -202,12 +204,12 @@ def draw(mismatch: Mismatch, count: int = DRAWS, seed: int = SEED) -> Draws:
 
     pmos_input = 1 + random.normal(0, mismatch.driver_pmos, count)
     pmos_outputs = 1 + random.normal(0, mismatch.driver_pmos, (count, DRIVER_OUTPUT_UNITS))
-    pmos_copy = 1 + random.normal(0, mismatch.driver_pmos, count)
-    nmos_input = 1 + random.normal(0, mismatch.driver_nmos, count)
+    nmos_diodes = 1 + random.normal(0, mismatch.driver_nmos, (count, DRIVER_OUTPUT_UNITS))
     nmos_outputs = 1 + random.normal(0, mismatch.driver_nmos, (count, DRIVER_OUTPUT_UNITS))
+    anodic = pmos_outputs.mean(axis=1) / pmos_input
     gain_errors = {
-        "anodic": pmos_outputs.mean(axis=1) / pmos_input - 1,
-        "cathodic": pmos_copy / pmos_input * nmos_outputs.mean(axis=1) / nmos_input - 1,
+        "anodic": anodic - 1,
+        "cathodic": anodic * nmos_outputs.mean(axis=1) / nmos_diodes.mean(axis=1) - 1,
     }
     return Draws(bit_errors, gain_errors)
 

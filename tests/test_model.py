@@ -119,6 +119,22 @@ def test_draws_repeat_with_the_seed_and_spread_with_the_sigma():
     assert wide.median_lsb > 5 * first.median_lsb
 
 
+def test_pmos_errors_are_common_to_both_phases():
+    # the cathodic phase runs through the same PMOS outputs, so PMOS spread alone moves both alike
+    pmos_only = Mismatch([0.0] * BITS, [0.0] * BITS, 0.0, 0.02, 0.0)
+    errors = draw(pmos_only, 2000).gain_errors
+    assert np.std(errors["anodic"]) == pytest.approx(0.02 * np.sqrt(1.25), rel=0.05)
+    assert np.allclose(errors["cathodic"], errors["anodic"])
+
+
+def test_nmos_errors_move_the_cathodic_phase_alone():
+    # four diodes against four outputs: the phase ratio spreads by sigma over the square root of 2
+    nmos_only = Mismatch([0.0] * BITS, [0.0] * BITS, 0.0, 0.0, 0.02)
+    errors = draw(nmos_only, 20000).gain_errors
+    assert np.all(errors["anodic"] == 0)
+    assert np.std(errors["cathodic"]) == pytest.approx(0.02 / np.sqrt(2), rel=0.03)
+
+
 def test_negative_sigma_is_refused():
     with pytest.raises(ValueError):
         Mismatch([0.01] * BITS, [0.01] * BITS, -0.01, 0.0, 0.0)
