@@ -6,14 +6,15 @@ Any missing or unreadable input ends the run with a non-zero exit status.
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import (CODES, LSB, charge_balance, charge_error_pct, dnl_inl, phase_peak,
-                      phase_windows, settling_time, window_mean)
+from .measure import (CODES, LSB, charge_balance, charge_error_pct, dnl_inl, phase_charge,
+                      phase_peak, phase_windows, settling_time, window_mean)
 from .readers import DataError, read_wrdata
 
 DNL_LIMIT = 0.8
@@ -56,6 +57,34 @@ def biphasic_windows(time, cathodic, anodic, threshold: float, tail: float):
     if not later:
         raise DataError("no anodic phase after the cathodic one")
     return cathodic_window, later[0]
+
+
+def pulse_windows(time, cathodic, anodic, threshold: float, tail: float):
+    """Cathodic and anodic window of every pulse, in order.
+
+    A pulse is a cathodic window and the one anodic window that starts after it
+    and before the next cathodic rise.
+    """
+    cathodic_starts = [start for start, _ in phase_windows(time, cathodic, threshold, 0)]
+    anodic_starts = [start for start, _ in phase_windows(time, anodic, threshold, 0)]
+    cathodic_windows = phase_windows(time, cathodic, threshold, tail, anodic_starts)
+    anodic_windows = phase_windows(time, anodic, threshold, tail, cathodic_starts)
+    if not cathodic_windows:
+        raise DataError("no cathodic phase: the cath enable never rises")
+    if anodic_windows and anodic_windows[0][0] < cathodic_windows[0][0]:
+        raise DataError("an anodic phase comes before the first cathodic phase")
+
+    pulses = []
+    for index, cathodic_window in enumerate(cathodic_windows):
+        following = (cathodic_windows[index + 1][0] if index + 1 < len(cathodic_windows)
+                     else math.inf)
+        anodic_window = [window for window in anodic_windows
+                         if cathodic_window[0] < window[0] < following]
+        if len(anodic_window) != 1:
+            raise DataError(f"pulse {index + 1} has {len(anodic_window)} anodic phases, "
+                            "expected 1")
+        pulses.append((cathodic_window, anodic_window[0]))
+    return pulses
 
 
 def overlap(first, second) -> float:
@@ -173,6 +202,53 @@ def pulse(folder: Path, options) -> dict[str, float]:
     }
 
 
+def delivered(folder: Path, options) -> dict[str, float]:
+    """Code delivered by each pulse in each phase, against the code it was given.
+
+    Each phase's charge is scaled by the sum of the codes over the sum of the
+    charges of that phase, so a gain error common to the pulses cancels.
+    """
+    codes = parse_codes(options.codes)
+    time, current, cathodic, anodic = columns(folder / "delivered_code.dat", "time",
+                                              "i_elec", "cath", "anod")
+    pulses = pulse_windows(time, cathodic, anodic, options.vdd / 2, options.tail)
+    if len(pulses) != len(codes):
+        raise DataError(f"delivered_code.dat holds {len(pulses)} pulses, expected "
+                        f"{len(codes)}, one for each of codes {options.codes}")
+
+    charges = {
+        "cathodic": [-phase_charge(time, current, *cathodic_window)
+                     for cathodic_window, _ in pulses],
+        "anodic": [phase_charge(time, current, *anodic_window)
+                   for _, anodic_window in pulses],
+    }
+    misses = 0
+    values = {}
+    for phase, phase_charges in charges.items():
+        total = sum(phase_charges)
+        if total <= 0:
+            raise DataError(f"the {phase} phases deliver {total * 1e12:.3g} pC in all, "
+                            "so no code can be read from them")
+        for code, charge in zip(codes, phase_charges):
+            value = sum(codes) * charge / total
+            misses += math.floor(value + 0.5) != code
+            values[f"code{code}_{phase}_delivered"] = value
+            values[f"code{code}_{phase}_pc"] = charge * 1e12
+    return {"code_misses": float(misses), **values}
+
+
+def parse_codes(text: str) -> list[int]:
+    try:
+        codes = [int(code) for code in text.split(",")]
+    except ValueError:
+        raise DataError(f"codes must be integers separated by commas, got {text!r}") from None
+    if len(codes) < 2 or len(set(codes)) != len(codes):
+        raise DataError(f"at least two different codes are needed, got {text!r}")
+    if any(not 0 < code < CODES for code in codes):
+        raise DataError(f"codes must lie in 1 to {CODES - 1}, got {text!r}")
+    return codes
+
+
 def parser() -> argparse.ArgumentParser:
     main_parser = argparse.ArgumentParser(prog="python3 -m dersa.post")
     benches = main_parser.add_subparsers(dest="bench", required=True)
@@ -204,6 +280,12 @@ def parser() -> argparse.ArgumentParser:
     bench.add_argument("--vdd", type=float, default=1.8)
     bench.add_argument("--tail", type=float, default=2e-6)
     bench.set_defaults(handler=pulse)
+
+    bench = benches.add_parser("delivered")
+    bench.add_argument("--codes", required=True)
+    bench.add_argument("--vdd", type=float, default=1.8)
+    bench.add_argument("--tail", type=float, default=2e-6)
+    bench.set_defaults(handler=delivered)
     return main_parser
 
 

@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).parent.parent
@@ -14,7 +15,7 @@ PULSE = ["--code", "21", "--cathodic-cycles", "10", "--anodic-cycles", "10"]
 def post(tmp_path, bench, case=None, name=None, options=(), folder=True):
     run = tmp_path / "run"
     if folder:
-        run.mkdir(parents=True)
+        run.mkdir(parents=True, exist_ok=True)
     if case:
         shutil.copy(CASES / case, run / (name or f"{bench}.dat"))
     environment = dict(os.environ, SIGNOFF_DIR=str(run))
@@ -255,6 +256,168 @@ def test_bad_pulse_input_fails(tmp_path, case, name, options):
     code, figures, error = post(tmp_path, "pulse", case, name=name, options=options)
     assert code != 0
     assert figures == {}
+
+
+# delivered code
+
+CHARGE_PER_CODE_PC = 3.125e-6 * 5e-6 * 1e12
+DELIVERED = ["--codes", "21,10"]
+
+
+def pulse_train(pulses, vdd=1.8):
+    """wrdata text of 5 us biphasic pulses, 18 us apart, with 2 us interphase.
+
+    Each pulse is (cathodic, anodic) in units of 3.125 uA. The current steps
+    10 ns after each enable edge with 1 ns ramps, so every phase carries its
+    current times 5 us exactly, all of it inside the measured window.
+    """
+    edges = {"i_elec": [], "cath": [], "anod": []}
+    for index, (cathodic, anodic) in enumerate(pulses):
+        base = 2e-6 + 18e-6 * index
+        for name, start, level in (("cath", base, vdd), ("anod", base + 7e-6, vdd),
+                                   ("i_elec", base + 10e-9, -cathodic * 3.125e-6),
+                                   ("i_elec", base + 7.01e-6, anodic * 3.125e-6)):
+            edges[name] += [(start, 0), (start + 1e-9, level),
+                            (start + 5e-6, level), (start + 5e-6 + 1e-9, 0)]
+    end = 2e-6 + 18e-6 * len(pulses)
+    time = np.unique(np.concatenate([[0, end]] + [[point for point, _ in points]
+                                                  for points in edges.values()]))
+    columns = {name: np.interp(time, *zip(*([(0, 0)] + points + [(end, 0)])))
+               for name, points in edges.items()}
+    rows = [" time i_elec cath anod"]
+    for index, point in enumerate(time):
+        rows.append(" ".join(f"{value:.12e}" for value in
+                             (point, *(columns[name][index] for name in edges))))
+    return "\n".join(rows) + "\n"
+
+
+def delivered(tmp_path, pulses, options=DELIVERED, vdd=1.8):
+    run = tmp_path / "run"
+    run.mkdir(parents=True)
+    (run / "delivered_code.dat").write_text(pulse_train(pulses, vdd))
+    return post(tmp_path, "delivered", options=options)
+
+
+def test_gain_error_cancels(tmp_path):
+    # cathodic 3 % low and anodic 4 % high, which a 3.125 uA decoder would read as 20 and 22
+    code, figures, error = delivered(tmp_path, [(21 * 0.97, 21 * 1.04), (10 * 0.97, 10 * 1.04)])
+    assert code == 0, error
+    assert figures["code_misses"] == 0
+    for phase in ("cathodic", "anodic"):
+        assert figures[f"code21_{phase}_delivered"] == pytest.approx(21, abs=1e-6)
+        assert figures[f"code10_{phase}_delivered"] == pytest.approx(10, abs=1e-6)
+    assert figures["code21_cathodic_pc"] == pytest.approx(21 * 0.97 * CHARGE_PER_CODE_PC,
+                                                          rel=1e-6)
+    assert figures["code10_cathodic_pc"] == pytest.approx(10 * 0.97 * CHARGE_PER_CODE_PC,
+                                                          rel=1e-6)
+    assert figures["code21_anodic_pc"] == pytest.approx(21 * 1.04 * CHARGE_PER_CODE_PC,
+                                                        rel=1e-6)
+    assert figures["code10_anodic_pc"] == pytest.approx(10 * 1.04 * CHARGE_PER_CODE_PC,
+                                                        rel=1e-6)
+
+
+def test_swapped_bits_are_counted_in_both_phases(tmp_path):
+    # bits 0 and 1 swapped: 21 becomes 22 and 10 becomes 9
+    code, figures, error = delivered(tmp_path, [(22 * 0.98, 22 * 0.98), (9 * 0.98, 9 * 0.98)])
+    assert code == 0, error
+    assert figures["code_misses"] == 4
+    assert figures["code21_cathodic_delivered"] == pytest.approx(22, abs=1e-6)
+    assert figures["code10_anodic_delivered"] == pytest.approx(9, abs=1e-6)
+
+
+# The delivered values of one phase add up to 31, so a miss in one pulse
+# always shows in the other pulse of that phase as well.
+@pytest.mark.parametrize("pulses, misses, cathodic, anodic", [
+    ([(22, 21), (9, 10)], 2, (22, 9), (21, 10)),
+    ([(21, 22), (10, 9)], 2, (21, 10), (22, 9)),
+    ([(21, 21), (8, 10)], 2, (31 * 21 / 29, 31 * 8 / 29), (21, 10)),
+    ([(21, 23), (10, 10)], 2, (21, 10), (31 * 23 / 33, 31 * 10 / 33)),
+    ([(10, 10), (21, 21)], 4, (10, 21), (10, 21)),
+])
+def test_misses_in_either_pulse_or_phase(tmp_path, pulses, misses, cathodic, anodic):
+    code, figures, error = delivered(tmp_path, pulses)
+    assert code == 0, error
+    assert figures["code_misses"] == misses
+    for phase, values in (("cathodic", cathodic), ("anodic", anodic)):
+        assert figures[f"code21_{phase}_delivered"] == pytest.approx(values[0], rel=1e-6)
+        assert figures[f"code10_{phase}_delivered"] == pytest.approx(values[1], rel=1e-6)
+
+
+@pytest.mark.parametrize("shift, misses", [(0.45, 0), (0.55, 4)])
+def test_rounding_edge(tmp_path, shift, misses):
+    pulses = [(21 + shift, 21 + shift), (10 - shift, 10 - shift)]
+    code, figures, error = delivered(tmp_path, pulses)
+    assert code == 0, error
+    assert figures["code_misses"] == misses
+    assert figures["code21_anodic_delivered"] == pytest.approx(21 + shift, rel=1e-6)
+    assert figures["code10_cathodic_delivered"] == pytest.approx(10 - shift, rel=1e-6)
+
+
+def test_delivered_threshold_follows_vdd(tmp_path):
+    code, figures, error = delivered(tmp_path, [(21, 21), (10, 10)],
+                                     options=[*DELIVERED, "--vdd", "4"])
+    assert code != 0
+    assert "cathodic" in error
+
+
+@pytest.mark.parametrize("pulses, message", [
+    ([(21, 21)], "holds 1 pulses"),
+    ([(21, 21), (10, 10), (5, 5)], "holds 3 pulses"),
+    ([(0, 0), (0, 0)], "no code"),
+])
+def test_wrong_pulses_fail(tmp_path, pulses, message):
+    code, figures, error = delivered(tmp_path, pulses)
+    assert code != 0
+    assert figures == {}
+    assert message in error
+
+
+@pytest.mark.parametrize("codes", ["21", "21,21", "21,x", "21,32", "0,10"])
+def test_bad_codes_fail(tmp_path, codes):
+    code, figures, error = delivered(tmp_path, [(21, 21), (10, 10)],
+                                     options=["--codes", codes])
+    assert code != 0
+    assert figures == {}
+    assert "codes" in error
+
+
+def test_pulse_without_anodic_phase_fails(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    rows = pulse_train([(21, 21), (10, 10)]).splitlines()
+    anodic = rows[0].split().index("anod")
+    lines = [rows[0]] + [" ".join("0" if column == anodic and float(cells[0]) > 20e-6 else cell
+                                  for column, cell in enumerate(cells))
+                         for cells in (row.split() for row in rows[1:])]
+    (run / "delivered_code.dat").write_text("\n".join(lines) + "\n")
+    code, figures, error = post(tmp_path, "delivered", options=DELIVERED)
+    assert code != 0
+    assert "pulse 2 has 0 anodic phases" in error
+
+
+def test_swapped_enables_fail(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    header, body = pulse_train([(21, 21), (10, 10)]).split("\n", 1)
+    (run / "delivered_code.dat").write_text(" time i_elec anod cath\n" + body)
+    code, figures, error = post(tmp_path, "delivered", options=DELIVERED)
+    assert code != 0
+    assert "before the first cathodic" in error
+
+
+@pytest.mark.parametrize("case, name", [
+    ("wrdata_text_cell.dat", "delivered_code.dat"),
+    ("wrdata_short_row.dat", "delivered_code.dat"),
+    ("wrdata_empty.dat", "delivered_code.dat"),
+    ("charge_biphasic.dat", "delivered_code.dat"),
+    ("pulse_cathodic_worse.dat", "pulse.dat"),
+    (None, None),
+])
+def test_bad_delivered_input_fails(tmp_path, case, name):
+    code, figures, error = post(tmp_path, "delivered", case, name=name, options=DELIVERED)
+    assert code != 0
+    assert figures == {}
+    assert error
 
 
 # run folder
