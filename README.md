@@ -54,6 +54,7 @@ Rows of the project's own, in the same run:
 |---|---|---|---|---|---|
 | headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 71 mV (anodic output units) | slow_cold | extracted core | met |
 | function at code 20 with a short width unlike the anodic width | at most 10 % | 1.05 % | tt | extracted core | met |
+| delivered code of pulses at codes 21 and 10, both phases, from each phase's share of the pulses' charge | 0 misses | 0, every value within 0.072 code | slow_cold (0.070 at tt, 0.067 at fast_hot) | extracted core | met |
 | charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt | extracted core | met |
 | charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 46.4 pC | fast_hot sample 10, 30 samples over 3 corners | extracted core | met |
 | charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.47 pC | slow_cold | extracted core | met |
@@ -67,7 +68,7 @@ Rows of the project's own, in the same run:
 | generator bit-weight error, channel units at each VBk into the channel's own cascode, against their binary share of IARR | at most 2.5 % | 1.86 % (bit 4) | slow_cold (1.52 at tt, 1.10 at fast_hot) | extracted multibias_array | met |
 | channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.80 uA | slow_cold (24.13 at fast_hot) | extracted channel_dac | met |
 
-The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error and match their schematics in netgen. The verdicts of that run were SIGNOFF PASS for dersa, multibias_array and channel_dac.
+Row delivered_code was added after that run, and its figures come from the runs named under Sequencer, section Delivered code. The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error and match their schematics in netgen. The verdicts of that run were SIGNOFF PASS for dersa, multibias_array and channel_dac.
 
 The bit-weight row holds a systematic term common to the five bits. Each generator diode has its drain at its own gate (VBk, 0.5 to 0.8 V), while the channel units sit at the summing node, and channel-length modulation of the L = 4 um unit over that difference takes 0.7 to 1.9% from each bit across the corners. The summing node follows VCD, which the VCD replica in bias_reference sets as a copy of the channel cascode standing on a triode drop. That drop was lengthened so that the node sits at 0.39 V at slow_cold, 0.43 V at tt and 0.50 V at fast_hot. At 0.32 V the row had read 2.60% at slow_cold, a miss. The note "Channel unit current against its generator diode" gives the runs. Cascoding each diode would remove the term, and it is left for the next redraw of the generator.
 
@@ -122,7 +123,21 @@ No parameter comes from the last deck. The bench prints `error_lsb`, the largest
 
 `rtl/pulse_sequencer.sv` runs at 1 MHz, so every width is in microseconds. A start runs SETUP (4 cycles, bits driven, short open), CATHODIC, INTERPHASE, ANODIC and SHORT, then IDLE, where the electrode stays shorted and the bits are 0. A start with unequal or zero cathodic and anodic widths, or one that arrives while busy, is refused. An abort after n cycles of the cathodic phase moves to an anodic phase of exactly n cycles, then SHORT. An abort in INTERPHASE starts the anodic phase at once, and one in SETUP returns to IDLE. rst_n is for power-on only and leaves the outputs as in IDLE.
 
-In the whole-circuit benches the sequencer is co-simulated through ngspice's d_cosim with Icarus (`rtl/sequencer_cosim.sv`, `benches/sequencer.inc`), and its outputs reach the analog cells through the kit's sky130_fd_sc_hd__buf_2.
+In the whole-circuit benches the sequencer is co-simulated through ngspice's d_cosim with Icarus (`rtl/sequencer_cosim.sv`, `benches/sequencer.inc`), and its outputs reach the analog cells through the kit's sky130_fd_sc_hd__buf_2. The include takes the code and the four widths as instance parameters. Its code steps to `code_after` at the time `code_change`, which by default falls after the end of every bench.
+
+### Delivered code
+
+The bench `delivered_code` (`benches/delivered_code.sp`) checks the code path from the co-simulated sequencer to the electrode. It runs two pulses with 5 us phases, the first at code 21 and the second at code 10, and the code given to the sequencer changes halfway through the first cathodic phase. Every bit is therefore high in one pulse and low in the other. The delivered code of a pulse in a phase is 31 times its charge over the sum of both pulses' charges in that phase, rounded to the nearest integer, so the channel's gain error cancels. The figure `code_misses` counts the codes and phases whose delivered code differs from the code given, and row delivered_code holds it at 0 at every corner.
+
+The delivered values of one phase add up to 31, so a miss always appears in both pulses. By the arithmetic of the two codes, the row sees a swap of any bit of code 21 (bits 0, 2 and 4) with any bit of code 10 (bits 1 and 3), and every bit stuck at 0 or 1 except bit 0 stuck at 0, which moves each delivered value by only a third of a code. A swap within the bits of one code is not seen. Of those slips, bit 0 stuck at 0 is seen by row restart_code1, a swap of bit 0 with bit 2 or 4 by row function_code20 and a swap of bits 1 and 3 by row restart_code2, while a swap of bits 2 and 4 is seen by no row.
+
+The figures below come from `signoff sim signoff/dersa.toml delivered_code --corner tt,slow_cold,fast_hot -j 2` on commit c6847b4. Each entry is the delivered value before rounding, with the phase charge in pC. What remains below the code is the charge at turn-on and in the tail after each enable, up to 2 pC a phase, which does not scale with the code.
+
+| corner | misses | code 21, cathodic | code 10, cathodic | code 21, anodic | code 10, anodic |
+|---|---|---|---|---|---|
+| tt | 0 | 20.930 (327.45) | 10.070 (157.54) | 20.952 (324.51) | 10.048 (155.63) |
+| slow_cold | 0 | 20.929 (324.41) | 10.071 (156.12) | 20.954 (321.89) | 10.046 (154.32) |
+| fast_hot | 0 | 20.933 (330.56) | 10.067 (158.97) | 20.950 (327.25) | 10.050 (157.00) |
 
 ### Testbench
 
@@ -266,6 +281,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
 | `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.85 to 7.98 LSB at the three corners |
 | `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | caught, 18 failures |
+| `tests/faults/sequencer_bits_swapped.patch` | bits 0 and 1 swapped on the sequencer's output bridge in `benches/sequencer.inc`, which turns code 21 into 22 and leaves the function row within its limit (4.20 %, 3.24 % and 5.18 % at tt, slow_cold and fast_hot) | row delivered_code (`signoff/dersa.toml`) | caught outside that run, 4 misses at each of the three corners in `signoff sim` on a patched copy of commit c6847b4, with code 21 delivered as 21.92 to 21.95 and code 10 as 9.05 to 9.08 |
 | `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | caught, least dip 0.0014 to 0.0029 mV at the three corners |
 
 ## CPU
@@ -296,6 +312,8 @@ The time of every simulation in the CI run named under Results, taken from the t
 | logic | 1 | 1 | 1 |
 | short_switch | 1 | under 1 | 0 |
 | total | 189 | | 4351 |
+
+The bench delivered_code is not in that run. Beside a pulse run on the same loaded machine, commit c6847b4, its ngspice run took 49 s against the pulse bench's 48 s, so about 23 s a run can be expected in CI.
 
 The four planted faults of dersa (fullscale, model and array at three corners each, and the logic bench once) took 292 s of wall time, the model's three runs most of it. The two drawn cells took about 10 s each for DRC, LVS, extraction, their rows and the layout fault. The spec check of dersa took 619 s of wall time, and the whole of `.ci/run` 15 min 46 s on eight cores, so about 40 to 45 minutes can be expected on two. Outside CI, `make array-record` took 9,400 s of run time on commit 2397219, 37 minutes of wall time with JOBS=6.
 
