@@ -1,6 +1,6 @@
 .subckt sequencer VDD VSS CLK RST_N START ABORT B0 B1 B2 B3 B4 CATH ANOD SHORT BUSY REFUSED
 + params: code=21 cathodic_width=10 interphase_width=5 anodic_width=10 short_width=10
-+ code_after=0 code_change=1
++ code_after=0 code_change=1 code_last=0 last_change=2
 
 * clock and controls
 * in_low equals in_high so that an edge never passes through x, which the
@@ -12,23 +12,33 @@ acontrol [%vd(CLK VSS) %vd(RST_N VSS) %vd(START VSS) %vd(ABORT VSS)]
 * code and widths
 * Each setting bit is a 0 or 1 V source, because the values are instance
 * parameters and d_cosim takes no constant inputs. The code steps from code
-* to code_after at code_change (in seconds), which by default falls after the
-* end of every bench.
+* to code_after at code_change and to code_last at last_change (in seconds),
+* which by default fall after the end of every bench.
 vcode4 code4 VSS pwl(0 {floor(code/16)-2*floor(code/32)}
 + {code_change} {floor(code/16)-2*floor(code/32)}
-+ {code_change+1n} {floor(code_after/16)-2*floor(code_after/32)})
++ {code_change+1n} {floor(code_after/16)-2*floor(code_after/32)}
++ {last_change} {floor(code_after/16)-2*floor(code_after/32)}
++ {last_change+1n} {floor(code_last/16)-2*floor(code_last/32)})
 vcode3 code3 VSS pwl(0 {floor(code/8)-2*floor(code/16)}
 + {code_change} {floor(code/8)-2*floor(code/16)}
-+ {code_change+1n} {floor(code_after/8)-2*floor(code_after/16)})
++ {code_change+1n} {floor(code_after/8)-2*floor(code_after/16)}
++ {last_change} {floor(code_after/8)-2*floor(code_after/16)}
++ {last_change+1n} {floor(code_last/8)-2*floor(code_last/16)})
 vcode2 code2 VSS pwl(0 {floor(code/4)-2*floor(code/8)}
 + {code_change} {floor(code/4)-2*floor(code/8)}
-+ {code_change+1n} {floor(code_after/4)-2*floor(code_after/8)})
++ {code_change+1n} {floor(code_after/4)-2*floor(code_after/8)}
++ {last_change} {floor(code_after/4)-2*floor(code_after/8)}
++ {last_change+1n} {floor(code_last/4)-2*floor(code_last/8)})
 vcode1 code1 VSS pwl(0 {floor(code/2)-2*floor(code/4)}
 + {code_change} {floor(code/2)-2*floor(code/4)}
-+ {code_change+1n} {floor(code_after/2)-2*floor(code_after/4)})
++ {code_change+1n} {floor(code_after/2)-2*floor(code_after/4)}
++ {last_change} {floor(code_after/2)-2*floor(code_after/4)}
++ {last_change+1n} {floor(code_last/2)-2*floor(code_last/4)})
 vcode0 code0 VSS pwl(0 {floor(code/1)-2*floor(code/2)}
 + {code_change} {floor(code/1)-2*floor(code/2)}
-+ {code_change+1n} {floor(code_after/1)-2*floor(code_after/2)})
++ {code_change+1n} {floor(code_after/1)-2*floor(code_after/2)}
++ {last_change} {floor(code_after/1)-2*floor(code_after/2)}
++ {last_change+1n} {floor(code_last/1)-2*floor(code_last/2)})
 vcw7 cw7 VSS {floor(cathodic_width/128)-2*floor(cathodic_width/256)}
 vcw6 cw6 VSS {floor(cathodic_width/64)-2*floor(cathodic_width/128)}
 vcw5 cw5 VSS {floor(cathodic_width/32)-2*floor(cathodic_width/64)}

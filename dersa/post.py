@@ -232,10 +232,14 @@ def turn_on(folder: Path, options) -> dict[str, float]:
 def delivered(folder: Path, options) -> dict[str, float]:
     """Code delivered by each pulse in each phase, against the code it was given.
 
-    Each phase's charge is scaled by the sum of the codes over the sum of the
-    charges of that phase, so a gain error common to the pulses cancels.
+    Each phase's charge is scaled by the sum of the scale codes over the sum of
+    those pulses' charges in that phase, so a gain error common to the pulses
+    cancels. The scale codes default to every code.
     """
     codes = parse_codes(options.codes)
+    scale = codes if options.scale is None else parse_codes(options.scale)
+    if not set(scale) <= set(codes):
+        raise DataError(f"scale codes {options.scale} are not all among codes {options.codes}")
     time, current, cathodic, anodic = columns(folder / "delivered_code.dat", "time",
                                               "i_elec", "cath", "anod")
     pulses = pulse_windows(time, cathodic, anodic, options.vdd / 2, options.tail)
@@ -252,12 +256,12 @@ def delivered(folder: Path, options) -> dict[str, float]:
     misses = 0
     values = {}
     for phase, phase_charges in charges.items():
-        total = sum(phase_charges)
+        total = sum(charge for code, charge in zip(codes, phase_charges) if code in scale)
         if total <= 0:
-            raise DataError(f"the {phase} phases deliver {total * 1e12:.3g} pC in all, "
-                            "so no code can be read from them")
+            raise DataError(f"the {phase} phases of codes {', '.join(map(str, scale))} deliver "
+                            f"{total * 1e12:.3g} pC in all, so no code can be read from them")
         for code, charge in zip(codes, phase_charges):
-            value = sum(codes) * charge / total
+            value = sum(scale) * charge / total
             misses += math.floor(value + 0.5) != code
             values[f"code{code}_{phase}_delivered"] = value
             values[f"code{code}_{phase}_pc"] = charge * 1e12
@@ -315,6 +319,7 @@ def parser() -> argparse.ArgumentParser:
 
     bench = benches.add_parser("delivered")
     bench.add_argument("--codes", required=True)
+    bench.add_argument("--scale", default=None)
     bench.add_argument("--vdd", type=float, default=1.8)
     bench.add_argument("--tail", type=float, default=2e-6)
     bench.set_defaults(handler=delivered)

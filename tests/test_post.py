@@ -399,6 +399,49 @@ def test_rounding_edge(tmp_path, shift, misses):
     assert figures["code10_cathodic_delivered"] == pytest.approx(10 - shift, rel=1e-6)
 
 
+THREE = ["--codes", "21,10,4", "--scale", "21,10"]
+
+
+def test_third_pulse_read_on_the_scale_of_the_first_two(tmp_path):
+    # a 3 % gain error in both phases, and code 4 read against the full scale of 21 and 10
+    pulses = [(21 * 1.03, 21 * 1.03), (10 * 1.03, 10 * 1.03), (4 * 1.03, 4 * 1.03)]
+    code, figures, error = delivered(tmp_path, pulses, options=THREE)
+    assert code == 0, error
+    assert figures["code_misses"] == 0
+    for phase in ("cathodic", "anodic"):
+        assert figures[f"code4_{phase}_delivered"] == pytest.approx(4, abs=1e-6)
+
+
+@pytest.mark.parametrize("pulses, misses", [
+    # bits 2 and 4 swapped turn code 4 into 16 and leave 21 and 10 alone
+    ([(21, 21), (10, 10), (16, 16)], 2),
+    ([(21, 21), (10, 10), (16, 4)], 1),
+    ([(21, 21), (10, 10), (4, 16)], 1),
+])
+def test_third_pulse_sees_a_swap_within_one_code(tmp_path, pulses, misses):
+    code, figures, error = delivered(tmp_path, pulses, options=THREE)
+    assert code == 0, error
+    assert figures["code_misses"] == misses
+    assert figures["code21_cathodic_delivered"] == pytest.approx(21, abs=1e-6)
+
+
+def test_scale_codes_change_the_reading(tmp_path):
+    # on the scale of all three codes, a code 16 pulse in place of 4 pulls every value off
+    pulses = [(21, 21), (10, 10), (16, 16)]
+    code, figures, error = delivered(tmp_path, pulses, options=["--codes", "21,10,4"])
+    assert code == 0, error
+    assert figures["code_misses"] == 6
+    assert figures["code4_anodic_delivered"] == pytest.approx(35 * 16 / 47, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", ["21,5", "21", "x"])
+def test_bad_scale_codes_fail(tmp_path, scale):
+    code, figures, error = delivered(tmp_path, [(21, 21), (10, 10), (4, 4)],
+                                     options=["--codes", "21,10,4", "--scale", scale])
+    assert code != 0
+    assert figures == {}
+
+
 def test_delivered_threshold_follows_vdd(tmp_path):
     code, figures, error = delivered(tmp_path, [(21, 21), (10, 10)],
                                      options=[*DELIVERED, "--vdd", "4"])
