@@ -84,10 +84,10 @@ class Driver:
         with np.errstate(divide="ignore"):
             return np.where(conductance > 0, 1 / conductance, np.inf)
 
-    def output(self, current, gain_error=0.0) -> np.ndarray:
-        """I_out = G(I) I - V/Rout(I) with V = I_out RLOAD, so I_out = G(I) I / (1 + RLOAD/Rout(I))."""
+    def output(self, current, gain_error=0.0, load=RLOAD) -> np.ndarray:
+        """I_out = G(I) I - V/Rout(I) with V = I_out load, so I_out = G(I) I / (1 + load/Rout(I))."""
         transfer = self.transfer(current) * (1 + np.asarray(gain_error, dtype=float))
-        return transfer / (1 + RLOAD * self.conductance(current))
+        return transfer / (1 + load * self.conductance(current))
 
 
 @dataclass(frozen=True)
@@ -140,13 +140,17 @@ class Channel:
             raise ValueError(f"bit_errors must have shape (draws, {BITS}), got {errors.shape}")
         return self._terms(bits, total, errors)
 
-    def output_current(self, phase: str, codes, bit_errors=None, gain_errors=None) -> np.ndarray:
-        """I(code, phase) = G(phase, I_dac) I_dac (1 + g) less the share lost through Rout."""
+    def output_current(self, phase: str, codes, bit_errors=None, gain_errors=None,
+                       load=RLOAD) -> np.ndarray:
+        """I(code, phase) = G(phase, I_dac) I_dac (1 + g) less the share lost through Rout.
+
+        A load of 0 gives the current with ELEC held at VMID.
+        """
         if phase not in self.drivers:
             raise ValueError(f"unknown phase {phase!r}")
         dac = self.dac_current(codes, bit_errors)
         gain_error = 0.0 if gain_errors is None else np.asarray(gain_errors, dtype=float)[:, None]
-        return self.drivers[phase].output(dac, gain_error)
+        return self.drivers[phase].output(dac, gain_error, load)
 
 
 @dataclass(frozen=True)
@@ -236,6 +240,27 @@ def dnl_yield(channel: Channel, draws: Draws, limit: float = DNL_LIMIT) -> Yield
                  float(np.percentile(worst, 95)), float(np.max(worst)), worst)
 
 
+def measured_currents(measured: dict[str, Sequence[float]], what: str) -> dict[str, np.ndarray]:
+    """The 32 currents of each phase, refused when a phase is missing or mis-sized."""
+    currents = {}
+    for phase in PHASES:
+        if phase not in measured:
+            raise ValueError(f"no {what} {phase} currents")
+        current = np.asarray(measured[phase], dtype=float)
+        if current.shape != (CODES,):
+            raise ValueError(f"expected {CODES} {what} {phase} currents, got {current.size}")
+        if not np.all(np.isfinite(current)):
+            raise ValueError(f"the {what} {phase} currents hold a value that is not finite")
+        currents[phase] = current
+    return currents
+
+
+def worst(values: dict[str, np.ndarray]) -> tuple[str, int]:
+    """Phase and code of the largest magnitude."""
+    phase = max(PHASES, key=lambda name: np.max(np.abs(values[name])))
+    return phase, int(np.argmax(np.abs(values[phase])))
+
+
 class Agreement(NamedTuple):
     error_lsb: float
     phase: str
@@ -250,14 +275,41 @@ def agreement(channel: Channel, measured: dict[str, Sequence[float]]) -> Agreeme
     phase as the model gives them.
     """
     codes = np.arange(CODES)
-    errors = {}
-    for phase in PHASES:
-        if phase not in measured:
-            raise ValueError(f"no measured {phase} currents")
-        current = np.asarray(measured[phase], dtype=float)
-        if current.shape != (CODES,):
-            raise ValueError(f"expected {CODES} measured {phase} currents, got {current.size}")
-        errors[phase] = (channel.output_current(phase, codes) - current) / LSB
-    phase = max(PHASES, key=lambda name: np.max(np.abs(errors[name])))
-    code = int(np.argmax(np.abs(errors[phase])))
+    measured = measured_currents(measured, "measured")
+    errors = {phase: (channel.output_current(phase, codes) - measured[phase]) / LSB
+              for phase in PHASES}
+    phase, code = worst(errors)
     return Agreement(float(abs(errors[phase][code])), phase, code, errors)
+
+
+class LoadLoss(NamedTuple):
+    error_lsb: float
+    phase: str
+    code: int
+    measured_lsb: float
+    errors_lsb: dict[str, np.ndarray]
+    losses_lsb: dict[str, np.ndarray]
+
+
+def load_loss(channel: Channel, held: dict[str, Sequence[float]],
+              loaded: dict[str, Sequence[float]]) -> LoadLoss:
+    """Largest magnitude of the model's load loss less the transistors', in LSB.
+
+    The load loss of a code is its current with ELEC held at VMID less its
+    current into RLOAD. held and loaded hold the transistors' 32 currents of
+    each phase in those two cases, positive as the model gives them.
+    measured_lsb is the transistors' largest loss, and losses_lsb their loss
+    at every code.
+    """
+    codes = np.arange(CODES)
+    held = measured_currents(held, "held")
+    loaded = measured_currents(loaded, "loaded")
+    errors, losses = {}, {}
+    for phase in PHASES:
+        model = (channel.output_current(phase, codes, load=0.0)
+                 - channel.output_current(phase, codes)) / LSB
+        losses[phase] = (held[phase] - loaded[phase]) / LSB
+        errors[phase] = model - losses[phase]
+    phase, code = worst(errors)
+    largest = max(float(np.max(np.abs(losses[name]))) for name in PHASES)
+    return LoadLoss(float(abs(errors[phase][code])), phase, code, largest, errors, losses)

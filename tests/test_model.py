@@ -6,7 +6,7 @@ import pytest
 from dersa import model_bench
 from dersa.measure import LSB, dnl_inl
 from dersa.model import (BITS, DAC_LSB, PHASES, RLOAD, Channel, Curve, Driver, Mismatch,
-                         agreement, draw, dnl_yield)
+                         agreement, draw, dnl_yield, load_loss)
 from dersa.readers import DataError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -96,6 +96,123 @@ def test_bit_current_follows_the_summing_node():
 def test_current_outside_the_measured_range_is_refused():
     with pytest.raises(ValueError, match="outside"):
         flat(1e-6)(np.array([2 * TOP]))
+
+
+# load loss
+
+def leaky(anodic_rout, cathodic_rout):
+    bits = [flat(2 ** k * DAC_LSB, f"bit {k}") for k in range(BITS)]
+    return Channel(flat(0.0, "code 0"), bits,
+                   {"anodic": driver(rout=anodic_rout), "cathodic": driver(rout=cathodic_rout)})
+
+
+def loaded_by(rout):
+    return CODES * LSB / (1 + RLOAD / rout)
+
+
+def test_model_load_loss_against_a_known_output_resistance():
+    # model at 2 and 1 MOhm, transistors at 2 MOhm and 0.5 MOhm
+    held = {phase: CODES * LSB for phase in PHASES}
+    loaded = {"anodic": loaded_by(2e6), "cathodic": loaded_by(0.5e6)}
+    loss = load_loss(leaky(2e6, 1e6), held, loaded)
+    expected = CODES * (RLOAD / (1e6 + RLOAD) - RLOAD / (0.5e6 + RLOAD))
+    assert np.allclose(loss.errors_lsb["anodic"], 0.0, atol=1e-9)
+    assert np.allclose(loss.errors_lsb["cathodic"], expected, rtol=1e-9, atol=1e-12)
+    assert loss.error_lsb == pytest.approx(0.29735, abs=1e-4)
+    assert loss.phase == "cathodic" and loss.code == 31
+    assert loss.measured_lsb == pytest.approx(31 * RLOAD / (0.5e6 + RLOAD), rel=1e-9)
+    assert loss.measured_lsb == pytest.approx(0.60068, abs=1e-4)
+    assert np.allclose(loss.losses_lsb["anodic"], CODES * RLOAD / (2e6 + RLOAD), rtol=1e-9)
+
+
+def test_matching_load_loss_leaves_no_error():
+    held = {phase: CODES * LSB for phase in PHASES}
+    loaded = {"anodic": loaded_by(3e6), "cathodic": loaded_by(1.4e6)}
+    loss = load_loss(leaky(3e6, 1.4e6), held, loaded)
+    assert loss.error_lsb < 1e-9
+    assert loss.measured_lsb == pytest.approx(31 * RLOAD / (1.4e6 + RLOAD), rel=1e-9)
+
+
+def test_model_without_output_resistance_misses_the_whole_loss():
+    held = {phase: CODES * LSB for phase in PHASES}
+    loaded = {"anodic": loaded_by(2.2e6), "cathodic": loaded_by(1.4e6)}
+    loss = load_loss(channel(), held, loaded)
+    assert loss.error_lsb == pytest.approx(loss.measured_lsb, rel=1e-12)
+    assert loss.error_lsb == pytest.approx(0.2173, abs=1e-4)
+    assert loss.errors_lsb["cathodic"][31] < 0
+
+
+@pytest.mark.parametrize("anodic, cathodic, phase, code, largest", [
+    ({5: 0.2, 20: 0.1}, {10: 0.15}, "anodic", 5, 0.2),
+    ({5: 0.1, 20: 0.2}, {10: 0.15}, "anodic", 20, 0.2),
+    ({5: 0.1, 20: 0.05}, {3: 0.12, 10: 0.15}, "cathodic", 10, 0.15),
+    ({5: 0.1}, {10: 0.15, 25: 0.12}, "cathodic", 10, 0.15),
+    ({5: 0.1}, {10: 0.12, 25: -0.18}, "cathodic", 25, 0.18),
+])
+def test_worst_load_error_is_found_in_either_phase(anodic, cathodic, phase, code, largest):
+    held = {name: CODES * LSB for name in PHASES}
+    loaded = {name: CODES * LSB for name in PHASES}
+    for name, losses in (("anodic", anodic), ("cathodic", cathodic)):
+        for where, value in losses.items():
+            loaded[name][where] -= value * LSB
+    loss = load_loss(channel(), held, loaded)
+    assert (loss.phase, loss.code) == (phase, code)
+    assert loss.error_lsb == pytest.approx(largest, abs=1e-9)
+    assert loss.measured_lsb == pytest.approx(largest, abs=1e-9)
+
+
+def test_load_loss_without_a_phase_is_refused():
+    held = {"anodic": CODES * LSB}
+    loaded = {phase: CODES * LSB for phase in PHASES}
+    with pytest.raises(ValueError, match="no held cathodic"):
+        load_loss(channel(), held, loaded)
+
+
+def test_load_loss_of_the_wrong_size_is_refused():
+    held = {phase: CODES * LSB for phase in PHASES}
+    loaded = {"anodic": CODES * LSB, "cathodic": CODES[:31] * LSB}
+    with pytest.raises(ValueError, match="expected 32 loaded cathodic"):
+        load_loss(channel(), held, loaded)
+
+
+def test_load_loss_with_a_value_not_finite_is_refused():
+    held = {phase: CODES * LSB for phase in PHASES}
+    held["anodic"] = np.where(CODES == 7, np.nan, held["anodic"])
+    with pytest.raises(ValueError, match="not finite"):
+        load_loss(channel(), held, dict(held))
+
+
+def test_held_sweep_reads_back_from_its_file(tmp_path):
+    path = tmp_path / "model_hold.dat"
+    model_bench.write_table(path, {"code": CODES, "anodic": CODES * LSB,
+                                   "cathodic": -CODES * LSB})
+    held = model_bench.sweep(read_wrdata(path), "model_hold.dat")
+    assert np.allclose(held["cathodic"], CODES * LSB, rtol=1e-9)
+
+
+def test_garbled_held_sweep_is_refused(tmp_path):
+    path = tmp_path / "model_hold.dat"
+    model_bench.write_table(path, {"code": CODES, "anodic": CODES * LSB,
+                                   "cathodic": -CODES * LSB})
+    lines = path.read_text().splitlines()
+    lines[12] = lines[12].rsplit(" ", 1)[0] + " -3.1e-05x"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataError, match="line 13 holds a value that is not a number"):
+        read_wrdata(path)
+
+
+def test_held_sweep_without_its_cathodic_column_is_refused():
+    table = {"code": np.arange(32.0), "anodic": np.zeros(32)}
+    with pytest.raises(DataError, match="model_hold.dat: no column cathodic"):
+        model_bench.sweep(table, "model_hold.dat")
+
+
+def test_held_sweep_with_a_repeated_code_is_refused():
+    code = np.arange(32.0)
+    code[31] = 30
+    table = {"code": code, "anodic": np.zeros(32), "cathodic": np.zeros(32)}
+    with pytest.raises(DataError, match="once each"):
+        model_bench.sweep(table, "model_hold.dat")
 
 
 # mismatch draws
