@@ -1,5 +1,5 @@
 """The model bench: block runs of one corner, the model fitted to them, and its check
-against a 32-code transistor sweep of dersa.
+against two 32-code transistor sweeps of dersa, into the load and with ELEC held at VMID.
 
 Run from the project's root by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER and
 SIGNOFF_NETLIST set. Any failed simulation or unreadable output ends the run
@@ -19,7 +19,7 @@ import numpy as np
 
 from .measure import CODES, dnl_inl
 from .model import (BITS, DAC_LSB, DRAWS, PHASES, RLOAD, SEED, Channel, Curve, Driver,
-                    Mismatch, agreement, draw, dnl_yield)
+                    Mismatch, agreement, draw, dnl_yield, load_loss)
 from .readers import DataError, read_wrdata
 
 STEPS = BITS + 1
@@ -277,12 +277,16 @@ def run(benches: Path, folder: Path, variables: dict[str, str]) -> dict[str, flo
                               dict(variables, MODEL_BIAS=str(bias_file)))
     sigmas = mismatch(mismatch_data)
 
-    # the judged sweep comes last, and nothing above reads it
+    # the judged sweeps come last, and nothing above reads them
     sweep_data, = simulate(benches / "model_sweep.sp", folder / "sweep", ["model_sweep.dat"],
                            variables)
     measured = sweep(sweep_data)
+    hold_data, = simulate(benches / "model_hold.sp", folder / "hold", ["model_hold.dat"],
+                          variables)
+    held = sweep(hold_data, "model_hold.dat")
 
     match = agreement(channel, measured)
+    loss = load_loss(channel, held, measured)
     estimate = dnl_yield(channel, draw(sigmas, DRAWS, SEED))
     codes = np.arange(CODES)
 
@@ -299,6 +303,10 @@ def run(benches: Path, folder: Path, variables: dict[str, str]) -> dict[str, flo
         "error_code": match.code,
         "anodic_error_lsb": float(np.max(np.abs(match.errors_lsb["anodic"]))),
         "cathodic_error_lsb": float(np.max(np.abs(match.errors_lsb["cathodic"]))),
+        "load_error_lsb": loss.error_lsb,
+        "load_error_code": loss.code,
+        "load_error_cathodic": int(loss.phase == "cathodic"),
+        "load_loss_lsb": loss.measured_lsb,
     }
     figures.update(parameters(channel))
     for k in range(BITS):

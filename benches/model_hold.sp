@@ -1,0 +1,22 @@
+DERSA model, transistor sweep of the 32 codes in both phases with ELEC held at VMID
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include code_sweep.inc
+
+* electrode forced to VMID, so the load beside this source carries no current
+Vhold electrode VMID 0
+
+.control
+set num_threads=1
+dc vcode 0 31 1
+let cathodic = i(velec)
+alter vphase dc = 1
+dc vcode 0 31 1
+let anodic = i(velec)
+let cathodic = dc1.cathodic
+let code = v(code)
+set wr_singlescale
+set wr_vecnames
+wrdata model_hold.dat code anodic cathodic
+.endc
