@@ -55,6 +55,7 @@ Rows of the project's own, in the same run:
 | headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 71 mV (anodic output units) | slow_cold | extracted core | met |
 | function at code 20 with a short width unlike the anodic width | at most 10 % | 1.05 % | tt | extracted core | met |
 | charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt | extracted core | met |
+| model's load loss against the transistors', ELEC at VMID less into 9.88 kOhm, every code and both phases | at most 0.05 LSB | 0.0060 LSB | slow_cold, cathodic code 31 (0.0044 at tt, 0.0036 at fast_hot) | model against the extracted core, not in that run (below) | met |
 | charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 46.4 pC | fast_hot sample 10, 30 samples over 3 corners | extracted core | met |
 | charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.47 pC | slow_cold | extracted core | met |
 | least VB line dip in the same runs | at least 0.1 mV | 1.83 mV | fast_hot | extracted core | met |
@@ -68,6 +69,8 @@ Rows of the project's own, in the same run:
 | channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.80 uA | slow_cold (24.13 at fast_hot) | extracted channel_dac | met |
 
 The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error and match their schematics in netgen. The verdicts of that run were SIGNOFF PASS for dersa, multibias_array and channel_dac.
+
+Row model_load was added after that run, and its figures come from `signoff sim signoff/dersa.toml model -j 2 --corner tt,slow_cold,fast_hot` on commit b02ee4e. In the same runs the transistors' largest load loss was 0.183 LSB at tt, 0.225 LSB at slow_cold and 0.150 LSB at fast_hot, each cathodic at code 31, and row model_agreement read as in the table above.
 
 The bit-weight row holds a systematic term common to the five bits. Each generator diode has its drain at its own gate (VBk, 0.5 to 0.8 V), while the channel units sit at the summing node, and channel-length modulation of the L = 4 um unit over that difference takes 0.7 to 1.9% from each bit across the corners. The summing node follows VCD, which the VCD replica in bias_reference sets as a copy of the channel cascode standing on a triode drop. That drop was lengthened so that the node sits at 0.39 V at slow_cold, 0.43 V at tt and 0.50 V at fast_hot. At 0.32 V the row had read 2.60% at slow_cold, a miss. The note "Channel unit current against its generator diode" gives the runs. Cascoding each diode would remove the term, and it is left for the next redraw of the generator.
 
@@ -107,7 +110,7 @@ I(code, phase) = G(phase, Idac) x Idac / (1 + 9.88 kOhm / Rout(phase, Idac)), wi
 
 I0 is the DAC's current at code 0 and Ik its current with bit k alone. Each Ik is taken at the summing node's real voltage, which the whole code's current sets, so Idac is solved by iteration. The second factor is the share of the driver's current that its output resistance loses when the load moves ELEC away from VMID.
 
-The bench `model` (`python3 -m dersa.model_bench`) runs four decks through the sign-off header and netlist at its corner:
+The bench `model` (`python3 -m dersa.model_bench`) runs five decks through the sign-off header and netlist at its corner:
 
 | deck | circuit | gives |
 |---|---|---|
@@ -115,8 +118,11 @@ The bench `model` (`python3 -m dersa.model_bench`) runs four decks through the s
 | `benches/model_driver.sp` | generator and output_driver on an ideal input current, ELEC at VMID, then swung by up to 1.2 V | G and Rout of each phase against the input current |
 | `benches/model_mismatch.sp` | 100 instances each of the channel unit and the generator diode at every VB line, of the generator's PMOS unit and of the driver's PMOS and NMOS mirror units, each held at its full-scale operating point, with the kit's mismatch on and a fixed seed | the relative current sigma of each device |
 | `benches/model_sweep.sp` | the whole of dersa, 32 codes in both phases, the same circuit as the linearity bench (`benches/code_sweep.inc`) | the transistor currents that the model is judged against |
+| `benches/model_hold.sp` | the same sweep with ELEC held at VMID by a zero-volt source beside the load, which then carries no current | the transistors' load loss, this sweep less the one above |
 
-No parameter comes from the last deck. The bench prints `error_lsb`, the largest magnitude of model minus transistors over the 32 codes and both phases in units of 3.125 uA, each bit's error against its binary share of 25 uA in %, G at codes 1 and 31 and Rout at codes 16 and 31 in each phase, and the measured sigmas. The yield estimate draws 2000 channels (seed 20261): each bit takes the mean of its PMOS branch over the 32 input units, the channel unit over its generator diode, and each phase's gain its mirror units over their input unit. `dnl_yield` is the share of draws whose DNL, with the endpoint LSB, is within 1 LSB in both phases, printed with the median, 95th percentile and worst DNL. The bench also writes `model_transfer.dat` and `model_dnl.dat` into its run folder for the datasheet. A failed simulation, an error line in a log or a file that cannot be read ends the bench with a non-zero exit status. It takes about 3 minutes a corner on one core.
+No parameter comes from the last two decks, which run after the fit. The bench prints `error_lsb`, the largest magnitude of model minus transistors over the 32 codes and both phases in units of 3.125 uA, and `load_error_lsb`, the largest magnitude of the model's load loss less the transistors' in the same unit. A code's load loss is its current with ELEC at VMID less its current into 9.88 kOhm. `load_error_code` and `load_error_cathodic` (1 for the cathodic phase, 0 for the anodic) give where the worst falls, and `load_loss_lsb` is the transistors' largest load loss. The bench also prints each bit's error against its binary share of 25 uA in %, G at codes 1 and 31 and Rout at codes 16 and 31 in each phase, and the measured sigmas. The yield estimate draws 2000 channels (seed 20261): each bit takes the mean of its PMOS branch over the 32 input units, the channel unit over its generator diode, and each phase's gain its mirror units over their input unit. `dnl_yield` is the share of draws whose DNL, with the endpoint LSB, is within 1 LSB in both phases, printed with the median, 95th percentile and worst DNL. The bench also writes `model_transfer.dat` and `model_dnl.dat` into its run folder for the datasheet. A failed simulation, an error line in a log or a file that cannot be read ends the bench with a non-zero exit status. It took about 3 minutes a corner on one core before the held sweep was added, which takes about as long as the loaded sweep and adds about a fifth.
+
+The loaded sweep alone says little about Rout. A model without it reads high by the whole load loss, at most 0.22 LSB (cathodic, code 31, slow_cold), which lies within the 0.3 LSB of row model_agreement. Row model_load therefore holds `load_error_lsb` within 0.05 LSB at every corner.
 
 ## Sequencer
 
@@ -267,6 +273,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 | `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.85 to 7.98 LSB at the three corners |
 | `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | caught, 18 failures |
 | `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | caught, least dip 0.0014 to 0.0029 mV at the three corners |
+| `tests/faults/model_rout_dropped.patch` | the driver's output resistance left out of the model's output current in `dersa/model.py` | row model_load (`signoff/dersa.toml`): the model then reads high by the whole load loss, which row model_agreement allows | not in that run: `signoff sim signoff/dersa.toml model -j 2 --corner tt,slow_cold,fast_hot` on a patched copy of commit b02ee4e read 0.183, 0.225 and 0.150 LSB at tt, slow_cold and fast_hot, caught at each, while row model_agreement read the same and passed |
 
 ## CPU
 
