@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 1520 -200 0 0 {name=l44 sig_type=std_logic lab=VDDH}
 T {replica of the driver cascode, W/L 5.16 at 3.125 uA} 1560 -185 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -400 0 0 {name=MPVB
 W=2.3
-L=3
+L=2.8
 nf=1
 mult=1
 ad=0.667
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 1520 -430 0 0 {name=l45 sig_type=std_logic lab=VDDH}
 C {devices/lab_pin.sym} 1480 -400 2 0 {name=l46 sig_type=std_logic lab=VPC}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=l47 sig_type=std_logic lab=drop_vpc}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l48 sig_type=std_logic lab=VDDH}
-T {W/L 0.77, drops the driver unit vdsat plus 0.1 V} 1560 -385 0 0 0.15 0.15 {}
+T {W/L 0.82, drops the driver unit vdsat plus 0.1 V} 1560 -385 0 0 0.15 0.15 {}
 T {VDDH mirror for the VNC and VCD replicas} 2000 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MKMIR
 W=32
@@ -382,7 +382,7 @@ C {devices/lab_pin.sym} 3020 -100 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {replica of the driver cascode, W/L 2.58 at 3.125 uA} 3060 -85 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 100 0 0 {name=MNNB
 W=1
-L=4
+L=3.6
 nf=1
 mult=1
 ad=0.29
@@ -398,7 +398,7 @@ C {devices/lab_pin.sym} 3020 70 0 0 {name=l77 sig_type=std_logic lab=drop_vnc}
 C {devices/lab_pin.sym} 2980 100 2 0 {name=l78 sig_type=std_logic lab=VNC}
 C {devices/lab_pin.sym} 3020 130 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3020 100 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {W/L 0.25, drops the driver unit vdsat plus 0.12 V} 3060 115 0 0 0.15 0.15 {}
+T {W/L 0.28, drops the driver unit vdsat plus 0.11 V} 3060 115 0 0 0.15 0.15 {}
 T {VCD replica} 3500 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 -100 0 0 {name=MNCD
 W=3.23

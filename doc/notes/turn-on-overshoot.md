@@ -1,6 +1,6 @@
 # Output current overshoot at phase turn-on
 
-In the pulse bench at tt and code 21 the electrode current peaks at -81.9 uA when the cathodic phase turns on and settles at -64.7 uA within about 200 ns. The anodic phase peaks at +69.7 uA against +64.6 uA. Both figures are the `cathodic_peak_ua`, `cathodic_settled_ua`, `anodic_peak_ua` and `anodic_settled_ua` of the pulse bench's post, where the settled value is the mean over the last 5% of the enable.
+With the earlier driver, in the pulse bench at tt and code 21 the electrode current peaks at -81.9 uA when the cathodic phase turns on and settles at -64.7 uA within about 200 ns. The anodic phase peaks at +69.7 uA against +64.6 uA. Both figures are the `cathodic_peak_ua`, `cathodic_settled_ua`, `anodic_peak_ua` and `anodic_settled_ua` of the pulse bench's post, where the settled value is the mean over the last 5% of the enable.
 
 ## Cause
 
@@ -12,8 +12,6 @@ At low codes the peak is larger against the settled current, because the units r
 
 ## Fix
 
-None is taken, because no small change removes the charge without a cost that matters more than 1% of the charge-balance limit.
-- A capacitor from the enable's complement onto the mirror gate injects a fixed charge, while the units' charge scales with their overdrive, so it would overcorrect at low codes.
-- Keeping the output units in saturation while their phase is off means steering their current elsewhere, about 97 uA from VDDH at full scale and 320 uW at tt.
-- A dummy MOS on the mirror gate, switched by the enable, tracks the overdrive but needs about 450 um2 of NMOS and 540 um2 of PMOS gate per channel and puts over 1 pF on the level shifter's weak pull-up, which slows the turn-off.
-- A slower cascode gate switch lowers the peak but not the charge, and costs settling time.
+At first no fix was taken, because no small change to that driver removed the charge without a cost that mattered more than 1% of the charge-balance limit. A capacitor from the enable's complement onto the mirror gate injects a fixed charge while the units' charge scales with their overdrive, a dummy MOS on the mirror gate would need about 1 pF of gate per channel, and a slower cascode gate switch lowers the peak but not the charge.
+
+The steered driver removes the cause (design note "Output driver topology"). Its PMOS outputs run whenever the bits are on and are steered between ELEC and the NMOS diodes, and its NMOS outputs are steered between ELEC and VDDH, so no output unit enters triode while its phase is off. Row turn_on_peak holds the peak at codes 1, 2 and 31 at every corner.
