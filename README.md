@@ -1,6 +1,6 @@
 # DERSA
 
-DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesis chip in SKY130. It drives 3.125 uA steps up to 96.9 uA into each electrode. A shared multibias generator turns a 25 uA reference into five gate voltages, VB0 to VB4, at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each electrode channel therefore holds only those five units, their gate switches and one g5v0d10v5 cascode, followed by a driver whose cascoded 1:4 mirrors source the anodic phase and sink the cathodic phase, and a shorting switch. A SystemVerilog sequencer orders the cathodic, interphase, anodic and short phases. The multibias principle follows "Microelectronics Circuits for Neuronal Sensing and Stimulation: Multibias DAC Stimulator", section 2.1.
+DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesis chip in SKY130. It drives 3.125 uA steps up to 96.9 uA into each electrode. A shared multibias generator turns a 25 uA reference into five gate voltages, VB0 to VB4, at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each electrode channel therefore holds only those five units, their gate switches and one g5v0d10v5 cascode, followed by a driver whose cascoded mirrors source four times the DAC current in the anodic phase and sink it in the cathodic phase, and a shorting switch. A SystemVerilog sequencer orders the cathodic, interphase, anodic and short phases. The multibias principle follows "Microelectronics Circuits for Neuronal Sensing and Stimulation: Multibias DAC Stimulator", section 2.1.
 
 ```
  bench 25 uA
@@ -85,6 +85,21 @@ Everything not yet met or not yet built is listed in `signoff/pending`, which CI
 | channel_dac | 34.32 um by 13.2 um, pitch 34.32 um | 453 um2 | `layout/channel_dac.tcl` | `doc/channel_dac.png` |
 
 The generator's 63 PMOS units and one dummy form an 8 x 8 common-centroid core inside a ring of 36 dummies, with the cascodes in three finger rows above and the five bias diodes in a row of their own. The placement map is in `doc/notes/multibias-array-placement.md`. The channel DAC is drawn as one tile of the electrode array: VB0 to VB4, VCD and VSSA run straight through on metal 3 and the rails on metal 1, so tiles abut east to west, the bits enter at the south edge and IDAC leaves at the north edge. Its tracks are given in `doc/notes/channel-dac-tile.md`. The pictures are made by `make pictures` (`dersa/layout_png.py`) from the built GDS.
+
+## Output driver
+
+The driver (`xschem/output_driver.sch`) takes IDAC, the channel DAC's sink current of up to 24.2 uA, into a cascoded PMOS input unit. Four PMOS output units copy it 1:4 and run whenever the bits are on. A pair of steering cascodes sends their current to ELEC in the anodic phase and, in every other phase, through a level-drop PMOS into four cascoded NMOS diode units. Four NMOS output units mirror the diodes 4:4. In the cathodic phase a second steering pair sends their current from ELEC, and in every other phase from VDDH through dump cascodes, so their drains never leave their level. The gain from IDAC is 4 in both phases, and both phases pass through the same PMOS output units, so their mismatch moves full scale but not the anodic-to-cathodic ratio.
+
+| path | anodic | cathodic | SETUP and interphase |
+|---|---|---|---|
+| PMOS outputs, 4 x IDAC | to ELEC | to the NMOS diodes | to the NMOS diodes |
+| NMOS outputs, 4 x IDAC | none (their diodes carry nothing) | from ELEC | from VDDH |
+| current from VDDH | 5 x IDAC | 5 x IDAC | 9 x IDAC |
+| current returned on VSS | none | 8 x IDAC | 8 x IDAC |
+
+Each steering pair switches make-before-break: the cascode that turns on has gate switches of W 6 um, and the one that turns off is pulled to its rail by a W 0.42, L 4 um device, so no output unit enters triode at a phase edge and the phases turn on without a peak (row turn_on_peak). The driver needs no control beyond the CATH and ANOD enables and their level shifters.
+
+The driver holds 47 devices and 956 um2 of gate (`python3 -m dersa.area build/xschem/output_driver.spice output_driver`), against 4,273 um2 for the earlier driver, whose cathodic path ran through a one-unit PMOS copy into one NMOS diode. The design note "Output driver topology" compares the two on block runs at every corner (`make driver-study`), and gives the reason for each size.
 
 ## Ports of dersa
 

@@ -10,4 +10,4 @@ Both phases run through the same four PMOS output units, so their drain DA must 
 
 ## Fix
 
-The VPC replica's triode drop MPVB was lengthened from L 2 to L 3 um, which puts the units about 0.1 V past saturation at slow_cold and takes the margin from the cascodes, which had twice as much. A diode-connected PMOS, MPX, now stands between the diode-side steering cascode and the NMOS diodes, so that cascode's drain sits about a threshold above the diodes, near the anodic ELEC at full scale. DA then moves under 15 mV between phases (driver study, design note "Output driver topology"), and the systematic ratio error is 0.12, 0.47 and -0.11% at tt, slow_cold and fast_hot, mostly from the NMOS mirror.
+The VPC replica's triode drop MPVB was lengthened from L 2 to L 2.8 um (and the VNC replica's MNNB from L 2.5 to L 3.6 um for the NMOS units), which puts the units about 0.1 V past saturation at slow_cold and takes the margin from the cascodes, which had more than they needed there. A diode-connected PMOS, MPX, now stands between the diode-side steering cascode and the NMOS diodes, so that cascode's drain sits about a threshold above the diodes, near the anodic ELEC at full scale. DA then moves under 15 mV between phases (driver study, design note "Output driver topology"), and the systematic ratio error is 0.17, 0.57 and -0.10% at tt, slow_cold and fast_hot, mostly from the NMOS mirror.

@@ -10,18 +10,18 @@ The steered driver keeps the four PMOS output units running whenever the bits ar
 
 ## Runs
 
-Each topology runs alone on its own cascode gate lines, fed from the generator, with the level shifters and kit buffers of the channel and the electrode load. The DAC current of the code turns on 4 us before the cathodic phase, as the sequencer's SETUP does, and the cathodic phase, a 1 us interphase and the anodic phase follow for 4 us each. The earlier driver is simulated with its own VPC and VNC replicas and line loads (`benches/driver_earlier.inc`), at its own size and with every unit shrunk to 0.85 of its area at constant W/L, which brings its ratio sigma to the driver_ratio row's 0.9% at slow_cold. The figures come from `make driver-study` (`benches/driver_steered.sp` and `benches/driver_earlier.sp` through `signoff sim`) on commit af20e65. The ratio sigmas are over 30 mismatch samples at code 31, and every other figure is from a run without mismatch. Turn-on figures are the `dersa.post turn_on` figures of each run.
+Each topology runs alone on its own cascode gate lines, fed from the generator, with the level shifters and kit buffers of the channel and the electrode load. The DAC current of the code turns on 4 us before the cathodic phase, as the sequencer's SETUP does, and the cathodic phase, a 1 us interphase and the anodic phase follow for 4 us each. The earlier driver is simulated with its own VPC and VNC replicas and line loads (`benches/driver_earlier.inc`), at its own size and with every unit shrunk to 0.85 of its area at constant W/L, which brings its ratio sigma to the driver_ratio row's 0.9% at slow_cold. The figures come from `make driver-study` (`benches/driver_steered.sp` and `benches/driver_earlier.sp` through `signoff sim`) on commit d52d496. The ratio sigmas are over 30 mismatch samples at code 31, and every other figure is from a run without mismatch. Turn-on figures are the `dersa.post turn_on` figures of each run.
 
 | figure | earlier | earlier, shrunk to 0.85 | steered |
 |---|---|---|---|
 | gate area, every device | 4,273 um2 | 3,658 um2 | 956 um2 |
-| ratio sigma over 30 samples, tt, slow_cold, fast_hot | 0.78, 0.81, 0.74 % | 0.85, 0.88, 0.80 % | 0.47, 0.50, 0.43 % |
-| systematic ratio error, code 31, tt, slow_cold, fast_hot | -0.24, -0.04, -0.42 % | -0.25, -0.05, -0.43 % | 0.12, 0.47, -0.11 % |
-| PMOS output drain, anodic less cathodic, code 31 | 34, 31, 39 mV | 34, 31, 39 mV | 7.5, -0.2, 14.1 mV |
+| ratio sigma over 30 samples, tt, slow_cold, fast_hot | 0.78, 0.81, 0.74 % | 0.85, 0.88, 0.80 % | 0.47, 0.50, 0.42 % |
+| systematic ratio error, code 31, tt, slow_cold, fast_hot | -0.24, -0.04, -0.42 % | -0.25, -0.05, -0.43 % | 0.17, 0.57, -0.10 % |
+| PMOS output drain, anodic less cathodic, code 31 | 34, 31, 39 mV | 34, 31, 39 mV | 7.3, -0.2, 13.9 mV |
 | cathodic peak over settled, codes 1, 2, 31, worst corner | 4.07, 3.21, 1.16 | 3.83, 3.03, 1.11 | 1.006, 1.006, 1.001 |
 | anodic peak over settled, codes 1, 2, 31, worst corner | 2.04, 1.79, 1.05 | 1.96, 1.73, 1.03 | 1.001, 1.001, 1.001 |
 | extra cathodic charge at turn-on, code 2 | 1.55 to 1.61 pC | 1.29 to 1.35 pC | -0.17 to -0.16 pC |
-| settling within 1 LSB after the enable, code 31, cathodic, anodic | 99 to 109, 37 to 83 ns | 83 to 96, 34 to 42 ns | 71 to 73, 71 to 73 ns |
+| settling within 1 LSB after the enable, code 31, cathodic, anodic | 99 to 109, 37 to 83 ns | 83 to 96, 34 to 42 ns | 71 to 73, 71 to 72 ns |
 | driver VSS current, code 31, cathodic, anodic | 121, 24 uA | 121, 24 uA | 193, 0.02 uA |
 | driver VDDH current, code 31, cathodic, anodic, interphase | 49, 145, 49 uA | 49, 145, 49 uA | 121, 121, 218 uA |
 | driver power, code 31, worse phase, tt | 479 uW | 479 uW | 400 uW |
@@ -43,11 +43,11 @@ Shrinking the earlier driver does not reach the area. At the row's edge it still
 | group | devices | size | reason |
 |---|---|---|---|
 | PMOS input and outputs | MPI, MPA[3:0] | W 44, L 1.6 um (70 um2) | W/L 27.5 keeps the earlier current density, so the VPC replica still sets their drain; their 1.5% sigma moves full scale only |
-| PMOS cascodes | MPCI, MPCE[3:0], MPCN[3:0] | W 20, L 0.5 um | W/L 40 per unit at the VPC replica's density, with about 0.11 V past saturation at slow_cold |
+| PMOS cascodes | MPCI, MPCE[3:0], MPCN[3:0] | W 20, L 0.5 um | W/L 40 per unit at the VPC replica's density |
 | level drop | MPX | W 40, L 0.5 um | puts the diode-side steering drain (GX) near the anodic ELEC at full scale, so the PMOS drain moves under 15 mV between phases |
 | NMOS diodes and outputs | MND[3:0], MNK[3:0] | W 17.4, L 2.9 um (50 um2) | W/L 6 for 0.86% sigma at slow_cold, which gives a ratio sigma near 0.5 to 0.6% |
 | NMOS cascodes | MNCI[3:0], MNCE[3:0], MNCD[3:0] | W 10, L 0.5 um | W/L 20 per unit at the VNC replica's density |
 | gate switches | MSAN, MSAP, MSSN, MSSP, MSKN, MSKP, MSDN, MSDP | W 6, L 0.5 um | turn a steering cascode on within a few nanoseconds |
 | off pulls | MSAU, MSSU, MSKD, MSDD | W 0.42, L 4 um | turn a cascode off slowly, so its partner is on first |
 
-The replicas in bias_reference follow the new densities: MPVC is W/L 5.16 and MNNC W/L 2.58 at 3.125 uA, and the triode drops MPVB (L 3 um) and MNNB (L 4 um) put about 0.1 V past saturation on the PMOS and NMOS units at slow_cold.
+The replicas in bias_reference follow the new densities: MPVC is W/L 5.16 and MNNC W/L 2.58 at 3.125 uA, and the triode drops MPVB (L 2.8 um) and MNNB (L 3.6 um) put about 0.1 V past saturation on the PMOS and NMOS units at slow_cold, which leaves the cascodes at least 50 mV at the hot crossings with low supplies (corner crossings record).
