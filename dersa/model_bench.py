@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -262,27 +263,35 @@ def write_table(path: Path, columns: dict[str, np.ndarray]):
 
 
 def run(benches: Path, folder: Path, variables: dict[str, str]) -> dict[str, float]:
-    bits_data, = simulate(benches / "model_bits.sp", folder / "bits", ["model_bits.dat"],
-                          variables)
-    gain_data, rout_data = simulate(benches / "model_driver.sp", folder / "driver",
-                                    ["model_gain.dat", "model_rout.dat"], variables)
-    offset, bits = bit_curves(bits_data)
-    channel = Channel(offset, bits, drivers(gain_data, rout_data))
-    full_scale = float(channel.dac_current(np.array([CODES - 1]))[0])
+    # The block runs and the judged sweeps are independent decks, so they run side by side,
+    # one ngspice thread each. The fit below reads only the block runs.
+    def start(deck: str, outputs: list[str], extra: dict[str, str] | None = None):
+        name = deck.removeprefix("model_").removesuffix(".sp")
+        return pool.submit(simulate, benches / deck, folder / name, outputs,
+                           dict(variables, **(extra or {})))
 
-    bias_file = folder / "model_bias.inc"
-    write_bias(bias(bits_data, gain_data, full_scale), bias_file)
-    mismatch_data, = simulate(benches / "model_mismatch.sp", folder / "mismatch",
-                              ["model_mismatch.dat"],
-                              dict(variables, MODEL_BIAS=str(bias_file)))
-    sigmas = mismatch(mismatch_data)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        bits_run = start("model_bits.sp", ["model_bits.dat"])
+        driver_run = start("model_driver.sp", ["model_gain.dat", "model_rout.dat"])
+        sweep_run = start("model_sweep.sp", ["model_sweep.dat"])
+        hold_run = start("model_hold.sp", ["model_hold.dat"])
 
-    # the judged sweeps come last, and nothing above reads them
-    sweep_data, = simulate(benches / "model_sweep.sp", folder / "sweep", ["model_sweep.dat"],
-                           variables)
+        bits_data, = bits_run.result()
+        gain_data, rout_data = driver_run.result()
+        offset, bits = bit_curves(bits_data)
+        channel = Channel(offset, bits, drivers(gain_data, rout_data))
+        full_scale = float(channel.dac_current(np.array([CODES - 1]))[0])
+
+        bias_file = folder / "model_bias.inc"
+        write_bias(bias(bits_data, gain_data, full_scale), bias_file)
+        mismatch_data, = start("model_mismatch.sp", ["model_mismatch.dat"],
+                               {"MODEL_BIAS": str(bias_file)}).result()
+        sigmas = mismatch(mismatch_data)
+
+        # the judged sweeps are read only now, after the fit
+        sweep_data, = sweep_run.result()
+        hold_data, = hold_run.result()
     measured = sweep(sweep_data)
-    hold_data, = simulate(benches / "model_hold.sp", folder / "hold", ["model_hold.dat"],
-                          variables)
     held = sweep(hold_data, "model_hold.dat")
 
     match = agreement(channel, measured)

@@ -126,7 +126,7 @@ I(code, phase) = G(phase, Idac) x Idac / (1 + 9.88 kOhm / Rout(phase, Idac)), wi
 
 I0 is the DAC's current at code 0 and Ik its current with bit k alone. Each Ik is taken at the summing node's real voltage, which the whole code's current sets, so Idac is solved by iteration. The second factor is the share of the driver's current that its output resistance loses when the load moves ELEC away from VMID.
 
-The bench `model` (`python3 -m dersa.model_bench`) runs five decks through the sign-off header and netlist at its corner:
+The bench `model` (`python3 -m dersa.model_bench`) runs five decks through the sign-off header and netlist at its corner. The bits, driver and both sweep decks run side by side, one ngspice thread each, and the mismatch deck follows the fit, whose node voltages it takes:
 
 | deck | circuit | gives |
 |---|---|---|
@@ -136,7 +136,7 @@ The bench `model` (`python3 -m dersa.model_bench`) runs five decks through the s
 | `benches/model_sweep.sp` | the whole of dersa, 32 codes in both phases, the same circuit as the linearity bench (`benches/code_sweep.inc`) | the transistor currents that the model is judged against |
 | `benches/model_hold.sp` | the same sweep with ELEC held at VMID by a zero-volt source beside the load, which then carries no current | the transistors' load loss, this sweep less the one above |
 
-No parameter comes from the last two decks, which run after the fit. The bench prints `error_lsb`, the largest magnitude of model minus transistors over the 32 codes and both phases in units of 3.125 uA, and `load_error_lsb`, the largest magnitude of the model's load loss less the transistors' in the same unit. A code's load loss is its current with ELEC at VMID less its current into 9.88 kOhm. `load_error_code` and `load_error_cathodic` (1 for the cathodic phase, 0 for the anodic) give where the worst falls, and `load_loss_lsb` is the transistors' largest load loss. The bench also prints each bit's error against its binary share of 25 uA in %, G at codes 1 and 31 and Rout at codes 16 and 31 in each phase, and the measured sigmas. The yield estimate draws 2000 channels (seed 20261): each bit takes the mean of its PMOS branch over the 32 input units, the channel unit over its generator diode, and each phase's gain its mirror units over their input unit. `dnl_yield` is the share of draws whose DNL, with the endpoint LSB, is within 1 LSB in both phases, printed with the median, 95th percentile and worst DNL. The bench also writes `model_transfer.dat` and `model_dnl.dat` into its run folder for the datasheet. A failed simulation, an error line in a log or a file that cannot be read ends the bench with a non-zero exit status. It took about 3 minutes a corner on one core before the held sweep was added, which takes about as long as the loaded sweep and adds about a fifth.
+No parameter comes from the last two decks, whose results are read only after the fit. The bench prints `error_lsb`, the largest magnitude of model minus transistors over the 32 codes and both phases in units of 3.125 uA, and `load_error_lsb`, the largest magnitude of the model's load loss less the transistors' in the same unit. A code's load loss is its current with ELEC at VMID less its current into 9.88 kOhm. `load_error_code` and `load_error_cathodic` (1 for the cathodic phase, 0 for the anodic) give where the worst falls, and `load_loss_lsb` is the transistors' largest load loss. The bench also prints each bit's error against its binary share of 25 uA in %, G at codes 1 and 31 and Rout at codes 16 and 31 in each phase, and the measured sigmas. The yield estimate draws 2000 channels (seed 20261): each bit takes the mean of its PMOS branch over the 32 input units, the channel unit over its generator diode, the anodic gain the mean of the four PMOS output units over the input unit, and the cathodic gain the anodic gain times the mean of the four NMOS output units over the mean of the four NMOS diodes, because the cathodic phase runs through the same PMOS units. `dnl_yield` is the share of draws whose DNL, with the endpoint LSB, is within 1 LSB in both phases, printed with the median, 95th percentile and worst DNL. The bench also writes `model_transfer.dat` and `model_dnl.dat` into its run folder for the datasheet. A failed simulation, an error line in a log or a file that cannot be read ends the bench with a non-zero exit status. It took about 3 minutes a corner on one core before the held sweep was added, which takes about as long as the loaded sweep and adds about a fifth.
 
 The loaded sweep alone says little about Rout. A model without it reads high by the whole load loss, at most 0.22 LSB (cathodic, code 31, slow_cold), which lies within the 0.3 LSB of row model_agreement. Row model_load therefore holds `load_error_lsb` within 0.05 LSB at every corner.
 
@@ -144,21 +144,15 @@ The loaded sweep alone says little about Rout. A model without it reads high by 
 
 `rtl/pulse_sequencer.sv` runs at 1 MHz, so every width is in microseconds. A start runs SETUP (4 cycles, bits driven, short open), CATHODIC, INTERPHASE, ANODIC and SHORT, then IDLE, where the electrode stays shorted and the bits are 0. A start with unequal or zero cathodic and anodic widths, or one that arrives while busy, is refused. An abort after n cycles of the cathodic phase moves to an anodic phase of exactly n cycles, then SHORT. An abort in INTERPHASE starts the anodic phase at once, and one in SETUP returns to IDLE. rst_n is for power-on only and leaves the outputs as in IDLE.
 
-In the whole-circuit benches the sequencer is co-simulated through ngspice's d_cosim with Icarus (`rtl/sequencer_cosim.sv`, `benches/sequencer.inc`), and its outputs reach the analog cells through the kit's sky130_fd_sc_hd__buf_2. The include takes the code and the four widths as instance parameters. Its code steps to `code_after` at the time `code_change`, which by default falls after the end of every bench.
+In the whole-circuit benches the sequencer is co-simulated through ngspice's d_cosim with Icarus (`rtl/sequencer_cosim.sv`, `benches/sequencer.inc`), and its outputs reach the analog cells through the kit's sky130_fd_sc_hd__buf_2. The include takes the code and the four widths as instance parameters. Its code steps to `code_after` at the time `code_change` and to `code_last` at `last_change`, which by default fall after the end of every bench.
 
 ### Delivered code
 
-The bench `delivered_code` (`benches/delivered_code.sp`) checks the code path from the co-simulated sequencer to the electrode. It runs two pulses with 5 us phases, the first at code 21 and the second at code 10, and the code given to the sequencer changes halfway through the first cathodic phase. Every bit is therefore high in one pulse and low in the other. The delivered code of a pulse in a phase is 31 times its charge over the sum of both pulses' charges in that phase, rounded to the nearest integer, so the channel's gain error cancels. The figure `code_misses` counts the codes and phases whose delivered code differs from the code given, and row delivered_code holds it at 0 at every corner.
+The bench `delivered_code` (`benches/delivered_code.sp`) checks the code path from the co-simulated sequencer to the electrode. It runs three pulses with 5 us phases, at codes 21, 10 and 4, and the code given to the sequencer changes halfway through each of the first two cathodic phases. The complementary codes 21 and 10 see every bit high and low and add up to full scale. The delivered code of a pulse in a phase is 31 times its charge over the sum of the charges of the pulses at 21 and 10 in that phase, rounded to the nearest integer, so the channel's gain error cancels. The figure `code_misses` counts the codes and phases whose delivered code differs from the code given, and row delivered_code holds it at 0 at every corner.
 
-The delivered values of one phase add up to 31, so a miss always appears in both pulses. By the arithmetic of the two codes, the row sees a swap of any bit of code 21 (bits 0, 2 and 4) with any bit of code 10 (bits 1 and 3), and every bit stuck at 0 or 1 except bit 0 stuck at 0, which moves each delivered value by only a third of a code. A swap within the bits of one code is not seen. Of those slips, bit 0 stuck at 0 is seen by row restart_code1, a swap of bit 0 with bit 2 or 4 by row function_code20 and a swap of bits 1 and 3 by row restart_code2, while a swap of bits 2 and 4 is seen by no row.
+The delivered values of codes 21 and 10 add up to 31, so a miss of either appears in both. The two codes see a swap of any bit of code 21 (bits 0, 2 and 4) with any bit of code 10 (bits 1 and 3), and every bit stuck at 0 or 1 except bit 0 stuck at 0, which moves each of their delivered values by only a third of a code. Code 4 has bit 2 high and bit 4 low, so a swap of those two bits turns it into 16. The swaps that the three pulses do not see, bit 0 with bit 2 or 4 and bit 1 with bit 3, and bit 0 stuck at 0, are seen by rows function_code20, restart_code2 and restart_code1.
 
-The figures below come from `signoff sim signoff/dersa.toml delivered_code --corner tt,slow_cold,fast_hot -j 2` on commit c6847b4. Each entry is the delivered value before rounding, with the phase charge in pC. What remains below the code is the charge at turn-on and in the tail after each enable, up to 2 pC a phase, which does not scale with the code.
-
-| corner | misses | code 21, cathodic | code 10, cathodic | code 21, anodic | code 10, anodic |
-|---|---|---|---|---|---|
-| tt | 0 | 20.930 (327.45) | 10.070 (157.54) | 20.952 (324.51) | 10.048 (155.63) |
-| slow_cold | 0 | 20.929 (324.41) | 10.071 (156.12) | 20.954 (321.89) | 10.046 (154.32) |
-| fast_hot | 0 | 20.933 (330.56) | 10.067 (158.97) | 20.950 (327.25) | 10.050 (157.00) |
+DELIVERED_TABLE
 
 ### Testbench
 
