@@ -248,16 +248,16 @@ At 20 mOhm the strap adds 0.06 pC a start to a 100 us phase, which the rule abov
 
 ### Channel VSS
 
-The channel units and the generator diodes have their bulks on VSS. A channel's VSS carries its cathodic current and that of every channel sharing its return, while the generator's does not, so a VSS rise in the cathodic phase lowers the units' threshold and adds cathodic charge. The shared-return bench (`benches/charge_return.sp`) keeps the generator on its own ground and puts the channel's VSS on a return that also carries 99 further full-scale channels. Nominal runs at three return resistances (`signoff sim signoff/dersa.toml charge_return --corner tt,slow_cold,fast_hot --samples 0 --at return_ohm=0.15,0.45,1.0`, and the charge bench with `--samples 0` for the ideal ground, commit 2397219):
+The channel units and the generator diodes have their bulks on VSS. A channel's VSS carries its cathodic current and that of every channel sharing its return, while the generator's does not, so a VSS rise in the cathodic phase lowers the units' threshold and adds cathodic charge. The shared-return bench (`benches/charge_return.sp`) keeps the generator on its own ground and puts the channel's VSS on a return that also carries 99 further full-scale channels. Nominal runs at three return resistances (`signoff sim signoff/dersa.toml charge_return --corner tt,slow_cold,fast_hot --samples 0 --at return_ohm=0.15,0.45,1.0`, and the charge bench with `--samples 0` for the ideal ground, commit cdd2bdd). The imbalance is signed here, cathodic less anodic charge:
 
 | shared return | VSS rise in the cathodic phase | imbalance at tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ideal | 0 | 5.2 pC | 1.5 pC | 8.7 pC |
-| 0.15 Ohm | 1.8 mV | 11.8 pC | 8.3 pC | 15.0 pC |
-| 0.45 Ohm | 5.4 to 5.5 mV | 25.3 pC | 22.0 pC | 27.8 pC |
-| 1.0 Ohm | 12.2 to 12.5 mV | 51.1 pC | 48.1 pC | 52.2 pC |
+| ideal | 0 | -3.6 pC | -10.6 pC | 1.4 pC |
+| 0.15 Ohm | 2.9 mV | 9.5 pC | 2.7 pC | 13.8 pC |
+| 0.45 Ohm | 8.7 to 8.9 mV | 36.4 pC | 29.8 pC | 39.3 pC |
+| 1.0 Ohm | 19.8 to 20.2 mV | 88.3 pC | 81.8 pC | 88.3 pC |
 
-The rise costs 3.5 to 3.8 pC of imbalance per mV (the anodic phase rises a fifth as much in these runs). A channel's VSS may rise at most 6 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That costs at most 23 pC. The worst of 30 mismatch samples at 5.5 mV is 46.4 pC (row charge_shared_return), so the budget and the array rule's 9.4 pC leave about 36 pC of the 94 pC limit.
+The steered driver returns eight times the DAC current on VSS in the cathodic phase (its NMOS diodes and outputs) and almost nothing in the anodic phase, so the same return rises 60% more than it did with the earlier driver (5.5 mV at 0.45 Ohm). The rise costs 4.3 to 4.7 pC of imbalance per mV. A channel's VSS may rise at most 9 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the case of row charge_shared_return, whose nominal imbalance is at most 39.3 pC and whose worst of 30 mismatch samples is 59.0 pC (the CI run named under Results). With the array rule's 9.4 pC that leaves about 25 pC of the 94 pC limit. Units and diodes in an isolated p-well tapped to VSSA would remove the term.
 
 ### Rows of tiles
 
