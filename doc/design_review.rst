@@ -118,7 +118,7 @@ The first whole circuit was reviewed as it landed, from its netlists, benches, m
    * - C4
      - minor
      - The driver's mirrors and cascodes hold about 4,270 of the channel's 4,430 um2 of gate area.
-     - None now. A 1024-channel array needs the charge-balance sigma far from the limit, which the large units give. The area lever is the later active charge-balance loop.
+     - None at the time. A 1024-channel array needs the charge-balance sigma far from the limit, which the large units gave. The steered driver later took the area down to 956 um2 of gate with a smaller ratio sigma (E3, F1).
      - Row driver_ratio: 0.83% at slow_cold, about 16 pC over a 1937.5 pC phase. Row charge_balance: at most 31.1 pC over 30 samples. The drawn channel DAC tile is 453 um2 (channel_dac.area_um2); the driver is not drawn.
    * - C5
      - minor
@@ -133,7 +133,7 @@ The first whole circuit was reviewed as it landed, from its netlists, benches, m
    * - C7
      - minor
      - At the cathodic turn-on the electrode current peaks at -81.9 uA against a settled -64.7 uA (tt, code 21), and the anodic at +69.7 against +64.6 uA.
-     - None. The output units leave deep triode at turn-on and hand their spare channel charge to the mirror gate, which adds 1.65 pC to the cathodic phase and 0.84 pC to the anodic phase at code 21. Every remedy found costs power, area or low-code accuracy, as the design note "Output current overshoot at phase turn-on" sets out.
+     - None. The output units leave deep triode at turn-on and hand their spare channel charge to the mirror gate, which adds 1.65 pC to the cathodic phase and 0.84 pC to the anodic phase at code 21. Every remedy found costs power, area or low-code accuracy, as the design note "Output current overshoot at phase turn-on" sets out. The steered driver later removed the cause (E4, F1).
      - Pulse bench, which prints each phase's peak beside its settled current (``signoff sim``, schematic cells): 79.8 against 64.1 uA (slow_cold) and 84.2 against 65.3 uA (fast_hot) in the cathodic phase.
 
 Review of the drawn core
@@ -191,10 +191,105 @@ The core was reviewed again once multibias_array and channel_dac were drawn and 
      - The tile note says which units face which neighbours. Each row of tiles takes a dummy tile at its west end, which the first channel's bit 0 needs, and one at its east end so that both ends are alike. The README's array section states it.
      - None. The neighbours were read from the tile script, and no row of tiles is drawn.
 
+Review of the model, the sequencer's sign-off and the datasheet
+---------------------------------------------------------------
+
+The third landing was reviewed with its model and bench, the sequencer's bench and flow in sign-off, the datasheet and the repairs of the drawn core. Unless stated otherwise, each figure below is from ``signoff run signoff/dersa.toml`` in the CI run of ``.ci/run`` on a clean clone of commit d52d496, with multibias_array and channel_dac extracted and every other cell as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - E1
+     - serious
+     - Row model_agreement could not see the model's output-resistance term. Without it the cathodic prediction at code 31 moves by 0.22 LSB at slow_cold, within the row's 0.3 LSB, and the block runs share the judged sweep's load.
+     - The model bench runs a second 32-code sweep of dersa with ELEC held at VMID (``benches/model_hold.sp``), and row model_load holds the largest difference between the model's load loss and the transistors' within 0.05 LSB at every corner. The fit still takes nothing from either sweep.
+     - Row model_load: 0.0049, 0.0073 and 0.0039 LSB at tt, slow_cold and fast_hot, against a largest transistor load loss of 0.177, 0.216 and 0.149 LSB. The planted fault ``tests/faults/model_rout_dropped.patch`` drops the term from a copy of the model, and the row then reads 0.149 to 0.216 LSB and fails at every corner.
+   * - E2
+     - serious
+     - The function rows run codes 21 and 20 at a 10% limit, so bits 0 and 1 swapped between the sequencer and the DAC (21 becomes 22, 4.8%) or bit 1 stuck at 0 pass, and the linearity bench drives the bits from sources.
+     - Row delivered_code runs pulses at codes 21, 10 and 4 through the co-simulated sequencer and reads each pulse's code in each phase as 31 times its charge over that of the pulses at 21 and 10, so the channel's gain cancels. Code 4 was added because a swap of bits 2 and 4 leaves 21 and 10 unchanged. The slips the three pulses cannot see are caught by rows function_code20, restart_code1 and restart_code2 (README, section Delivered code).
+     - Row delivered_code: 0 misses at every corner. The planted fault ``tests/faults/sequencer_bits_swapped.patch`` swaps bits 0 and 1 on the co-simulation bus, and the row then reads 4 misses at every corner while the function row stays within its limit.
+   * - E3
+     - serious
+     - The datasheet gave no area per channel. The sequencer, one per channel, routes to 8,226 um2, and the undrawn driver held about 4,270 um2 of gate, so a site was likely over 13,000 um2 against 2,246 um2 for the dissertation's channel.
+     - The driver is redesigned for area (design note "Output driver topology"): 956 um2 of gate against 4,273 um2. The datasheet gives the area of each block of a site, drawn or as gate area, says that the logic is one per channel today, and gives the plan's site budget after the array design.
+     - ``python3 -m dersa.area build/xschem/output_driver.spice output_driver``: 47 devices, 956 um2. The datasheet's area section, from the CI run named at the top of this section.
+   * - E4
+     - serious
+     - The turn-on overshoot was given at code 21 only, while at code 2, slow_cold, the cathodic peak was 3.2 times the settled current with 1.35% extra charge.
+     - The steered driver keeps every output unit out of triode at the phase edges, so the peak is gone rather than shrunk. Row turn_on_peak holds the worse phase's peak over its settled current at codes 1, 2 and 31 at every corner within 1.5, and the datasheet tabulates peak, settled current and extra charge.
+     - Row turn_on_peak: worst 1.0035 (fast_hot, code 1). The driver study (``make driver-study``) gives 4.07 at code 1 and 3.21 at code 2 for the earlier driver, and 1.006 for the steered one.
+   * - e1
+     - minor
+     - The driver-ratio row was labelled "extracted multibias_array" in the datasheet while the driver is a schematic.
+     - Each row of the datasheet says which blocks it simulates as drawn and which as schematics.
+     - The datasheet.
+   * - e2
+     - minor
+     - VMID had no current rating, though it sources and sinks the sum of every active channel's electrode current.
+     - The pin table and the array section rate it at up to 106 uA a channel.
+     - The datasheet.
+   * - e3
+     - minor
+     - The hold slack of 0.149 ns assumes inputs launched from registers on the block's own clock tree, with the ff library at 1.95 V while the supply may reach 1.98 V, and these conditions were given only in the README.
+     - The datasheet's sequencer section gives the port budgets and the libraries of its timing.
+     - The datasheet.
+
+Review of the plan for the whole channel, drawn and small
+---------------------------------------------------------
+
+The plan for the whole channel was reviewed before the driver was redesigned. The fixes below are in the steered driver, whose comparison with the earlier driver is the design note "Output driver topology" (``make driver-study``, commit d52d496). Figures name the same CI run as the section above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - F1
+     - serious
+     - Smaller output units do not lower the turn-on peak, because the released charge and the mirror gate's capacitance scale together. A PMOS stage that is off before its phase still kicks IDAC as it leaves triode, and an NMOS diode starved until the cathodic edge charges from 0 V.
+     - The PMOS outputs run whenever the bits are on and are steered to ELEC in the anodic phase and into the NMOS diodes in every other phase, and the NMOS outputs are steered from ELEC in the cathodic phase and from VDDH through dump cascodes otherwise. Both pairs switch make-before-break (design note "Anodic turn-on peak from the steering pair").
+     - Row turn_on_peak at every corner. The driver study compares both topologies at codes 1, 2 and 31.
+   * - F2
+     - serious
+     - The column budget of 453 + 2,000 + 400 um2 under 3,000 um2 leaves almost nothing for the spacing between high-voltage and core n-wells, and the array design grows the tile and adds a logic cell, so a site comes to about 3,600 um2.
+     - The datasheet states the site budget as the array will build it (at most 3,800 um2, pads and ESD outside) beside today's column budget of 3,000 um2 with well spacings included. No area row is locked.
+     - The drawn cells' areas from their sign-off. The column is not drawn yet, so no bounding box exists.
+   * - F3
+     - serious
+     - The cathodic phase returns 8 x IDAC on the driver's VSS and the anodic phase none, so the shared-return case rises from about 5.5 to 8.7 mV and the body term adds about 16 to 20 pC.
+     - Listed among the topology's costs in the design note "Output driver topology". Row charge_shared_return carries it, and the README's channel VSS budget is restated from it: at most 9 mV in the cathodic phase, at 4.3 to 4.7 pC per mV. The isolated p-well of D3 removes the term with the array design.
+     - Row charge_shared_return: worst 58.3 pC (fast_hot sample 2) against 46.4 pC with the earlier driver. Nominal runs at 0.15, 0.45 and 1.0 Ohm: 8.7 to 8.9 mV at 0.45 Ohm (``signoff sim signoff/dersa.toml charge_return --samples 0 --at return_ohm=0.15,0.45,1.0``, commit cdd2bdd).
+   * - f1
+     - minor
+     - The PMOS output's drain sits at the NMOS diode in the cathodic phase and at ELEC in the anodic phase, a systematic ratio term that grows as the unit shrinks.
+     - A level-drop PMOS puts the diode-side steering drain near the anodic ELEC, and the units sit about 0.1 V past saturation, so the drain moves under 15 mV between phases (design note "Steered driver's phase ratio against the PMOS drain").
+     - Driver study: systematic ratio error 0.17, 0.57 and -0.10% at tt, slow_cold and fast_hot. Row charge_balance: worst 24.8 pC at every corner with mismatch.
+   * - f2
+     - minor
+     - A 30-sample sigma has about 13% spread, so a true 0.83% reads over 0.9% about one time in four.
+     - The NMOS units are sized for a ratio sigma near 0.5%.
+     - Row driver_ratio: 0.46% at tt and 0.48% at slow_cold.
+   * - f3
+     - minor
+     - The sink becomes a 4:4 NMOS mirror fed by the 1:4 PMOS mirror, and VPC takes charge at both anodic edges.
+     - The README and the datasheet state the structure. The array design's VPC budget must count both edges.
+     - The README's section Output driver and the datasheet. The array design is not built yet.
+
 Headroom
 --------
 
-Least vds minus vdsat, in mV, of each group of devices that must saturate, over codes 15, 16 and 31 in the phase where each device conducts, from the headroom bench of the CI run named at the top. Units and cascodes of one array branch share their nodes, so one replica stands for each branch. The devices of the drawn cells are read through replicas whose terminals follow the extraction's labelled nets, because an extracted device loses its schematic name. The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are not listed.
+Least vds minus vdsat, in mV, of each group of devices that must saturate, over codes 15, 16 and 31 in the phase where each device conducts, from the headroom bench of the CI run of commit d52d496. Units and cascodes of one array branch share their nodes, so one replica stands for each branch, and the driver's vectored units and cascodes share their nets, so one replica stands for each group. The devices of the drawn cells and of the driver are read through replicas whose terminals follow the labelled nets, because an extracted device loses its schematic name and ngspice cannot probe a vectored instance by name. The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are not listed.
 
 .. list-table::
    :header-rows: 1
@@ -216,36 +311,44 @@ Least vds minus vdsat, in mV, of each group of devices that must saturate, over 
      - 76
      - 510
    * - reference shields and VDDH copies
-     - 1023
-     - 890
-     - 1147
+     - 971
+     - 834
+     - 1098
    * - channel units
-     - 125
-     - 108
-     - 159
+     - 204
+     - 181
+     - 247
    * - channel cascode
-     - 1655
-     - 1316
-     - 1984
-   * - driver input diode and cathodic copy
-     - 94
-     - 90
+     - 1588
+     - 1247
+     - 1918
+   * - driver PMOS input unit and its cascode
+     - 127
+     - 120
+     - 135
+   * - driver PMOS output units, both phases
+     - 112
      - 97
-   * - anodic output units
-     - 81
-     - 72
-     - 89
-   * - anodic output cascodes
-     - 319
-     - 202
-     - 426
-   * - cathodic output units
-     - 114
-     - 98
-     - 133
-   * - cathodic output cascodes
-     - 319
-     - 214
-     - 409
+     - 127
+   * - steering cascodes to ELEC, anodic
+     - 251
+     - 137
+     - 352
+   * - steering cascodes to the NMOS diodes and the level drop, cathodic
+     - 440
+     - 111
+     - 789
+   * - NMOS diode units and their cascodes, cathodic
+     - 137
+     - 127
+     - 150
+   * - NMOS output units, cathodic
+     - 124
+     - 108
+     - 143
+   * - NMOS output cascodes, cathodic
+     - 246
+     - 146
+     - 330
 
-The anodic output units have the least margin at every corner. The plan's hand estimate for the anodic stack at slow_cold was 0.14 V for the stack, and the simulated figures are 72 mV for the units and 202 mV for the cascodes.
+The reference's PC sink cascode has the least margin at slow_cold, and the driver's PMOS output units the least of the driver, 97 mV. The VPC and VNC replicas share each stack's room between units and cascodes so that the cascodes also keep at least 50 mV at the hot crossings with low supplies, where ELEC comes nearest the rails (corner crossings record).

@@ -27,21 +27,21 @@ DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesi
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 2397219, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted, "schematic" a block bench whose cells are all undrawn, and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit d52d496, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell (bias_reference, output_driver, short_switch, level_shifter and the kit's buffers) as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted and the rest as schematics, "schematic" a block bench whose own cells are all undrawn (the generator's array beside it may be extracted), and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| full scale, anodic | 88 to 106 uA | 94.80 uA | slow_cold (96.46 at fast_hot) | extracted core | met |
-| full scale, cathodic | 88 to 106 uA | 94.83 uA | slow_cold (96.85 at fast_hot) | extracted core | met |
+| full scale, anodic | 88 to 106 uA | 94.71 uA | slow_cold (96.44 at fast_hot) | extracted core | met |
+| full scale, cathodic | 88 to 106 uA | 94.20 uA | slow_cold (96.52 at fast_hot) | extracted core | met |
 | linearity, share of 40 samples | at least 0.95 | 1.00 | slow_cold, 40 samples | extracted core | met |
-| charge balance, code 31, 20 us phases | at most 94 pC | 31.2 pC | slow_cold sample 7, 30 samples over 3 corners | extracted core | met |
-| settling of a full-scale step | at most 1000 ns | 318 ns | slow_cold | extracted core | met |
-| power, both supplies | at most 1300 uW | 655 uW | tt | extracted core | met |
-| model against transistors | at most 0.3 LSB | 0.0060 LSB | slow_cold (0.0044 at tt, 0.0036 at fast_hot) | model against the extracted core | met |
+| charge balance, code 31, 20 us phases | at most 94 pC | 24.8 pC | slow_cold sample 1, 30 samples over 3 corners | extracted core | met |
+| settling of a full-scale step | at most 1000 ns | 116 ns | slow_cold | extracted core | met |
+| power, both supplies | at most 1300 uW | 576 uW | tt | extracted core | met |
+| model against transistors | at most 0.3 LSB | 0.0073 LSB | slow_cold (0.0049 at tt, 0.0039 at fast_hot) | model against the extracted core | met |
 | model DNL yield (stretch) | at least 0.99 | 1.000 | every corner, 2000 draws | model | met |
-| idle channel current (stretch) | at most 100 nA | 21.5 nA | fast_hot | extracted core | met |
-| function at tt, code 21 | at most 10 % | 1.06 % | tt | extracted core | met |
-| function at every corner, code 21 | at most 10 % | 1.84 % | slow_cold | extracted core | met |
+| idle channel current (stretch) | at most 100 nA | 22.0 nA | fast_hot | extracted core | met |
+| function at tt, code 21 | at most 10 % | 1.23 % | tt | extracted core | met |
+| function at every corner, code 21 | at most 10 % | 2.09 % | slow_cold | extracted core | met |
 | logic bench | 0 failures | 0 of 140,425 checks, 0 lint warnings | | RTL | met |
 | reset test | 0 unknown outputs | 0 | | RTL | met |
 | flow violations | 0 | 0 | | routed | met |
@@ -52,31 +52,31 @@ Rows of the project's own, in the same run:
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 71 mV (anodic output units) | slow_cold | extracted core | met |
-| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.05 % | tt | extracted core | met |
-| delivered code of pulses at codes 21 and 10, both phases, from each phase's share of the pulses' charge | 0 misses | 0, every value within 0.072 code | slow_cold (0.070 at tt, 0.067 at fast_hot) | extracted core | met |
-| charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 4.8 pC | tt | extracted core | met |
-| model's load loss against the transistors', ELEC at VMID less into 9.88 kOhm, every code and both phases | at most 0.05 LSB | 0.0060 LSB | slow_cold, cathodic code 31 (0.0044 at tt, 0.0036 at fast_hot) | model against the extracted core, not in that run (below) | met |
-| charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 46.4 pC | fast_hot sample 10, 30 samples over 3 corners | extracted core | met |
-| charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.47 pC | slow_cold | extracted core | met |
+| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 76 mV (the reference's PC sink cascode) | slow_cold | extracted core | met |
+| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.22 % | tt | extracted core | met |
+| charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 0.12 pC | tt | extracted core | met |
+| model's load loss against the transistors', ELEC held at VMID against 9.88 kOhm, every code and both phases | at most 0.05 LSB | 0.0073 LSB | slow_cold (0.0049 at tt, 0.0039 at fast_hot) | model against the extracted core | met |
+| delivered codes and phases that differ from the programmed code, pulses at codes 21, 10 and 4 through the co-simulated sequencer | 0 | 0 | every corner | extracted core | met |
+| worse phase's turn-on peak over its settled current, codes 1, 2 and 31 | at most 1.5 | 1.0035 | fast_hot, code 1 | extracted core | met |
+| charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 58.3 pC | fast_hot sample 2, 30 samples over 3 corners | extracted core | met |
+| charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.24 pC | slow_cold | extracted core | met |
 | least VB line dip in the same runs | at least 0.1 mV | 1.83 mV | fast_hot | extracted core | met |
-| cathodic full scale at the far end of 20 mOhm of VSSA with 1023 further full-scale channels | 88 to 106 uA | 94.24 uA | slow_cold | extracted core | met |
-| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 2.15 % | slow_cold | extracted core | met |
-| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.84 % | slow_cold | extracted core | met |
+| cathodic full scale at the far end of 20 mOhm of VSSA with 1023 further full-scale channels | 88 to 106 uA | 93.62 uA | slow_cold | extracted core | met |
+| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 0.85 % | slow_cold | extracted core | met |
+| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.07 % | slow_cold | extracted core | met |
 | shorting switch on-resistance with ELEC at VMID | at most 2000 Ohm | 894 Ohm | slow_cold | schematic | met |
-| level shifter delay, worse of rise and fall, loaded by one phase switch | at most 20 ns | 2.38 ns | slow_cold | schematic | met |
-| sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.83 % (0.80 % at tt) | slow_cold | schematic | met |
+| level shifter delay, worse of rise and fall, loaded by one steering pair's gate switches | at most 20 ns | 3.31 ns | slow_cold | schematic | met |
+| sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.48 % (0.46 % at tt) | slow_cold | schematic | met |
 | generator bit-weight error, channel units at each VBk into the channel's own cascode, against their binary share of IARR | at most 2.5 % | 1.86 % (bit 4) | slow_cold (1.52 at tt, 1.10 at fast_hot) | extracted multibias_array | met |
 | channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.80 uA | slow_cold (24.13 at fast_hot) | extracted channel_dac | met |
 
-Row delivered_code was added after that run, and its figures come from the runs named under Sequencer, section Delivered code. The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error and match their schematics in netgen. The verdicts of that run were SIGNOFF PASS for dersa, multibias_array and channel_dac.
+The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error and match their schematics in netgen. The verdicts of that run were SIGNOFF PASS for dersa, multibias_array and channel_dac, with 29 of 29 rows and 6 of 6 planted faults on dersa.
 
-Row model_load was added after that run, and its figures come from `signoff sim signoff/dersa.toml model -j 2 --corner tt,slow_cold,fast_hot` on commit b02ee4e. In the same runs the transistors' largest load loss was 0.183 LSB at tt, 0.225 LSB at slow_cold and 0.150 LSB at fast_hot, each cathodic at code 31, and row model_agreement read as in the table above.
+The model's largest error lies in its load term at every corner, so rows model_agreement and model_load read nearly alike. In the same run the transistors' largest load loss, which a model without its output resistance would miss, was 0.177 LSB at tt, 0.216 LSB at slow_cold and 0.149 LSB at fast_hot, each cathodic at code 31.
 
 The bit-weight row holds a systematic term common to the five bits. Each generator diode has its drain at its own gate (VBk, 0.5 to 0.8 V), while the channel units sit at the summing node, and channel-length modulation of the L = 4 um unit over that difference takes 0.7 to 1.9% from each bit across the corners. The summing node follows VCD, which the VCD replica in bias_reference sets as a copy of the channel cascode standing on a triode drop. That drop was lengthened so that the node sits at 0.39 V at slow_cold, 0.43 V at tt and 0.50 V at fast_hot. At 0.32 V the row had read 2.60% at slow_cold, a miss. The note "Channel unit current against its generator diode" gives the runs. Cascoding each diode would remove the term, and it is left for the next redraw of the generator.
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run. The corner crossings, run outside CI, are recorded in `doc/crossings.md`, and every block meets its row there.
-
 ## Layout
 
 | cell | size | area | drawn by | picture |
@@ -257,7 +257,7 @@ The channel units and the generator diodes have their bulks on VSS. A channel's 
 | 0.45 Ohm | 8.7 to 8.9 mV | 36.4 pC | 29.8 pC | 39.3 pC |
 | 1.0 Ohm | 19.8 to 20.2 mV | 88.3 pC | 81.8 pC | 88.3 pC |
 
-The steered driver returns eight times the DAC current on VSS in the cathodic phase (its NMOS diodes and outputs) and almost nothing in the anodic phase, so the same return rises 60% more than it did with the earlier driver (5.5 mV at 0.45 Ohm). The rise costs 4.3 to 4.7 pC of imbalance per mV. A channel's VSS may rise at most 9 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the case of row charge_shared_return, whose nominal imbalance is at most 39.3 pC and whose worst of 30 mismatch samples is 59.0 pC (the CI run named under Results). With the array rule's 9.4 pC that leaves about 25 pC of the 94 pC limit. Units and diodes in an isolated p-well tapped to VSSA would remove the term.
+The steered driver returns eight times the DAC current on VSS in the cathodic phase (its NMOS diodes and outputs) and almost nothing in the anodic phase, so the same return rises 60% more than it did with the earlier driver (5.5 mV at 0.45 Ohm). The rise costs 4.3 to 4.7 pC of imbalance per mV. A channel's VSS may rise at most 9 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the case of row charge_shared_return, whose nominal imbalance is at most 39.3 pC and whose worst of 30 mismatch samples is 58.3 pC (the CI run named under Results). With the array rule's 9.4 pC that leaves about 26 pC of the 94 pC limit. Units and diodes in an isolated p-well tapped to VSSA would remove the term.
 
 ### Rows of tiles
 
