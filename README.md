@@ -152,7 +152,13 @@ The bench `delivered_code` (`benches/delivered_code.sp`) checks the code path fr
 
 The delivered values of codes 21 and 10 add up to 31, so a miss of either appears in both. The two codes see a swap of any bit of code 21 (bits 0, 2 and 4) with any bit of code 10 (bits 1 and 3), and every bit stuck at 0 or 1 except bit 0 stuck at 0, which moves each of their delivered values by only a third of a code. Code 4 has bit 2 high and bit 4 low, so a swap of those two bits turns it into 16. The swaps that the three pulses do not see, bit 0 with bit 2 or 4 and bit 1 with bit 3, and bit 0 stuck at 0, are seen by rows function_code20, restart_code2 and restart_code1.
 
-DELIVERED_TABLE
+The figures below come from the CI run named under Results. Each entry is the delivered value before rounding, with the phase charge in pC. What remains off the code is the charge at turn-on and in the tail after each enable, under 1 pC a phase, which does not scale with the code.
+
+| corner | misses | code 21, cathodic | code 10, cathodic | code 4, cathodic | code 21, anodic | code 10, anodic | code 4, anodic |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 20.967 (324.48) | 10.033 (155.26) | 4.026 (62.31) | 20.968 (323.45) | 10.032 (154.75) | 4.027 (62.11) |
+| slow_cold | 0 | 20.964 (321.23) | 10.036 (153.79) | 4.026 (61.70) | 20.969 (320.85) | 10.031 (153.49) | 4.025 (61.59) |
+| fast_hot | 0 | 20.971 (327.72) | 10.029 (156.72) | 4.025 (62.90) | 20.968 (326.12) | 10.032 (156.02) | 4.027 (62.64) |
 
 ### Testbench
 
@@ -292,13 +298,13 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 
 | patch | slip | caught by | in the run above |
 |---|---|---|---|
-| `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught |
+| `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught, anodic full scale near 0 uA at the three corners |
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
-| `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.85 to 7.98 LSB at the three corners |
+| `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.83 to 7.96 LSB at the three corners |
 | `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | caught, 18 failures |
-| `tests/faults/sequencer_bits_swapped.patch` | bits 0 and 1 swapped on the sequencer's output bridge in `benches/sequencer.inc`, which turns code 21 into 22 and leaves the function row within its limit (4.20 %, 3.24 % and 5.18 % at tt, slow_cold and fast_hot) | row delivered_code (`signoff/dersa.toml`) | caught outside that run, 4 misses at each of the three corners in `signoff sim` on a patched copy of commit c6847b4, with code 21 delivered as 21.92 to 21.95 and code 10 as 9.05 to 9.08 |
-| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | caught, least dip 0.0014 to 0.0029 mV at the three corners |
-| `tests/faults/model_rout_dropped.patch` | the driver's output resistance left out of the model's output current in `dersa/model.py` | row model_load (`signoff/dersa.toml`): the model then reads high by the whole load loss, which row model_agreement allows | not in that run: `signoff sim signoff/dersa.toml model -j 2 --corner tt,slow_cold,fast_hot` on a patched copy of commit b02ee4e read 0.183, 0.225 and 0.150 LSB at tt, slow_cold and fast_hot, caught at each, while row model_agreement read the same and passed |
+| `tests/faults/sequencer_bits_swapped.patch` | bits 0 and 1 swapped on the sequencer's output bridge in `benches/sequencer.inc`, which turns code 21 into 22 and leaves the function row within its limit (4.20 %, 3.24 % and 5.18 % at tt, slow_cold and fast_hot in `signoff sim` on a patched copy of commit c6847b4, with the earlier driver) | row delivered_code (`signoff/dersa.toml`) | caught, 4 misses at each of the three corners |
+| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | caught, least dip 0.0015 to 0.0030 mV at the three corners |
+| `tests/faults/model_rout_dropped.patch` | the driver's output resistance left out of the model's output current in `dersa/model.py` | row model_load (`signoff/dersa.toml`): the model then reads high by the whole load loss, which row model_agreement allows | caught, 0.149 to 0.216 LSB at the three corners. Earlier, `signoff sim signoff/dersa.toml model -j 2 --corner tt,slow_cold,fast_hot` on a patched copy of commit b02ee4e showed row model_agreement passing at the same time |
 
 ## CPU
 
@@ -306,32 +312,34 @@ The time of every simulation in the CI run named under Results, taken from the t
 
 | bench | runs | seconds a run | seconds |
 |---|---|---|---|
-| linearity | 40 | 41 | 1656 |
-| charge_return | 30 | 19 | 572 |
-| model | 3 | 175 | 525 |
-| charge | 30 | 17 | 524 |
-| array | 3 | 123 | 368 |
-| driver_ratio | 60 | 4 | 218 |
-| flow | 1 | 148 | 148 |
-| array_far | 1 | 115 | 115 |
-| pulse | 3 | 23 | 68 |
-| fullscale | 3 | 9 | 27 |
-| pulse_code20 | 1 | 25 | 25 |
-| abort | 1 | 23 | 23 |
-| settle | 1 | 14 | 14 |
-| restart_code1 | 1 | 14 | 14 |
-| level_shift | 3 | 5 | 14 |
-| restart_code2 | 1 | 13 | 13 |
-| headroom | 3 | 4 | 13 |
-| power | 1 | 9 | 9 |
-| idle | 1 | 3 | 3 |
-| logic | 1 | 1 | 1 |
-| short_switch | 1 | under 1 | 0 |
-| total | 189 | | 4351 |
+| linearity | 40 | 98 | 3,920 |
+| charge_return | 30 | 66 | 1,977 |
+| charge | 30 | 58 | 1,750 |
+| model | 3 | 541 | 1,623 |
+| array | 3 | 289 | 868 |
+| driver_ratio | 60 | 13 | 794 |
+| delivered_code | 3 | 131 | 392 |
+| turn_on | 9 | 42 | 382 |
+| flow | 1 | 322 | 322 |
+| array_far | 1 | 292 | 292 |
+| pulse | 3 | 88 | 264 |
+| fullscale | 3 | 36 | 108 |
+| abort | 1 | 72 | 72 |
+| pulse_code20 | 1 | 65 | 65 |
+| settle | 1 | 59 | 59 |
+| restart_code2 | 1 | 58 | 58 |
+| restart_code1 | 1 | 56 | 56 |
+| power | 1 | 36 | 36 |
+| headroom | 3 | 11 | 34 |
+| level_shift | 3 | 10 | 30 |
+| idle | 1 | 6 | 6 |
+| logic | 1 | 4 | 4 |
+| short_switch | 1 | 1 | 1 |
+| total | 201 | | 13,113 |
 
-The bench delivered_code is not in that run. Beside a pulse run on the same loaded machine, commit c6847b4, its ngspice run took 49 s against the pulse bench's 48 s, so about 23 s a run can be expected in CI.
+The spec check of dersa took 1,732 s of wall time, its six planted faults 1,185 s (they run side by side, and the two model faults set the time), the drawn cells about 10 s each, and the whole of `.ci/run` 49 min 36 s on eight cores. That is over the 30 minutes that CI aims at. The machine ran about three times slower than in earlier records: the earlier design's fullscale bench, run alone on commit 3032d6c during this run's session, took 27 s against 9 s a run in its own CI run, and the steered driver's took 28 s. The steered driver itself adds little to a run's time.
 
-The four planted faults of dersa (fullscale, model and array at three corners each, and the logic bench once) took 292 s of wall time, the model's three runs most of it. The two drawn cells took about 10 s each for DRC, LVS, extraction, their rows and the layout fault. The spec check of dersa took 619 s of wall time, and the whole of `.ci/run` 15 min 46 s on eight cores, so about 40 to 45 minutes can be expected on two. Outside CI, `make array-record` took 9,400 s of run time on commit 2397219, 37 minutes of wall time with JOBS=6.
+The model bench ran its five decks one after another in that run. They now run side by side where they do not depend on each other (bits, driver and both sweeps, then the mismatch deck), which took one model run at tt from 541 s to 152 s of wall time alone, with the same figures, and shortens the fault check most. Outside CI, `make driver-study` took 18 minutes of wall time with JOBS=4 on commit af20e65, and `make array-record` ARRAY_RECORD_TIME.
 
 ## Folders
 
