@@ -6,9 +6,8 @@ DERSA delivered code, codes 21, 10 and 4 through the co-simulated sequencer
 
 * pulse timing
 * The charge of a phase that does not scale with its code, turn-on and the tail
-* after the enable falls, is up to 2 pC, an eighth of one code's 15.6 pC in a
-* 5 us phase. That leaves the delivered values within 0.07 code of the codes
-* given at tt, slow_cold and fast_hot, against 0.10 code with 3 us phases.
+* after the enable falls, is under 1 pC, a small part of one code's 15.6 pC in a
+* 5 us phase, so the delivered values sit within 0.04 code of the codes given.
 * Longer phases only add run time. The interphase and short widths of 2 us
 * hold the 2 us tail that is measured after each phase.
 .param phase_us=5 interphase_us=2 short_us=2

@@ -289,6 +289,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and the Ica
 | `make flow-picture` | renders `doc/pulse_sequencer.png` from the flow's GDS |
 | `make datasheet RUN=CLONE` | writes `doc/datasheet.md` and its plots from the finished CI run of a clean clone (installs matplotlib if it is missing) |
 | `make array-record` | runs the array bench's cases outside CI (6, 7 and 8 starts, each bit alone, 100 us phases, a 0.1 Ohm strap) with `signoff sim` |
+| `make driver-study` | runs the driver study outside CI, the steered driver against the earlier one at codes 1, 2 and 31 and over 30 mismatch samples, into `build/record` |
 
 `.ci/run` installs the Python packages it uses and calls `make test`.
 
