@@ -194,7 +194,7 @@ The core was reviewed again once multibias_array and channel_dac were drawn and 
 Review of the model, the sequencer's sign-off and the datasheet
 ---------------------------------------------------------------
 
-The third landing was reviewed with its model and bench, the sequencer's bench and flow in sign-off, the datasheet and the repairs of the drawn core. Unless stated otherwise, each figure below is from ``signoff run signoff/dersa.toml`` in the CI run of ``.ci/run`` on a clean clone of commit d52d496, with multibias_array and channel_dac extracted and every other cell as its schematic.
+The third landing was reviewed with its model and bench, the sequencer's bench and flow in sign-off, the datasheet and the repairs of the drawn core. Unless stated otherwise, each figure below is from ``signoff run signoff/dersa.toml`` in the CI run of ``.ci/run`` on a clean clone of commit ea197c6, with multibias_array and channel_dac extracted and every other cell as its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,7 @@ The plan for the whole channel was reviewed before the driver was redesigned. Th
 Headroom
 --------
 
-Least vds minus vdsat, in mV, of each group of devices that must saturate, over codes 15, 16 and 31 in the phase where each device conducts, from the headroom bench of the CI run of commit d52d496. Units and cascodes of one array branch share their nodes, so one replica stands for each branch, and the driver's vectored units and cascodes share their nets, so one replica stands for each group. The devices of the drawn cells and of the driver are read through replicas whose terminals follow the labelled nets, because an extracted device loses its schematic name and ngspice cannot probe a vectored instance by name. The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are not listed.
+Least vds minus vdsat, in mV, of each group of devices that must saturate, over codes 15, 16 and 31 in the phase where each device conducts, from the headroom bench of the CI run of commit ea197c6. Units and cascodes of one array branch share their nodes, so one replica stands for each branch, and the driver's vectored units and cascodes share their nets, so one replica stands for each group. The devices of the drawn cells and of the driver are read through replicas whose terminals follow the labelled nets, because an extracted device loses its schematic name and ngspice cannot probe a vectored instance by name. The lower devices of the reference's self-cascodes and of the replicas sit at the triode edge by design and are not listed.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesi
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit d52d496, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell (bias_reference, output_driver, short_switch, level_shifter and the kit's buffers) as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted and the rest as schematics, "schematic" a block bench whose own cells are all undrawn (the generator's array beside it may be extracted), and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit ea197c6, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell (bias_reference, output_driver, short_switch, level_shifter and the kit's buffers) as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted and the rest as schematics, "schematic" a block bench whose own cells are all undrawn (the generator's array beside it may be extracted), and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
