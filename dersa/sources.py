@@ -34,6 +34,12 @@ class RunFolder(NamedTuple):
     path: Path
 
 
+class SweptRun(NamedTuple):
+    corner: str
+    value: float
+    path: Path
+
+
 def printed_figures(path: Path) -> dict[str, float]:
     """Every "name = number" line of a log, the last one of each name."""
     try:
@@ -129,6 +135,30 @@ class Configuration:
         if not paths:
             raise DataError(f"{self.name}: bench {bench} has no sample at {corner}")
         return paths
+
+    def runs_at(self, bench: str, parameter: str) -> list[SweptRun]:
+        """Runs of a bench swept over one parameter, in folders named CORNER_PARAMETER_VALUE."""
+        pattern = re.compile(rf"^(?P<corner>.+?)_{re.escape(parameter)}_(?P<value>[^_]+)$")
+        runs = []
+        for run in self.runs(bench):
+            match = pattern.match(run.path.name)
+            if not match:
+                raise DataError(f"{run.path}: the folder name holds no {parameter}")
+            try:
+                value = float(match.group("value"))
+            except ValueError:
+                raise DataError(f"{run.path}: {parameter} {match.group('value')!r} is not "
+                                f"a number") from None
+            runs.append(SweptRun(match.group("corner"), value, run.path))
+        return runs
+
+    def schematic(self, cell: str) -> str:
+        """The schematic netlist of a cell as the run simulated it."""
+        path = self.folder / "netlists" / f"{cell}.schematic.spice"
+        try:
+            return path.read_text()
+        except FileNotFoundError:
+            raise DataError(f"{path}: no such file") from None
 
     def printed(self, path: Path, *names: str) -> dict[str, float]:
         figures = {}

@@ -106,6 +106,32 @@ def test_printed_needs_every_name(tmp_path):
         read.printed(folder, "total_uw", "cathodic_w")
 
 
+def test_runs_at_split_corner_and_value(tmp_path):
+    read = Configuration(configuration(tmp_path / "dersa"))
+    for name in ("tt_code_31", "slow_cold_code_2", "fast_hot_code_1"):
+        (tmp_path / "dersa" / "spec" / "turn_on" / name).mkdir(parents=True)
+    runs = {(run.corner, run.value) for run in read.runs_at("turn_on", "code")}
+    assert runs == {("tt", 31.0), ("slow_cold", 2.0), ("fast_hot", 1.0)}
+
+
+@pytest.mark.parametrize("name, message", [("tt", "holds no code"),
+                                           ("tt_code_high", "not a number")])
+def test_runs_at_garbled_folder_fails(tmp_path, name, message):
+    read = Configuration(configuration(tmp_path / "dersa"))
+    (tmp_path / "dersa" / "spec" / "turn_on" / name).mkdir(parents=True)
+    with pytest.raises(DataError, match=message):
+        read.runs_at("turn_on", "code")
+
+
+def test_schematic_netlist_is_read_or_fails(tmp_path):
+    read = Configuration(configuration(tmp_path / "dersa"))
+    (tmp_path / "dersa" / "netlists").mkdir()
+    (tmp_path / "dersa" / "netlists" / "short_switch.schematic.spice").write_text("* text\n")
+    assert read.schematic("short_switch") == "* text\n"
+    with pytest.raises(DataError, match="no such file"):
+        read.schematic("output_driver")
+
+
 def test_cells_tell_extracted_from_schematic(tmp_path):
     read = Configuration(configuration(tmp_path / "dersa"))
     folder = tmp_path / "dersa" / "spec" / "fullscale" / "tt"
