@@ -23,7 +23,7 @@ CORNER_TEXT = {
     "slow_cold": "ss, 0 C, VDD 1.62 V, VDDH 3.0 V",
     "fast_hot": "ff, 70 C, VDD 1.98 V, VDDH 3.6 V",
 }
-DRAWN = ("multibias_array", "channel_dac")
+KIT = "sky130_"
 PLOT_WIDTH = 6.4
 PLOT_HEIGHT = 3.2
 PLOT_DPI = 90
@@ -80,17 +80,42 @@ class Run:
         return values
 
     def source(self, configuration: Configuration, row: str) -> str:
-        """Whether a row's figure comes from the extracted core, a drawn cell or schematics."""
+        """Which cells a row's bench simulates as drawn and which as schematics."""
         definition = read_rows(self.root, configuration.name)[row]
         bench = definition["figure"].partition(".")[0]
-        cells = configuration.cells(configuration.runs(bench)[0].path)
-        extracted = sorted(cell for cell, kind in cells.items()
-                           if kind == "extracted" and cell in DRAWN)
-        if set(DRAWN) <= set(extracted):
-            return "extracted core"
-        if extracted:
-            return "extracted " + " and ".join(extracted)
-        return "schematic"
+        cells = [configuration.cells(folder.path) for folder in configuration.runs(bench)]
+        return source_text(cells, read_library(self.root, configuration.name),
+                           f"{configuration.name} bench {bench}")
+
+
+def source_text(runs: list[dict[str, str]], library: list[str], bench: str) -> str:
+    """"drawn: ...; schematic: ..." for the library cells that every run of a bench simulates.
+
+    "the rest" stands for every library cell that is not drawn, when the bench
+    simulates the whole library. Kit cells are left out.
+    """
+    if not runs:
+        raise DataError(f"{bench}: no run")
+    first = runs[0]
+    if any(cells != first for cells in runs[1:]):
+        raise DataError(f"{bench}: its runs simulate different cells")
+    unknown = sorted(cell for cell in first if cell not in library and not cell.startswith(KIT))
+    if unknown:
+        raise DataError(f"{bench}: {', '.join(unknown)} is neither a library nor a kit cell")
+    for cell, kind in first.items():
+        if kind not in ("extracted", "schematic"):
+            raise DataError(f"{bench}: {cell} is simulated as {kind!r}")
+    drawn = [cell for cell in library if first.get(cell) == "extracted"]
+    schematic = [cell for cell in library if first.get(cell) == "schematic"]
+    if not drawn and not schematic:
+        raise DataError(f"{bench}: simulates no cell of the library")
+    parts = []
+    if drawn:
+        parts.append("drawn: " + ", ".join(drawn))
+    if schematic:
+        whole = len(drawn) + len(schematic) == len(library)
+        parts.append("schematic: " + ("the rest" if whole and drawn else ", ".join(schematic)))
+    return "; ".join(parts)
 
 
 class Plots:
@@ -143,11 +168,11 @@ class Datasheet:
         return "\n".join(self.parts).rstrip() + "\n"
 
 
-def read_rows(root: Path, configuration: str) -> dict[str, dict]:
-    """The [[spec]] rows of a configuration and of the files it includes."""
+def read_configuration(root: Path, configuration: str) -> list[dict]:
+    """A configuration's TOML document, followed by each file that it includes."""
     import tomllib
 
-    rows: dict[str, dict] = {}
+    documents = []
     path = root / "signoff" / f"{configuration}.toml"
     seen = set()
     while path is not None:
@@ -160,11 +185,27 @@ def read_rows(root: Path, configuration: str) -> dict[str, dict]:
             raise DataError(f"{path}: no such file") from None
         except tomllib.TOMLDecodeError as error:
             raise DataError(f"{path}: {error}") from None
-        for row in document.get("spec", []):
-            rows[row["name"]] = row
+        documents.append(document)
         include = document.get("include")
         path = root / include if include else None
+    return documents
+
+
+def read_rows(root: Path, configuration: str) -> dict[str, dict]:
+    """The [[spec]] rows of a configuration and of the files it includes."""
+    rows: dict[str, dict] = {}
+    for document in read_configuration(root, configuration):
+        for row in document.get("spec", []):
+            rows[row["name"]] = row
     return rows
+
+
+def read_library(root: Path, configuration: str) -> list[str]:
+    """The cells of a configuration's library, in its own order."""
+    cells = read_configuration(root, configuration)[0].get("library", {}).get("cells")
+    if not cells:
+        raise DataError(f"{configuration}: the library names no cell")
+    return list(cells)
 
 
 def limit_text(row: dict) -> str:
@@ -591,11 +632,15 @@ def characteristics(sheet: Datasheet):
     rows = {name: read_rows(run.root, name) for name in configurations}
     sheet.add("## Electrical characteristics")
     sheet.add()
+    library = read_library(run.root, "dersa")
     sheet.add("Where a row has mismatch samples, a cell gives their mean, sigma and worst "
-              "value. A dash marks a corner at which the row is not run. The column from "
-              "says whether the figure comes from the extracted core (both drawn cells "
-              "extracted, every other cell as its schematic), an extracted cell alone, or "
-              "the schematic.")
+              "value. A dash marks a corner at which the row is not run.")
+    sheet.add()
+    sheet.add(f"The column from names the cells that the row's testbench simulates as drawn, "
+              f"each as its Magic extraction with wiring capacitance, and those it simulates "
+              f"as schematics with estimated wire loads. \"The rest\" means every cell of "
+              f"dersa's library ({', '.join(library)}) that is not named as drawn. The kit's "
+              f"sky130_fd_sc_hd__buf_2 is always the kit's own netlist.")
     sheet.add()
     table = []
     for label, name, row, condition in CHARACTERISTICS:

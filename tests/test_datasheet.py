@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from dersa.datasheet import corner_of, limit_text, spread_text
+from dersa.datasheet import corner_of, limit_text, read_library, source_text, spread_text
 from dersa.readers import DataError
 from dersa.sources import Configuration, commit_of, printed_figures
 
@@ -197,3 +197,69 @@ def test_spread_takes_the_worst_by_the_limit(values):
 
 def test_spread_of_one_value_is_the_value():
     assert spread_text([652.4245], {"max": 1300}) == "652"
+
+
+# sources of a row
+
+LIBRARY = ["bias_reference", "multibias_array", "channel_dac", "output_driver",
+           "short_switch", "level_shifter"]
+WHOLE = {"multibias_array": "extracted", "channel_dac": "extracted",
+         "sky130_fd_sc_hd__buf_2": "schematic", "bias_reference": "schematic",
+         "output_driver": "schematic", "short_switch": "schematic",
+         "level_shifter": "schematic"}
+
+
+def test_source_of_the_whole_circuit():
+    assert source_text([WHOLE, dict(WHOLE)], LIBRARY, "fullscale") == (
+        "drawn: multibias_array, channel_dac; schematic: the rest")
+
+
+def test_source_of_a_block_bench_lists_its_cells():
+    driver = {"multibias_array": "extracted", "sky130_fd_sc_hd__buf_2": "schematic",
+              "output_driver": "schematic", "level_shifter": "schematic",
+              "bias_reference": "schematic"}
+    assert source_text([driver], LIBRARY, "driver_ratio") == (
+        "drawn: multibias_array; schematic: bias_reference, output_driver, level_shifter")
+    assert source_text([{"level_shifter": "schematic"}], LIBRARY, "level_shift") == (
+        "schematic: level_shifter")
+    assert source_text([{"channel_dac": "extracted",
+                         "sky130_fd_sc_hd__buf_2": "extracted"}],
+                       ["channel_dac"], "dac") == "drawn: channel_dac"
+
+
+def test_source_of_an_undrawn_whole_library_lists_every_cell():
+    cells = {cell: "schematic" for cell in LIBRARY}
+    assert source_text([cells], LIBRARY, "bench") == "schematic: " + ", ".join(LIBRARY)
+
+
+@pytest.mark.parametrize("runs, message", [
+    ([], "no run"),
+    ([WHOLE, {**WHOLE, "channel_dac": "schematic"}], "different cells"),
+    ([{**WHOLE, "mystery_cell": "schematic"}], "mystery_cell"),
+    ([{"sky130_fd_sc_hd__buf_2": "schematic"}], "no cell of the library"),
+    ([{**WHOLE, "output_driver": "drawn"}], "output_driver"),
+])
+def test_source_of_unreadable_runs_fails(runs, message):
+    with pytest.raises(DataError, match=message):
+        source_text(runs, LIBRARY, "bench")
+
+
+# configuration files of a run
+
+def write_configuration(root, text):
+    (root / "signoff").mkdir(parents=True, exist_ok=True)
+    (root / "signoff" / "dersa.toml").write_text(text)
+
+
+def test_library_is_read(tmp_path):
+    write_configuration(tmp_path, '[library]\ncells = ["channel_dac", "output_driver"]\n')
+    assert read_library(tmp_path, "dersa") == ["channel_dac", "output_driver"]
+
+
+def test_configuration_without_library_fails(tmp_path):
+    write_configuration(tmp_path, '[[bench]]\nname = "pulse"\n')
+    with pytest.raises(DataError, match="names no cell"):
+        read_library(tmp_path, "dersa")
+    write_configuration(tmp_path, '[library\ncells = 3\n')
+    with pytest.raises(DataError, match="dersa.toml"):
+        read_library(tmp_path, "dersa")
