@@ -8,12 +8,16 @@ checkout, because every figure names its commit.
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import LSB, dnl_inl
+from .area import gate_areas
+from .flow import RCX_RULES
+from .measure import FINAL_SHARE, LSB, dnl_inl
+from .post import parse_codes
 from .readers import DataError
 from .sources import Configuration, commit_of
 
@@ -24,10 +28,13 @@ CORNER_TEXT = {
     "fast_hot": "ff, 70 C, VDD 1.98 V, VDDH 3.6 V",
 }
 KIT = "sky130_"
+PHASES = ("cathodic", "anodic")
 PLOT_WIDTH = 6.4
 PLOT_HEIGHT = 3.2
 PLOT_DPI = 90
 PLOT_LIMIT = 100_000
+VMID_CHANNELS = 128
+VDD_RANGE = (1.62, 1.98)
 
 
 def corner_of(where: str) -> str:
@@ -200,6 +207,14 @@ def read_rows(root: Path, configuration: str) -> dict[str, dict]:
     return rows
 
 
+def read_bench(root: Path, configuration: str, name: str) -> dict:
+    for document in read_configuration(root, configuration):
+        for bench in document.get("bench", []):
+            if bench.get("name") == name:
+                return bench
+    raise DataError(f"{configuration}: no bench {name}")
+
+
 def read_library(root: Path, configuration: str) -> list[str]:
     """The cells of a configuration's library, in its own order."""
     cells = read_configuration(root, configuration)[0].get("library", {}).get("cells")
@@ -234,6 +249,22 @@ def spread_text(values: list[float], row: dict, digits: int = 3) -> str:
             f"worst {number(worst, digits)}")
 
 
+def listed(items) -> str:
+    words = [str(item) for item in items]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def worst_of(values: list[float], row: dict) -> float:
+    """The value of a one-sided row that lies nearest its limit or beyond it."""
+    if not values:
+        raise DataError(f"row {row['name']} has no value")
+    if "max" in row and "min" not in row:
+        return max(values)
+    if "min" in row and "max" not in row:
+        return min(values)
+    raise DataError(f"row {row['name']} has no one-sided limit, so no worst")
+
+
 BLOCK_DIAGRAM = """\
 ```
  IREF 25 uA
@@ -259,7 +290,7 @@ BLOCK_DIAGRAM = """\
 ```"""
 
 PINS = [
-    ["VDD", "supply", "1.62 to 1.98 V", "core supply"],
+    ["VDD", "supply", f"{VDD_RANGE[0]} to {VDD_RANGE[1]} V", "core supply"],
     ["VDDH", "supply", "3.0 to 3.6 V", "driver supply"],
     ["VSS", "supply", "0 V", "ground of the driver, level shifters and shorting switch"],
     ["VSSA", "supply", "0 V", "quiet return of the channel units and the generator diodes"],
@@ -287,8 +318,9 @@ def header(sheet: Datasheet):
               "of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at "
               "which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and "
               "12.5 uA. Each channel holds those five units with their gate switches, one "
-              "cascode, a driver whose cascoded 1:4 mirrors source the anodic phase and sink "
-              "the cathodic phase, and a shorting switch. A pulse sequencer orders the "
+              "cascode, an output driver that sources four times the DAC current in the "
+              "anodic phase and sinks it in the cathodic phase, three level shifters and a "
+              "shorting switch. A pulse sequencer orders the "
               "cathodic, interphase, anodic and short phases. There is no trim, so every "
               "figure is untrimmed.")
     sheet.add()
@@ -301,10 +333,61 @@ def header(sheet: Datasheet):
     sheet.add()
 
 
+DRIVER_PATHS = [
+    ["PMOS outputs, 4 x IDAC", "to ELEC", "to the NMOS diodes", "to the NMOS diodes"],
+    ["NMOS outputs, 4 x IDAC", "none (their diodes carry nothing)", "from ELEC", "from VDDH"],
+    ["current from VDDH", "5 x IDAC", "5 x IDAC", "9 x IDAC"],
+    ["current returned on VSS", "none", "8 x IDAC", "8 x IDAC"],
+]
+
+
+def driver(sheet: Datasheet):
+    run = sheet.run
+    areas = gate_areas(run.dersa.schematic("output_driver"), "output_driver")
+    sheet.add("## Output driver")
+    sheet.add()
+    sheet.add("The output driver takes IDAC, the channel DAC's sink current, into a cascoded "
+              "PMOS input unit. Four PMOS output units copy it 1:4 and run whenever the bits "
+              "are on. A pair of steering cascodes sends their current to ELEC in the anodic "
+              "phase and, in every other phase, through a level-drop PMOS into four cascoded "
+              "NMOS diode units, which four NMOS output units mirror 4:4. A second steering "
+              "pair takes the NMOS outputs' current from ELEC in the cathodic phase, and from "
+              "VDDH through dump cascodes in every other phase, so their drains never leave "
+              "their level. The gain from IDAC is 4 in both phases. Both phases pass through "
+              "the same PMOS output units, whose mismatch therefore moves full scale but not "
+              "the anodic-to-cathodic ratio.")
+    sheet.add()
+    sheet.table(["path", "anodic", "cathodic", "SETUP and interphase"], DRIVER_PATHS)
+    sheet.add("SETUP and the interphase draw 9 x IDAC from VDDH, against 5 x IDAC in either "
+              "phase, because the NMOS outputs dump their current there. The cathodic phase "
+              "returns 8 x IDAC on VSS and the anodic phase almost none. Each steering pair "
+              "switches make-before-break, so no output unit leaves saturation at a phase "
+              "edge. The driver needs no control beyond the CATH and ANOD enables and their "
+              "level shifters.")
+    sheet.add()
+    sheet.add(f"The driver holds {len(areas)} devices and {sum(areas.values()):,.0f} um2 of "
+              f"gate in the schematic that the run simulated. It is not drawn yet.")
+    sheet.add()
+
+
+def vmid_text(rows: dict[str, dict]) -> tuple[float, str]:
+    """The most electrode current a channel may carry, and VMID's rating for an example array."""
+    per_channel = max(rows["fullscale_anodic"]["max"], rows["fullscale_cathodic"]["max"])
+    total = per_channel * VMID_CHANNELS / 1000
+    return per_channel, (f"{VMID_CHANNELS} channels active at once need about "
+                         f"{total:.1f} mA")
+
+
 def pins(sheet: Datasheet):
+    rows = read_rows(sheet.run.root, "dersa")
+    per_channel, _ = vmid_text(rows)
+    table = [[pin, direction, level,
+              f"{function}, sources and sinks up to {per_channel:g} uA for each active "
+              f"channel" if pin == "VMID" else function]
+             for pin, direction, level, function in PINS]
     sheet.add("## Pins")
     sheet.add()
-    sheet.table(["pin", "direction", "level", "function"], PINS)
+    sheet.table(["pin", "direction", "level", "function"], table)
     sheet.add("The shared lines are brought out because one generator serves every channel. "
               "In the benches each carries the gates of 1023 further channels and 2 pF of "
               "line (estimated).")
@@ -315,7 +398,7 @@ def conditions(sheet: Datasheet):
     sheet.add("## Operating conditions")
     sheet.add()
     sheet.table(["condition", "value"], [
-        ["core supply VDD", "1.62 to 1.98 V"],
+        ["core supply VDD", f"{VDD_RANGE[0]} to {VDD_RANGE[1]} V"],
         ["driver supply VDDH", "3.0 to 3.6 V"],
         ["temperature", "0 to 70 C"],
         ["reference IREF", "25 uA"],
@@ -342,6 +425,7 @@ def pulse(sheet: Datasheet):
               "imbalance is anodic minus cathodic charge.")
     sheet.add()
     table = []
+    excess = []
     for corner in CORNERS:
         folder = run.dersa.run("pulse", corner)
         printed = run.dersa.printed(folder, "cathodic_error_pct", "anodic_error_pct",
@@ -353,14 +437,15 @@ def pulse(sheet: Datasheet):
                       f"({number(printed['cathodic_peak_ua'])})",
                       f"{number(printed['anodic_settled_ua'])} "
                       f"({number(printed['anodic_peak_ua'])})"])
+        excess += [printed[f"{phase}_peak_ua"] / printed[f"{phase}_settled_ua"] - 1
+                   for phase in PHASES]
     sheet.table(["corner", "cathodic charge error, %", "anodic charge error, %",
                  "imbalance, pC", "cathodic current, uA (turn-on peak)",
                  "anodic current, uA (turn-on peak)"], table)
     sheet.add(f"The specification's limit on the worse charge error is "
-              f"{limit_text(rows['function'])} at every corner. The turn-on peak lasts about "
-              f"200 ns. It comes from the gate charge that the output mirror units give up "
-              f"when they leave triode at turn-on, as the design note \"Output current "
-              f"overshoot at phase turn-on\" describes.")
+              f"{limit_text(rows['function'])} at every corner. No turn-on peak stands more "
+              f"than {number(max(excess) * 100, 2)}% above the settled current (section "
+              f"Turn-on).")
     sheet.add()
 
     folder = run.dersa.run("pulse", "tt")
@@ -384,6 +469,152 @@ def pulse(sheet: Datasheet):
     sheet.add()
     sheet.add("Electrode current of the co-simulated pulse at tt, with the phase enables at "
               "the cell inputs. Cathodic current is negative.")
+    sheet.add()
+
+
+def post_option(bench: dict, option: str) -> str:
+    """The value of one option of a bench's post command."""
+    match = re.search(rf"(?:^|\s){re.escape(option)}[ =](\S+)", bench.get("post", ""))
+    if not match:
+        raise DataError(f"bench {bench.get('name')}: its post command gives no {option}")
+    return match.group(1)
+
+
+def delivered_rows(configuration: Configuration, codes: list[int]) -> list[list[str]]:
+    """Delivered value of each code in each phase at every corner."""
+    names = [f"code{code}_{phase}_delivered" for code in codes for phase in PHASES]
+    printed = {corner: configuration.printed(configuration.run("delivered_code", corner),
+                                             "code_misses", *names)
+               for corner in CORNERS}
+    table = []
+    for code in codes:
+        for phase in PHASES:
+            table.append([str(code), phase, *[number(printed[corner]
+                                                     [f"code{code}_{phase}_delivered"], 4)
+                                              for corner in CORNERS]])
+    table.append(["misses", "both", *[str(int(printed[corner]["code_misses"]))
+                                      for corner in CORNERS]])
+    return table
+
+
+def delivered(sheet: Datasheet):
+    run = sheet.run
+    rows = read_rows(run.root, "dersa")
+    bench = read_bench(run.root, "dersa", "delivered_code")
+    codes = parse_codes(post_option(bench, "--codes"))
+    scale = parse_codes(post_option(bench, "--scale"))
+    table = delivered_rows(run.dersa, codes)
+    sheet.add("## Delivered code")
+    sheet.add()
+    sheet.add(f"The code path from the co-simulated sequencer to the electrode is checked on "
+              f"three pulses with 5 us phases at codes {listed(codes)} "
+              f"({run.source(run.dersa, 'delivered_code')}). The code given to the sequencer "
+              f"changes halfway through each of the first two cathodic phases, so a sequencer "
+              f"that did not hold its sampled code would show it. The delivered code of a "
+              f"pulse in a phase is {sum(scale)} times its charge over the sum of the charges "
+              f"of the pulses at codes {listed(scale)} in that phase, so the "
+              f"channel's gain error cancels. A miss is a delivered code that rounds to other "
+              f"than the code given, and the specification's limit is "
+              f"{limit_text(rows['delivered_code'])} misses at every corner.")
+    sheet.add()
+    sheet.table(["code given", "phase", *[f"delivered, {corner}" for corner in CORNERS]],
+                table)
+
+
+TURN_ON_FIGURES = ("peak_ratio", *[f"{phase}_{figure}" for phase in PHASES
+                                   for figure in ("peak_ua", "settled_ua", "extra_pc")])
+
+
+def turn_on_runs(configuration: Configuration, codes: list[int]) -> dict[tuple[str, int], Path]:
+    """The turn_on run folder of every corner and code, each present exactly once."""
+    runs: dict[tuple[str, int], Path] = {}
+    for swept in configuration.runs_at("turn_on", "code"):
+        if swept.corner not in CORNERS:
+            raise DataError(f"{swept.path}: corner {swept.corner} is not one of the datasheet's")
+        if swept.value != int(swept.value):
+            raise DataError(f"{swept.path}: code {swept.value:g} is not a whole number")
+        runs[(swept.corner, int(swept.value))] = swept.path
+    missing = [f"{corner} code {code}" for code in codes for corner in CORNERS
+               if (corner, code) not in runs]
+    if missing:
+        raise DataError(f"{configuration.name}: bench turn_on has no run at "
+                        f"{', '.join(missing)}")
+    return runs
+
+
+def turn_on_rows(configuration: Configuration, codes: list[int]) -> list[list[str]]:
+    runs = turn_on_runs(configuration, codes)
+    table = []
+    for code in codes:
+        for corner in CORNERS:
+            printed = configuration.printed(runs[(corner, code)], *TURN_ON_FIGURES)
+            line = [str(code), corner]
+            for phase in PHASES:
+                line += [number(printed[f"{phase}_peak_ua"], 4),
+                         number(printed[f"{phase}_settled_ua"], 4),
+                         f"{printed[f'{phase}_extra_pc']:.2f}"]
+            line.append(number(printed["peak_ratio"], 5))
+            table.append(line)
+    return table
+
+
+def turn_on(sheet: Datasheet):
+    run = sheet.run
+    rows = read_rows(run.root, "dersa")
+    definition = rows["turn_on_peak"]
+    codes = [int(code) for code in definition["at"]["code"]]
+    table = turn_on_rows(run.dersa, codes)
+    worst = worst_of([value.value for value in run.dersa.values("turn_on_peak")], definition)
+    sheet.add("## Turn-on")
+    sheet.add()
+    sheet.add(f"The whole circuit runs one pulse with 5 us phases at each of codes "
+              f"{listed(codes)} at every corner, with the pulse sequencer co-simulated "
+              f"({run.source(run.dersa, 'turn_on_peak')}). The peak is the largest electrode "
+              f"current of a phase in its own direction, the settled current the mean over "
+              f"the last {FINAL_SHARE:.0%} of the phase enable, and the extra charge the "
+              f"phase's charge less the settled current times the enable's length. "
+              f"The specification's limit on the worse phase's peak over its settled current "
+              f"is {limit_text(definition)} at every code and corner, and the largest in the "
+              f"run is {number(worst, 5)}.")
+    sheet.add()
+    sheet.table(["code", "corner", "cathodic peak, uA", "cathodic settled, uA",
+                 "cathodic extra charge, pC", "anodic peak, uA", "anodic settled, uA",
+                 "anodic extra charge, pC", "peak over settled, worse phase"], table)
+    sheet.add("The steered driver keeps its output units in saturation while their phase is "
+              "off, so none of them leaves triode at the edge and hands charge to its mirror "
+              "gate, and the phases turn on without a peak (design note \"Output driver "
+              "topology\"). The extra charge is negative because the load and pad take some "
+              "tens of nanoseconds to follow the step.")
+    sheet.add()
+
+    runs = turn_on_runs(run.dersa, codes)
+    reverse = 0.0
+    figure, axes = sheet.plots.figure(1, 2)
+    for axis, phase in zip(axes[0], PHASES):
+        for code in codes:
+            folder = runs[("tt", code)]
+            settled = run.dersa.printed(folder, f"{phase}_settled_ua")[f"{phase}_settled_ua"]
+            time, current, enable = run.dersa.table(folder, "turn_on.dat", "time", "i_elec",
+                                                    phase[:4])
+            rise = time[np.argmax(enable > enable.max() / 2)]
+            keep = (time >= rise - 0.05e-6) & (time <= rise + 0.25e-6)
+            direction = -1 if phase == "cathodic" else 1
+            reverse = max(reverse, float(np.max(-direction * current[keep])))
+            axis.plot((time[keep] - rise) * 1e9, direction * current[keep] * 1e6 / settled,
+                      linewidth=1, label=f"code {code}")
+        axis.axhline(1.0, color="gray", linewidth=0.6, linestyle="--")
+        axis.set_title(f"{phase} turn-on", fontsize=9)
+        axis.set_xlabel("time from enable, ns")
+        axis.grid(True, linewidth=0.3)
+    axes[0][0].set_ylabel("current over settled")
+    axes[0][0].legend(fontsize=7)
+    name = sheet.plots.save(figure, "turn_on")
+    sheet.add(f"![Turn-on at tt, codes {listed(codes)}](datasheet/{name})")
+    sheet.add()
+    sheet.add(f"Electrode current over its settled current at each phase's turn-on at tt, "
+              f"from the 50% point of the enable at the cell input. At each edge the current "
+              f"first moves the other way for a few nanoseconds, by up to "
+              f"{number(reverse * 1e6, 2)} uA.")
     sheet.add()
 
 
@@ -513,8 +744,75 @@ def layout(sheet: Datasheet):
               "and the kit's KLayout DRC, match their schematics in netgen and are simulated "
               "as their extractions in every whole-circuit row. A sign-off of OPEN means that "
               "every failing row is listed under Open items. The other analog cells are "
-              "simulated as schematics with estimated wire loads. The sequencer is placed and "
-              "routed by the stock OpenROAD flow on sky130hd.")
+              "simulated as schematics with estimated wire loads, and their gate areas are "
+              "given under Channel site area. The sequencer is placed and routed by the stock "
+              "OpenROAD flow on sky130hd.")
+    sheet.add()
+
+
+# cell and count in one site, each known only as the gate area of its schematic
+SITE_SCHEMATICS = [("output_driver", 1), ("short_switch", 1), ("level_shifter", 3)]
+SITE_BUDGETS = [
+    ["channel column today: the channel_dac tile, output_driver, short_switch and three "
+     "level_shifter at one pitch, well spacings included", "at most 3,000 um2"],
+    ["output_driver, drawn with its guard rings", "at most 2,000 um2"],
+    ["short_switch and three level_shifter, drawn", "at most 400 um2 together"],
+    ["site after the array design: the column with the channel_dac tile grown to at most "
+     "950 um2, and a per-channel logic cell of about 300 um2", "at most 3,800 um2"],
+]
+
+
+def site_rows(tile_area: float, schematics: dict[str, str],
+              sequencer_area: float) -> tuple[list[list[str]], float, float]:
+    """Area of each block of one channel site, and the drawn and gate-only totals."""
+    if tile_area <= 0 or sequencer_area <= 0:
+        raise DataError("a drawn or routed area is not positive")
+    table = [["channel_dac", "1", f"{tile_area:,.0f}", "drawn tile"]]
+    gate_total = 0.0
+    for cell, count in SITE_SCHEMATICS:
+        if cell not in schematics:
+            raise DataError(f"no schematic netlist of {cell}")
+        areas = gate_areas(schematics[cell], cell)
+        each = sum(areas.values())
+        gate_total += count * each
+        if count == 1:
+            table.append([cell, "1", number(each), f"gate area of its {len(areas)} devices, "
+                                                   f"not drawn"])
+        else:
+            table.append([cell, str(count), f"{number(count * each)} ({number(each)} each)",
+                          f"gate area of {len(areas)} devices each, not drawn"])
+    table.append(["pulse_sequencer", "1", f"{sequencer_area:,.0f}",
+                  "routed die, one per channel today"])
+    return table, tile_area + sequencer_area, gate_total
+
+
+def site_area(sheet: Datasheet):
+    run = sheet.run
+    tile = run.tile.figure("channel_dac.area_um2")
+    sequencer = run.dersa.printed(single_run(run.dersa, "flow"),
+                                  "die_area_um2")["die_area_um2"]
+    schematics = {cell: run.dersa.schematic(cell) for cell, _ in SITE_SCHEMATICS}
+    table, drawn, gate = site_rows(tile, schematics, sequencer)
+    sheet.add("## Channel site area")
+    sheet.add()
+    sheet.add("A channel site holds one channel_dac tile, one output_driver, one short_switch, "
+              "three level_shifter and, today, its own pulse sequencer. Only the tile is "
+              "drawn and only the sequencer is routed. The other blocks are given as the gate "
+              "area of the schematic netlists that the run simulated, which is not a cell "
+              "area and leaves out wells, guard rings and wiring.")
+    sheet.add()
+    sheet.table(["block", "in a site", "area, um2", "what the area is"], table)
+    sheet.add(f"Counted so, a site takes {drawn + gate:,.0f} um2 today. Of that, the tile and "
+              f"the sequencer, {drawn:,.0f} um2, are drawn or routed, and the "
+              f"{number(gate)} um2 of the driver, switch and shifters is gate area only, less "
+              f"than their drawn cells will take.")
+    sheet.add()
+    sheet.add("The site is planned against the budgets below. They are budgets, not "
+              "measurements. Pads and ESD lie outside the site.")
+    sheet.add()
+    sheet.table(["part of the site", "budget"], SITE_BUDGETS)
+    sheet.add(f"The site budget holds a per-channel logic cell of about 300 um2, not a routed "
+              f"sequencer in every channel, which alone takes {sequencer:,.0f} um2 today.")
     sheet.add()
 
 
@@ -554,6 +852,118 @@ def single_run(configuration: Configuration, bench: str):
     return runs[0].path
 
 
+def sdc_conditions(text: str) -> dict:
+    """Clock, port budgets, input driver, output load and derates of an SDC file."""
+    variables = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*set (\w+) (.+?)\s*$", line)
+        if match:
+            variables[match.group(1)] = match.group(2)
+
+    def value(token: str, depth: int = 0) -> float:
+        if depth > 5:
+            raise DataError(f"constraint value {token!r} refers to itself")
+        if token.startswith("$"):
+            if token[1:] not in variables:
+                raise DataError(f"constraint variable {token} is never set")
+            return value(variables[token[1:]], depth + 1)
+        product = re.fullmatch(r"\[expr \{(\S+) \* (\S+)\}\]", token)
+        if product:
+            return value(product.group(1), depth + 1) * value(product.group(2), depth + 1)
+        try:
+            return float(token)
+        except ValueError:
+            raise DataError(f"constraint value {token!r} is not a number") from None
+
+    def lines(command: str) -> list[str]:
+        found = [line for line in text.splitlines() if line.split()[:1] == [command]]
+        if not found:
+            raise DataError(f"the constraints hold no {command}")
+        return found
+
+    def option(line: str, name: str) -> str:
+        match = re.search(rf"\s{re.escape(name)} (\[[^\]]*\]|\S+)", line)
+        if not match:
+            raise DataError(f"constraint line {line.strip()!r} gives no {name}")
+        return match.group(1)
+
+    def delays(command: str) -> tuple[float, float, bool]:
+        found = lines(command)
+        maximum = [value(option(line, "-max")) for line in found if " -max " in line]
+        minimum = [value(option(line, "-min")) for line in found if " -min " in line]
+        if len(maximum) != 1 or len(minimum) != 1:
+            raise DataError(f"the constraints need one {command} -max and one -min")
+        return maximum[0], minimum[0], all("-reference_pin" in line for line in found)
+
+    derates = {}
+    for line in lines("set_timing_derate"):
+        match = re.search(r"-(early|late) (\S+) -(cell|net)_delay", line)
+        if not match:
+            raise DataError(f"constraint line {line.strip()!r} is not read")
+        derates[(match.group(1), match.group(3))] = value(match.group(2))
+    for edge in ("early", "late"):
+        cell, net = derates.get((edge, "cell")), derates.get((edge, "net"))
+        if cell is None or cell != net:
+            raise DataError(f"the {edge} derate is not set alike on cells and nets")
+    clock = lines("create_clock")[0]
+    uncertainty = lines("set_clock_uncertainty")[0].split()
+    load = lines("set_load")[0].split()
+    if len(uncertainty) < 2 or len(load) < 2:
+        raise DataError("set_clock_uncertainty or set_load gives no value")
+    return {
+        "clock": option(clock, "-name"),
+        "period_ns": value(option(clock, "-period")),
+        "uncertainty_ns": value(uncertainty[1]),
+        "input": delays("set_input_delay"),
+        "output": delays("set_output_delay"),
+        "driver": option(lines("set_driving_cell")[0], "-lib_cell"),
+        # the kit's Liberty files count capacitance in pF
+        "load_ff": value(load[1]) * 1000,
+        "early": derates[("early", "cell")],
+        "late": derates[("late", "cell")],
+    }
+
+
+def flow_libraries(text: str) -> dict[str, str]:
+    """The Liberty file of each flow corner in a flow configuration, by its name."""
+    libraries = {}
+    for corner in RCX_RULES:
+        match = re.search(rf"^export {corner.upper()}_LIB_FILES = \S*?(\w+)\.lib\s*$", text,
+                          re.MULTILINE)
+        if not match:
+            raise DataError(f"the flow configuration gives no single {corner} Liberty file")
+        libraries[corner] = match.group(1)
+    return libraries
+
+
+def library_corner(name: str) -> tuple[str, float, float]:
+    """Process, temperature in C and supply in V of a kit Liberty name."""
+    match = re.search(r"__([a-z]+)_(n?)(\d+)C_(\d+)v(\d+)$", name)
+    if not match:
+        raise DataError(f"Liberty {name} names no process, temperature and supply")
+    process, negative, degrees, volts, hundredths = match.groups()
+    temperature = -float(degrees) if negative else float(degrees)
+    return process, temperature, float(f"{volts}.{hundredths}")
+
+
+def extraction_rule(corner: str) -> str:
+    match = re.search(r"\.(max|min|nom)\.", RCX_RULES[corner])
+    if not match:
+        raise DataError(f"the {corner} extraction rules name no max, min or nom")
+    return match.group(1)
+
+
+def timing_conditions(root: Path) -> tuple[dict, dict[str, str]]:
+    paths = [root / "flow" / "constraint.sdc", root / "flow" / "config.mk"]
+    texts = []
+    for path in paths:
+        try:
+            texts.append(path.read_text())
+        except FileNotFoundError:
+            raise DataError(f"{path}: no such file") from None
+    return sdc_conditions(texts[0]), flow_libraries(texts[1])
+
+
 def sequencer(sheet: Datasheet):
     run = sheet.run
     rows = read_rows(run.root, "dersa")
@@ -586,12 +996,50 @@ def sequencer(sheet: Datasheet):
               f"{limit_text(rows['logic_reset'])}). The lint waives only Verilator's warning "
               f"that the port names abort and short are C++ words.")
     sheet.add()
+    constraints, libraries = timing_conditions(run.root)
+    corners = {corner: library_corner(name) for corner, name in libraries.items()}
+
+    def budget(delays: tuple[float, float, bool], origin: str) -> str:
+        maximum, minimum, _ = delays
+        return f"at most {maximum:g} ns and at least {minimum:g} ns {origin}"
+
+    reference = constraints["input"][2] and constraints["output"][2]
     sheet.add(f"The stock OpenROAD flow on sky130hd places and routes the sequencer in "
               f"{number(flow['die_width_um'])} um by {number(flow['die_height_um'])} um with "
-              f"{int(flow['cells'])} cells, fill and taps excluded. With a 5% derate on cells "
-              f"and nets, read on the final database with one corner loaded at a time:")
+              f"{int(flow['cells'])} cells, fill and taps excluded. It is timed under these "
+              f"conditions:")
     sheet.add()
-    sheet.table(["figure", "slow (ss, -40 C, 1.60 V)", "fast (ff, -40 C, 1.95 V)", "limit"], [
+    sheet.table(["condition", "value"], [
+        ["clock", f"{constraints['clock']}, {constraints['period_ns']:g} ns, "
+                  f"uncertainty {constraints['uncertainty_ns']:g} ns"],
+        ["input delay", budget(constraints["input"],
+                               "from the clock at a register of the block" if reference
+                               else "from the clock")],
+        ["output delay", budget(constraints["output"],
+                                "from the same pin" if reference else "from the clock")],
+        ["input driver", constraints["driver"]],
+        ["output load", f"{constraints['load_ff']:g} fF"],
+        ["derate", f"{constraints['early']:g} early and {constraints['late']:g} late, on "
+                   f"cells and nets"],
+        *[[f"{corner} corner", f"{libraries[corner]}, {extraction_rule(corner)} RC "
+                               f"extraction"] for corner in libraries],
+    ])
+    fast_volts = corners["fast"][2]
+    hold = ("Hold slack assumes that the inputs are launched from registers on the block's "
+            "own clock tree, because the port delays count from the clock at one of its "
+            "registers." if reference else
+            "The port delays count from the ideal clock.")
+    sheet.add(f"The fast library is characterized at {fast_volts:.2f} V, while VDD may reach "
+              f"{VDD_RANGE[1]:.2f} V, so hold is timed {(VDD_RANGE[1] - fast_volts) * 1000:.0f} "
+              f"mV below the top of the supply. {hold} The figures are read on the final "
+              f"database with one corner loaded at a time.")
+    sheet.add()
+
+    def heading(corner: str) -> str:
+        process, temperature, volts = corners[corner]
+        return f"{corner} ({process}, {temperature:g} C, {volts:.2f} V)"
+
+    sheet.table(["figure", heading("slow"), heading("fast"), "limit"], [
         ["setup slack", f"{number(flow['setup_slack_slow_ns'])} ns",
          f"{number(flow['setup_slack_fast_ns'])} ns", limit_text(rows["flow_setup"])],
         ["hold slack", f"{number(flow['hold_slack_slow_ns'])} ns",
@@ -601,6 +1049,9 @@ def sequencer(sheet: Datasheet):
               f"{limit_text(rows['flow_violations'])}.")
     sheet.add()
 
+
+# rows whose values lie too close together for three digits
+DIGITS = {"turn_on_peak": 5}
 
 # parameter, configuration, row, condition
 CHARACTERISTICS = [
@@ -622,6 +1073,14 @@ CHARACTERISTICS = [
     ("shorting switch on-resistance", "dersa", "short_resistance", "ELEC at VMID"),
     ("level shifter delay", "dersa", "level_shift_delay", "worse edge, one phase switch"),
     ("model against transistors", "dersa", "model_agreement", "largest error, 32 codes"),
+    ("model's load loss against the transistors'", "dersa", "model_load",
+     "largest difference, 32 codes, ELEC at VMID less into 9.88 kOhm"),
+    ("share of samples with DNL within 0.8 LSB", "dersa", "linearity",
+     "40 samples, both phases and full scales"),
+    ("delivered code misses", "dersa", "delivered_code",
+     "codes 21, 10 and 4, both phases, 5 us phases"),
+    ("turn-on peak over settled current", "dersa", "turn_on_peak",
+     "worse phase, worst of codes 1, 2 and 31"),
 ]
 
 
@@ -634,7 +1093,8 @@ def characteristics(sheet: Datasheet):
     sheet.add()
     library = read_library(run.root, "dersa")
     sheet.add("Where a row has mismatch samples, a cell gives their mean, sigma and worst "
-              "value. A dash marks a corner at which the row is not run.")
+              "value, and where it is run at several codes, the worst of them. A dash marks a "
+              "corner at which the row is not run.")
     sheet.add()
     sheet.add(f"The column from names the cells that the row's testbench simulates as drawn, "
               f"each as its Magic extraction with wiring capacitance, and those it simulates "
@@ -647,13 +1107,16 @@ def characteristics(sheet: Datasheet):
         configuration = configurations[name]
         definition = rows[name][row]
         values = run.by_corner(configuration, row)
-        cells = [spread_text(values[corner], definition) if corner in values else "-"
-                 for corner in CORNERS]
+        if "at" in definition:
+            cells = [number(worst_of(values[corner], definition), DIGITS.get(row, 3))
+                     if corner in values else "-" for corner in CORNERS]
+        else:
+            cells = [spread_text(values[corner], definition) if corner in values else "-"
+                     for corner in CORNERS]
         source = run.source(configuration, row)
         unit = definition.get("unit", "")
-        table.append([label, condition, *cells, limit_text(definition), source] if not unit
-                     else [f"{label}, {unit}", condition, *cells, limit_text(definition),
-                           source])
+        text = f"{label}, {unit}" if unit else label
+        table.append([text, condition, *cells, limit_text(definition), source])
     sheet.table(["parameter", "condition", *CORNERS, "limit", "from"], table)
 
 
@@ -668,6 +1131,14 @@ LOSS_PER_START = [
     ("bit 4", 0.360, 0.391),
     ("code 31", 1.244, 1.344),
 ]
+
+
+# the channel VSS budget, from nominal runs of the shared-return bench at three return
+# resistances outside CI
+VSS_RECORD = ("nominal runs of the shared-return bench at 0.15, 0.45 and 1.0 Ohm on commit "
+              "cdd2bdd, outside CI")
+VSS_PC_PER_MV = "4.3 to 4.7 pC"
+VSS_BUDGET_MV = 9
 
 
 def array_use(sheet: Datasheet):
@@ -721,16 +1192,34 @@ def array_use(sheet: Datasheet):
               f"{number(min(far['slow_cold']))} uA at slow_cold, against "
               f"{limit_text(rows['array_far_tile'])}.")
     sheet.add()
-    sheet.add("**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS "
-              "rise in its cathodic phase adds cathodic charge (3.5 to 3.8 pC per mV in nominal "
-              "runs of the shared-return bench on commit 2397219, outside CI). A "
-              "channel's VSS may rise at most 6 mV above the generator's ground in its "
-              "cathodic phase, from every cause. With the channel's VSS on 0.45 Ohm of return "
-              "shared with 99 further full-scale channels (about 5.5 mV), the worst "
-              "imbalance of 10 mismatch samples is "
+    rise = [run.dersa.printed(folder.path, "cathodic_return_mv")["cathodic_return_mv"]
+            for folder in run.dersa.runs("charge_return")]
+    worst = max(value for values in shared.values() for value in values)
+    counts = {len(values) for values in shared.values()}
+    if len(counts) != 1:
+        raise DataError("charge_shared_return has unlike sample counts at its corners")
+    count = counts.pop()
+    left = rows["charge_shared_return"]["max"] - worst - rows["array_starts"]["max"]
+    sheet.add(f"**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS "
+              f"rise in its cathodic phase adds cathodic charge. The output driver returns "
+              f"eight times the DAC current on VSS in the cathodic phase and almost none in "
+              f"the anodic phase. The rise costs {VSS_PC_PER_MV} of imbalance per mV "
+              f"({VSS_RECORD}). A channel's VSS may rise at most {VSS_BUDGET_MV} mV above the "
+              f"generator's ground in its cathodic phase, from every cause, including the "
+              f"cathodic currents of channels that start beside it. With the channel's VSS on "
+              f"0.45 Ohm of return shared with 99 further full-scale channels, which rises by "
+              f"{min(rise):.1f} to {max(rise):.1f} mV in the run, the worst imbalance of "
+              f"{count} mismatch samples at each corner is "
               + ", ".join(f"{number(max(shared[corner]))} pC at {corner}"
                           for corner in CORNERS if corner in shared)
-              + f", against {limit_text(rows['charge_shared_return'])}.")
+              + f", against {limit_text(rows['charge_shared_return'])}. The worst of all "
+              f"{count * len(shared)} samples, {number(worst)} pC, and the start rule's "
+              f"{rows['array_starts']['max']:g} pC leave about {left:.0f} pC of the limit.")
+    sheet.add()
+    per_channel, rating = vmid_text(rows)
+    sheet.add(f"**VMID.** VMID must source and sink the sum of the electrode currents of "
+              f"every active channel, up to {per_channel:g} uA a channel at full scale (the "
+              f"upper limit of the full-scale rows), so {rating}.")
     sheet.add()
     sheet.add("**Row ends.** The first tile of a row has no cascode beside its bit 0 unit, so "
               "every row of channel_dac tiles starts and ends with a dummy tile whose bits are "
@@ -753,6 +1242,9 @@ def linearity_samples(run: Run) -> list[tuple[np.ndarray, np.ndarray]]:
 
 MODEL_TABLE = [
     ("model against transistors, largest error", "error_lsb", "LSB"),
+    ("model's load loss against the transistors', largest difference", "load_error_lsb",
+     "LSB"),
+    ("transistors' largest load loss", "load_loss_lsb", "LSB"),
     ("bit 0 error against 0.78125 uA", "bit0_error_pct", "%"),
     ("bit 1 error against 1.5625 uA", "bit1_error_pct", "%"),
     ("bit 2 error against 3.125 uA", "bit2_error_pct", "%"),
@@ -798,7 +1290,10 @@ def linearity(sheet: Datasheet):
               "of the same corner (generator with channel_dac for the bit currents, "
               "output_driver alone for G and Rout, a mismatch run of the units, diodes, "
               "array units and mirror units for the sigmas of the draws), and it is judged "
-              "against a separate 32-code transistor sweep of the whole circuit.")
+              "against a separate 32-code transistor sweep of the whole circuit. A code's "
+              "load loss is its current with ELEC held at VMID less its current into "
+              "9.88 kOhm, and the model's is judged against that of a second sweep with ELEC "
+              "held, because the loaded sweep alone says little about Rout.")
     sheet.add()
     table = []
     for label, name, unit in MODEL_TABLE:
@@ -806,8 +1301,9 @@ def linearity(sheet: Datasheet):
         table.append([text, *[number(model[corner][name]) for corner in CORNERS]])
     sheet.table(["model figure", *CORNERS], table)
     sheet.add(f"The specification holds the model within {limit_text(rows['model_agreement'])} "
-              f"of the transistors at every corner, and its predicted DNL within 1 LSB in "
-              f"{limit_text(rows['model_dnl_yield'])} of 2000 draws (stretch).")
+              f"of the transistors at every corner, its load loss within "
+              f"{limit_text(rows['model_load'])} of theirs, and its predicted DNL within "
+              f"1 LSB in {limit_text(rows['model_dnl_yield'])} of 2000 draws (stretch).")
     sheet.add()
 
     # transfer, model over transistors
@@ -902,8 +1398,9 @@ def linearity(sheet: Datasheet):
     sheet.add()
 
 
-SECTIONS = (header, pins, conditions, characteristics, linearity, pulse, settling,
-            charge_balance, power, sequencer, array_use, layout, open_items)
+SECTIONS = (header, driver, pins, conditions, characteristics, linearity, pulse, turn_on,
+            delivered, settling, charge_balance, power, sequencer, array_use, layout,
+            site_area, open_items)
 
 
 def write(root: Path, output: Path) -> list[Path]:

@@ -4,7 +4,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from dersa.datasheet import corner_of, limit_text, read_library, source_text, spread_text
+from dersa.datasheet import (corner_of, delivered_rows, flow_libraries, library_corner,
+                             limit_text, listed, post_option, read_bench, read_library,
+                             sdc_conditions, site_rows, source_text, spread_text,
+                             turn_on_rows, vmid_text, worst_of)
 from dersa.readers import DataError
 from dersa.sources import Configuration, commit_of, printed_figures
 
@@ -199,6 +202,24 @@ def test_spread_of_one_value_is_the_value():
     assert spread_text([652.4245], {"max": 1300}) == "652"
 
 
+def test_listed():
+    assert listed([21]) == "21"
+    assert listed([1, 2, 31]) == "1, 2 and 31"
+
+
+@pytest.mark.parametrize("values", [[1.0035, 1.0002], [1.0002, 1.0035]])
+def test_worst_of_takes_the_side_of_the_limit(values):
+    assert worst_of(values, {"name": "peak", "max": 1.5}) == 1.0035
+    assert worst_of(values, {"name": "margin", "min": 0}) == 1.0002
+
+
+def test_worst_of_a_two_sided_or_empty_row_fails():
+    with pytest.raises(DataError, match="one-sided"):
+        worst_of([95.0], {"name": "full", "min": 88, "max": 106})
+    with pytest.raises(DataError, match="no value"):
+        worst_of([], {"name": "peak", "max": 1.5})
+
+
 # sources of a row
 
 LIBRARY = ["bias_reference", "multibias_array", "channel_dac", "output_driver",
@@ -251,9 +272,21 @@ def write_configuration(root, text):
     (root / "signoff" / "dersa.toml").write_text(text)
 
 
-def test_library_is_read(tmp_path):
-    write_configuration(tmp_path, '[library]\ncells = ["channel_dac", "output_driver"]\n')
+def test_library_and_bench_are_read(tmp_path):
+    write_configuration(tmp_path, 'include = "signoff/more.toml"\n'
+                                  '[library]\ncells = ["channel_dac", "output_driver"]\n'
+                                  '[[bench]]\nname = "pulse"\n')
+    (tmp_path / "signoff" / "more.toml").write_text(
+        '[[bench]]\nname = "delivered_code"\npost = "python3 -m dersa.post delivered '
+        '--codes 21,10,4 --scale 21,10"\n')
     assert read_library(tmp_path, "dersa") == ["channel_dac", "output_driver"]
+    bench = read_bench(tmp_path, "dersa", "delivered_code")
+    assert post_option(bench, "--codes") == "21,10,4"
+    assert post_option(bench, "--scale") == "21,10"
+    with pytest.raises(DataError, match="no --band"):
+        post_option(bench, "--band")
+    with pytest.raises(DataError, match="no bench settle"):
+        read_bench(tmp_path, "dersa", "settle")
 
 
 def test_configuration_without_library_fails(tmp_path):
@@ -263,3 +296,194 @@ def test_configuration_without_library_fails(tmp_path):
     write_configuration(tmp_path, '[library\ncells = 3\n')
     with pytest.raises(DataError, match="dersa.toml"):
         read_library(tmp_path, "dersa")
+
+
+# turn-on and delivered code
+
+def turn_on_log(ratio, scale=1.0):
+    return (f"peak_ratio = {ratio}\n"
+            f"cathodic_peak_ratio = {ratio}\n"
+            f"cathodic_peak_ua = {3.1766 * scale}\n"
+            f"cathodic_settled_ua = {3.1657 * scale}\n"
+            f"cathodic_extra_pc = -0.0993\n"
+            f"anodic_peak_ratio = 1.0009\n"
+            f"anodic_peak_ua = {3.1673 * scale}\n"
+            f"anodic_settled_ua = {3.1644 * scale}\n"
+            f"anodic_extra_pc = 0.2\n")
+
+
+def turn_on_configuration(folder, codes=(1, 31), skip=None, log=turn_on_log):
+    read = Configuration(configuration(folder))
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        for code in codes:
+            if (corner, code) == skip:
+                continue
+            run = folder / "spec" / "turn_on" / f"{corner}_code_{code}"
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(log(1.0035 if code == 1 else 1.00003, code))
+    return read
+
+
+def test_turn_on_rows_by_code_then_corner(tmp_path):
+    table = turn_on_rows(turn_on_configuration(tmp_path / "dersa"), [1, 31])
+    assert [line[:2] for line in table] == [
+        ["1", "tt"], ["1", "slow_cold"], ["1", "fast_hot"],
+        ["31", "tt"], ["31", "slow_cold"], ["31", "fast_hot"]]
+    assert table[0][2:] == ["3.177", "3.166", "-0.10", "3.167", "3.164", "0.20", "1.0035"]
+    assert table[3][2:4] == ["98.47", "98.14"]
+    assert table[3][-1] == "1.0000"
+
+
+def test_turn_on_without_a_code_fails(tmp_path):
+    read = turn_on_configuration(tmp_path / "dersa", skip=("slow_cold", 31))
+    with pytest.raises(DataError, match="slow_cold code 31"):
+        turn_on_rows(read, [1, 31])
+
+
+def test_turn_on_with_a_garbled_log_fails(tmp_path):
+    def garbled(ratio, code):
+        return turn_on_log(ratio, code).replace("anodic_extra_pc = 0.2", "anodic_extra_pc = x")
+    read = turn_on_configuration(tmp_path / "dersa", log=garbled)
+    with pytest.raises(DataError, match="anodic_extra_pc"):
+        turn_on_rows(read, [1, 31])
+
+
+def delivered_configuration(folder, text):
+    read = Configuration(configuration(folder))
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        run = folder / "spec" / "delivered_code" / corner
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+    return read
+
+
+DELIVERED = ("code_misses = 0\n"
+             "code21_cathodic_delivered = 20.9673957\n"
+             "code10_cathodic_delivered = 10.0326043\n"
+             "code21_anodic_delivered = 20.9680025\n"
+             "code10_anodic_delivered = 10.0319975\n")
+
+
+def test_delivered_rows(tmp_path):
+    table = delivered_rows(delivered_configuration(tmp_path / "dersa", DELIVERED), [21, 10])
+    assert table[0] == ["21", "cathodic", "20.97", "20.97", "20.97"]
+    assert table[3] == ["10", "anodic", "10.03", "10.03", "10.03"]
+    assert table[-1] == ["misses", "both", "0", "0", "0"]
+
+
+def test_delivered_without_a_pulse_fails(tmp_path):
+    read = delivered_configuration(tmp_path / "dersa", DELIVERED)
+    with pytest.raises(DataError, match="code4_cathodic_delivered"):
+        delivered_rows(read, [21, 10, 4])
+
+
+# sequencer timing conditions
+
+SDC = """current_design pulse_sequencer
+set clk_period 1000.0
+set io_delay [expr {0.2 * $clk_period}]
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty 0.25 [get_clocks clk]
+set reference [lindex [all_registers -clock_pins] 0]
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_input_delay -clock clk -reference_pin $reference -max $io_delay $inputs
+set_input_delay -clock clk -reference_pin $reference -min 0.0 $inputs
+set_load 0.01 [all_outputs]
+set_output_delay -clock clk -reference_pin $reference -max $io_delay [all_outputs]
+set_output_delay -clock clk -reference_pin $reference -min 0.0 [all_outputs]
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -late 1.05 -net_delay
+"""
+
+
+def test_sdc_conditions():
+    conditions = sdc_conditions(SDC)
+    assert conditions == {"clock": "clk", "period_ns": 1000.0, "uncertainty_ns": 0.25,
+                          "input": (200.0, 0.0, True), "output": (200.0, 0.0, True),
+                          "driver": "sky130_fd_sc_hd__buf_2", "load_ff": 10.0,
+                          "early": 0.95, "late": 1.05}
+
+
+def test_sdc_without_reference_pin_counts_from_the_clock():
+    conditions = sdc_conditions(SDC.replace("-reference_pin $reference ", ""))
+    assert conditions["input"] == (200.0, 0.0, False)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("set_driving_cell", "# set_driving_cell", "no set_driving_cell"),
+    ("-late 1.05 -net_delay", "-late 1.10 -net_delay", "late derate"),
+    ("set clk_period 1000.0", "set clk_period fast", "not a number"),
+    ("set io_delay", "set other_delay", "io_delay is never set"),
+    ("-min 0.0 [all_outputs]", "[all_outputs]", "one set_output_delay"),
+])
+def test_garbled_sdc_fails(old, new, message):
+    with pytest.raises(DataError, match=message):
+        sdc_conditions(SDC.replace(old, new))
+
+
+CONFIG = """export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+"""
+
+
+def test_flow_libraries_and_their_corners():
+    libraries = flow_libraries(CONFIG)
+    assert libraries == {"slow": "sky130_fd_sc_hd__ss_n40C_1v60",
+                         "fast": "sky130_fd_sc_hd__ff_n40C_1v95"}
+    assert library_corner(libraries["slow"]) == ("ss", -40.0, 1.6)
+    assert library_corner(libraries["fast"]) == ("ff", -40.0, 1.95)
+    assert library_corner("sky130_fd_sc_hd__tt_025C_1v80") == ("tt", 25.0, 1.8)
+
+
+def test_missing_library_or_garbled_name_fails():
+    with pytest.raises(DataError, match="fast Liberty"):
+        flow_libraries(CONFIG.splitlines()[1])
+    with pytest.raises(DataError, match="names no process"):
+        library_corner("sky130_fd_sc_hd__ss_cold")
+
+
+# area of one site and VMID
+
+SITE = {
+    "output_driver": ".subckt output_driver A B\n"
+                     "XMPI A B A A sky130_fd_pr__pfet_g5v0d10v5 l=1.6 w=44 mult=1 m=1\n"
+                     "XMN A B 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=2.9 w=17.4 m=1\n.ends\n",
+    "short_switch": ".subckt short_switch A B\n"
+                    "XMS A B 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 m=1\n.ends\n",
+    "level_shifter": ".subckt level_shifter A B\n"
+                     "XM1 A B 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=1\n.ends\n",
+}
+
+
+def test_site_rows():
+    table, drawn, gate = site_rows(453.024, SITE, 8225.58)
+    assert table[0] == ["channel_dac", "1", "453", "drawn tile"]
+    assert table[1][:3] == ["output_driver", "1", "121"]
+    assert table[2][:3] == ["short_switch", "1", "5.00"]
+    assert table[3][:3] == ["level_shifter", "3", "0.900 (0.300 each)"]
+    assert table[4][:3] == ["pulse_sequencer", "1", "8,226"]
+    assert drawn == pytest.approx(8678.604)
+    assert gate == pytest.approx(70.4 + 50.46 + 5.0 + 0.9)
+
+
+def test_site_without_a_schematic_fails():
+    with pytest.raises(DataError, match="level_shifter"):
+        site_rows(453.0, {cell: text for cell, text in SITE.items()
+                          if cell != "level_shifter"}, 8225.58)
+    with pytest.raises(DataError, match="not positive"):
+        site_rows(0.0, SITE, 8225.58)
+    with pytest.raises(DataError, match="holds no kit MOS"):
+        site_rows(453.0, {**SITE, "short_switch": ".subckt short_switch A\n.ends\n"},
+                  8225.58)
+
+
+@pytest.mark.parametrize("anodic, cathodic", [(106, 104), (104, 106)])
+def test_vmid_takes_the_larger_full_scale(anodic, cathodic):
+    rows = {"fullscale_anodic": {"max": anodic}, "fullscale_cathodic": {"max": cathodic}}
+    per_channel, text = vmid_text(rows)
+    assert per_channel == 106
+    assert text == "128 channels active at once need about 13.6 mA"

@@ -1,8 +1,8 @@
 # DERSA datasheet
 
-Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit 2397219. Every figure below comes from that run unless its line names another. Change the generator, never this file.
+Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit ea197c6. Every figure below comes from that run unless its line names another. Change the generator, never this file.
 
-DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of a cortical visual prosthesis. It drives 3.125 uA steps up to 96.875 uA into each electrode in both phases. A multibias generator, shared by every channel of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each channel holds those five units with their gate switches, one cascode, a driver whose cascoded 1:4 mirrors source the anodic phase and sink the cathodic phase, and a shorting switch. A pulse sequencer orders the cathodic, interphase, anodic and short phases. There is no trim, so every figure is untrimmed.
+DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of a cortical visual prosthesis. It drives 3.125 uA steps up to 96.875 uA into each electrode in both phases. A multibias generator, shared by every channel of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each channel holds those five units with their gate switches, one cascode, an output driver that sources four times the DAC current in the anodic phase and sinks it in the cathodic phase, three level shifters and a shorting switch. A pulse sequencer orders the cathodic, interphase, anodic and short phases. There is no trim, so every figure is untrimmed.
 
 ```
  IREF 25 uA
@@ -29,6 +29,21 @@ DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of
 
 Sign-off verdicts of that run: dersa PASS, multibias_array PASS, channel_dac PASS. Items still open are listed under Open items.
 
+## Output driver
+
+The output driver takes IDAC, the channel DAC's sink current, into a cascoded PMOS input unit. Four PMOS output units copy it 1:4 and run whenever the bits are on. A pair of steering cascodes sends their current to ELEC in the anodic phase and, in every other phase, through a level-drop PMOS into four cascoded NMOS diode units, which four NMOS output units mirror 4:4. A second steering pair takes the NMOS outputs' current from ELEC in the cathodic phase, and from VDDH through dump cascodes in every other phase, so their drains never leave their level. The gain from IDAC is 4 in both phases. Both phases pass through the same PMOS output units, whose mismatch therefore moves full scale but not the anodic-to-cathodic ratio.
+
+| path | anodic | cathodic | SETUP and interphase |
+|---|---|---|---|
+| PMOS outputs, 4 x IDAC | to ELEC | to the NMOS diodes | to the NMOS diodes |
+| NMOS outputs, 4 x IDAC | none (their diodes carry nothing) | from ELEC | from VDDH |
+| current from VDDH | 5 x IDAC | 5 x IDAC | 9 x IDAC |
+| current returned on VSS | none | 8 x IDAC | 8 x IDAC |
+
+SETUP and the interphase draw 9 x IDAC from VDDH, against 5 x IDAC in either phase, because the NMOS outputs dump their current there. The cathodic phase returns 8 x IDAC on VSS and the anodic phase almost none. Each steering pair switches make-before-break, so no output unit leaves saturation at a phase edge. The driver needs no control beyond the CATH and ANOD enables and their level shifters.
+
+The driver holds 47 devices and 956 um2 of gate in the schematic that the run simulated. It is not drawn yet.
+
 ## Pins
 
 | pin | direction | level | function |
@@ -38,7 +53,7 @@ Sign-off verdicts of that run: dersa PASS, multibias_array PASS, channel_dac PAS
 | VSS | supply | 0 V | ground of the driver, level shifters and shorting switch |
 | VSSA | supply | 0 V | quiet return of the channel units and the generator diodes |
 | IREF | input | about 0.8 V | 25 uA reference, sourced from VDD |
-| VMID | input | VDDH/2 | return electrode |
+| VMID | input | VDDH/2 | return electrode, sources and sinks up to 106 uA for each active channel |
 | ELEC | output | 0.45 V to VDDH - 0.45 V | electrode |
 | B0 to B4 | input | core logic | code, gated by the sequencer |
 | CATH, ANOD, SHORT | input | core logic | phase enables, at most one high |
@@ -67,50 +82,58 @@ Every figure is given at the three corners below. Mismatch figures use the kit's
 
 ## Electrical characteristics
 
-Where a row has mismatch samples, a cell gives their mean, sigma and worst value. A dash marks a corner at which the row is not run. The column from says whether the figure comes from the extracted core (both drawn cells extracted, every other cell as its schematic), an extracted cell alone, or the schematic.
+Where a row has mismatch samples, a cell gives their mean, sigma and worst value, and where it is run at several codes, the worst of them. A dash marks a corner at which the row is not run.
+
+The column from names the cells that the row's testbench simulates as drawn, each as its Magic extraction with wiring capacitance, and those it simulates as schematics with estimated wire loads. "The rest" means every cell of dersa's library (bias_reference, multibias_array, channel_dac, output_driver, short_switch, level_shifter) that is not named as drawn. The kit's sky130_fd_sc_hd__buf_2 is always the kit's own netlist.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit | from |
 |---|---|---|---|---|---|---|
-| full-scale current, anodic, uA | code 31 | 95.6 | 94.8 | 96.5 | 88 to 106 uA | extracted core |
-| full-scale current, cathodic, uA | code 31 | 95.8 | 94.8 | 96.9 | 88 to 106 uA | extracted core |
-| channel DAC sink current, uA | code 31, IDAC at 1.75 V | 24.0 | 23.8 | 24.1 | 22 to 26.5 uA | extracted channel_dac |
-| generator bit-weight error, % | worst bit, against its binary share of IARR | 1.52 | 1.86 | 1.10 | at most 2.5 % | extracted multibias_array |
-| charge imbalance, pC | code 31, 20 us phases, 10 samples | 14.7 ± 8.5, worst 26.3 | 13.2 ± 9.5, worst 31.2 | 16.2 ± 8.0, worst 26.8 | at most 94 pC | extracted core |
-| charge imbalance on a shared return, pC | as above, VSS on 0.45 Ohm shared with 99 channels | 29.0 ± 13, worst 44.9 | 26.5 ± 12, worst 42.0 | 30.5 ± 14, worst 46.4 | at most 94 pC | extracted core |
-| charge error of a co-simulated pulse, % | code 21, worse phase | 1.06 | 1.84 | 0.413 | at most 10 % | extracted core |
-| settling of a full-scale step, ns | to 1 LSB, worse phase | - | 318 | - | at most 1000 ns | extracted core |
-| power, both supplies, uW | code 31, worse phase | 655 | - | - | at most 1300 uW | extracted core |
-| idle channel current, nA | both supplies (stretch) | - | - | 21.5 | at most 100 nA | extracted core |
-| least saturation margin, mV | vds - vdsat, codes 15, 16, 31 | 79.9 | 71.2 | 88.3 | at least 0 mV | extracted core |
-| driver anodic-to-cathodic ratio error, % | sigma of 30 samples | 0.798 | 0.831 | - | at most 0.9 % | extracted multibias_array |
-| shorting switch on-resistance, Ohm | ELEC at VMID | - | 894 | - | at most 2000 Ohm | schematic |
-| level shifter delay, ns | worse edge, one phase switch | 1.90 | 2.38 | 1.64 | at most 20 ns | schematic |
-| model against transistors, LSB | largest error, 32 codes | 0.00435 | 0.00603 | 0.00362 | at most 0.3 LSB | extracted core |
+| full-scale current, anodic, uA | code 31 | 95.6 | 94.7 | 96.4 | 88 to 106 uA | drawn: multibias_array, channel_dac; schematic: the rest |
+| full-scale current, cathodic, uA | code 31 | 95.4 | 94.2 | 96.5 | 88 to 106 uA | drawn: multibias_array, channel_dac; schematic: the rest |
+| channel DAC sink current, uA | code 31, IDAC at 1.75 V | 24.0 | 23.8 | 24.1 | 22 to 26.5 uA | drawn: channel_dac |
+| generator bit-weight error, % | worst bit, against its binary share of IARR | 1.52 | 1.86 | 1.10 | at most 2.5 % | drawn: multibias_array |
+| charge imbalance, pC | code 31, 20 us phases, 10 samples | 10.4 ± 5.2, worst 17.1 | 13.5 ± 6.6, worst 24.8 | 8.48 ± 7.0, worst 19.3 | at most 94 pC | drawn: multibias_array, channel_dac; schematic: the rest |
+| charge imbalance on a shared return, pC | as above, VSS on 0.45 Ohm shared with 99 channels | 37.8 ± 12, worst 56.3 | 31.2 ± 13, worst 49.4 | 40.6 ± 11, worst 58.3 | at most 94 pC | drawn: multibias_array, channel_dac; schematic: the rest |
+| charge error of a co-simulated pulse, % | code 21, worse phase | 1.23 | 2.09 | 0.407 | at most 10 % | drawn: multibias_array, channel_dac; schematic: the rest |
+| settling of a full-scale step, ns | to 1 LSB, worse phase | - | 116 | - | at most 1000 ns | drawn: multibias_array, channel_dac; schematic: the rest |
+| power, both supplies, uW | code 31, worse phase | 576 | - | - | at most 1300 uW | drawn: multibias_array, channel_dac; schematic: the rest |
+| idle channel current, nA | both supplies (stretch) | - | - | 22.0 | at most 100 nA | drawn: multibias_array, channel_dac; schematic: the rest |
+| least saturation margin, mV | vds - vdsat, codes 15, 16, 31 | 112 | 75.9 | 127 | at least 0 mV | drawn: multibias_array, channel_dac; schematic: the rest |
+| driver anodic-to-cathodic ratio error, % | sigma of 30 samples | 0.460 | 0.482 | - | at most 0.9 % | drawn: multibias_array; schematic: bias_reference, output_driver, level_shifter |
+| shorting switch on-resistance, Ohm | ELEC at VMID | - | 894 | - | at most 2000 Ohm | schematic: short_switch, level_shifter |
+| level shifter delay, ns | worse edge, one phase switch | 2.71 | 3.31 | 2.40 | at most 20 ns | schematic: level_shifter |
+| model against transistors, LSB | largest error, 32 codes | 0.00487 | 0.00729 | 0.00392 | at most 0.3 LSB | drawn: multibias_array, channel_dac; schematic: the rest |
+| model's load loss against the transistors', LSB | largest difference, 32 codes, ELEC at VMID less into 9.88 kOhm | 0.00488 | 0.00729 | 0.00392 | at most 0.05 LSB | drawn: multibias_array, channel_dac; schematic: the rest |
+| share of samples with DNL within 0.8 LSB | 40 samples, both phases and full scales | - | 1.00 | - | at least 0.95 | drawn: multibias_array, channel_dac; schematic: the rest |
+| delivered code misses | codes 21, 10 and 4, both phases, 5 us phases | 0 | 0 | 0 | at most 0 | drawn: multibias_array, channel_dac; schematic: the rest |
+| turn-on peak over settled current | worse phase, worst of codes 1, 2 and 31 | 1.0030 | 1.0023 | 1.0035 | at most 1.5 | drawn: multibias_array, channel_dac; schematic: the rest |
 
 ## Linearity and the model
 
-DNL and INL use the endpoint LSB, (I31 - I0)/31, in each phase. The specification asks that at least 38 of 40 mismatch samples at slow_cold have DNL within 0.8 LSB in both phases and both full scales within 88 to 106 uA. In the run, the share was 1.000 of 40 samples (limit at least 0.95), with the worst DNL 0.50 LSB and the worst INL 0.39 LSB (extracted core).
+DNL and INL use the endpoint LSB, (I31 - I0)/31, in each phase. The specification asks that at least 38 of 40 mismatch samples at slow_cold have DNL within 0.8 LSB in both phases and both full scales within 88 to 106 uA. In the run, the share was 1.000 of 40 samples (limit at least 0.95), with the worst DNL 0.50 LSB and the worst INL 0.57 LSB (drawn: multibias_array, channel_dac; schematic: the rest).
 
-The model predicts I(code, phase) = G(phase, Idac) x Idac / (1 + 9.88 kOhm / Rout(phase, Idac)), where Idac is the sum of the enabled bit currents, each taken at the summing node's real voltage. Its parameters come from block runs of the same corner (generator with channel_dac for the bit currents, output_driver alone for G and Rout, a mismatch run of the units, diodes, array units and mirror units for the sigmas of the draws), and it is judged against a separate 32-code transistor sweep of the whole circuit.
+The model predicts I(code, phase) = G(phase, Idac) x Idac / (1 + 9.88 kOhm / Rout(phase, Idac)), where Idac is the sum of the enabled bit currents, each taken at the summing node's real voltage. Its parameters come from block runs of the same corner (generator with channel_dac for the bit currents, output_driver alone for G and Rout, a mismatch run of the units, diodes, array units and mirror units for the sigmas of the draws), and it is judged against a separate 32-code transistor sweep of the whole circuit. A code's load loss is its current with ELEC held at VMID less its current into 9.88 kOhm, and the model's is judged against that of a second sweep with ELEC held, because the loaded sweep alone says little about Rout.
 
 | model figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model against transistors, largest error, LSB | 0.00435 | 0.00603 | 0.00362 |
-| bit 0 error against 0.78125 uA, % | -0.733 | -1.78 | -0.0901 |
-| bit 1 error against 1.5625 uA, % | -0.825 | -1.74 | -0.0632 |
-| bit 2 error against 3.125 uA, % | -0.885 | -1.70 | -0.105 |
-| bit 3 error against 6.25 uA, % | -0.976 | -1.71 | -0.215 |
-| bit 4 error against 12.5 uA, % | -1.19 | -1.88 | -0.447 |
-| driver gain G, anodic, code 31 | 4.00 | 4.00 | 4.01 |
-| driver gain G, cathodic, code 31 | 4.02 | 4.02 | 4.03 |
-| output resistance Rout, anodic, code 31, MOhm | 2.89 | 2.50 | 3.13 |
-| output resistance Rout, cathodic, code 31, MOhm | 1.70 | 1.37 | 2.09 |
+| model against transistors, largest error, LSB | 0.00487 | 0.00729 | 0.00392 |
+| model's load loss against the transistors', largest difference, LSB | 0.00488 | 0.00729 | 0.00392 |
+| transistors' largest load loss, LSB | 0.177 | 0.216 | 0.149 |
+| bit 0 error against 0.78125 uA, % | -0.731 | -1.78 | -0.0866 |
+| bit 1 error against 1.5625 uA, % | -0.823 | -1.74 | -0.0602 |
+| bit 2 error against 3.125 uA, % | -0.883 | -1.70 | -0.102 |
+| bit 3 error against 6.25 uA, % | -0.975 | -1.71 | -0.212 |
+| bit 4 error against 12.5 uA, % | -1.19 | -1.88 | -0.444 |
+| driver gain G, anodic, code 31 | 4.01 | 4.00 | 4.01 |
+| driver gain G, cathodic, code 31 | 4.01 | 3.99 | 4.02 |
+| output resistance Rout, anodic, code 31, MOhm | 2.28 | 1.99 | 2.45 |
+| output resistance Rout, cathodic, code 31, MOhm | 1.75 | 1.43 | 2.10 |
 | share of 2000 draws with DNL within 1 LSB | 1.00 | 1.00 | 1.00 |
-| predicted DNL, median, LSB | 0.165 | 0.176 | 0.152 |
-| predicted DNL, 95th percentile, LSB | 0.349 | 0.367 | 0.323 |
+| predicted DNL, median, LSB | 0.166 | 0.180 | 0.153 |
+| predicted DNL, 95th percentile, LSB | 0.349 | 0.369 | 0.323 |
 | predicted DNL, worst of 2000, LSB | 0.586 | 0.601 | 0.543 |
 
-The specification holds the model within at most 0.3 LSB of the transistors at every corner, and its predicted DNL within 1 LSB in at least 0.99 of 2000 draws (stretch).
+The specification holds the model within at most 0.3 LSB of the transistors at every corner, its load loss within at most 0.05 LSB of theirs, and its predicted DNL within 1 LSB in at least 0.99 of 2000 draws (stretch).
 
 ![Model over transistors](datasheet/transfer.png)
 
@@ -122,7 +145,7 @@ DNL and INL by code of the 40 mismatch samples at slow_cold, both phases, with t
 
 ![Worst DNL, samples and model draws](datasheet/dnl_spread.png)
 
-Worst DNL of each channel at slow_cold: the model's 2000 draws (median 0.176, 95th percentile 0.367 LSB) beside the 40 transistor samples (median 0.175, largest 0.500 LSB). The samples come from the sign-off tool's mismatch draws of the whole circuit, the model's from the measured sigmas.
+Worst DNL of each channel at slow_cold: the model's 2000 draws (median 0.180, 95th percentile 0.369 LSB) beside the 40 transistor samples (median 0.175, largest 0.500 LSB). The samples come from the sign-off tool's mismatch draws of the whole circuit, the model's from the measured sigmas.
 
 ## Biphasic pulse
 
@@ -130,19 +153,55 @@ The whole circuit runs with the pulse sequencer co-simulated (Icarus through ngs
 
 | corner | cathodic charge error, % | anodic charge error, % | imbalance, pC | cathodic current, uA (turn-on peak) | anodic current, uA (turn-on peak) |
 |---|---|---|---|---|---|
-| tt | 0.508 | 1.06 | 3.62 | 65.1 (82.2) | 64.9 (70.1) |
-| slow_cold | 1.41 | 1.84 | 2.86 | 64.5 (80.1) | 64.4 (68.6) |
-| fast_hot | 0.413 | 0.247 | 4.33 | 65.7 (84.5) | 65.5 (72.2) |
+| tt | 1.09 | 1.23 | 0.892 | 64.9 (64.9) | 64.9 (64.9) |
+| slow_cold | 2.09 | 2.03 | 0.390 | 64.3 (64.3) | 64.4 (64.4) |
+| fast_hot | 0.107 | 0.407 | 1.97 | 65.6 (65.6) | 65.5 (65.5) |
 
-The specification's limit on the worse charge error is at most 10 % at every corner. The turn-on peak lasts about 200 ns. It comes from the gate charge that the output mirror units give up when they leave triode at turn-on, as the design note "Output current overshoot at phase turn-on" describes.
+The specification's limit on the worse charge error is at most 10 % at every corner. No turn-on peak stands more than 0.0045% above the settled current (section Turn-on).
 
 ![Co-simulated pulse at tt, code 21](datasheet/pulse.png)
 
 Electrode current of the co-simulated pulse at tt, with the phase enables at the cell inputs. Cathodic current is negative.
 
+## Turn-on
+
+The whole circuit runs one pulse with 5 us phases at each of codes 1, 2 and 31 at every corner, with the pulse sequencer co-simulated (drawn: multibias_array, channel_dac; schematic: the rest). The peak is the largest electrode current of a phase in its own direction, the settled current the mean over the last 5% of the phase enable, and the extra charge the phase's charge less the settled current times the enable's length. The specification's limit on the worse phase's peak over its settled current is at most 1.5 at every code and corner, and the largest in the run is 1.0035.
+
+| code | corner | cathodic peak, uA | cathodic settled, uA | cathodic extra charge, pC | anodic peak, uA | anodic settled, uA | anodic extra charge, pC | peak over settled, worse phase |
+|---|---|---|---|---|---|---|---|---|
+| 1 | tt | 3.148 | 3.138 | -0.10 | 3.144 | 3.141 | -0.10 | 1.0030 |
+| 1 | slow_cold | 3.106 | 3.099 | -0.10 | 3.108 | 3.106 | -0.10 | 1.0023 |
+| 1 | fast_hot | 3.177 | 3.166 | -0.10 | 3.167 | 3.164 | -0.10 | 1.0035 |
+| 2 | tt | 6.260 | 6.253 | -0.18 | 6.260 | 6.257 | -0.17 | 1.0011 |
+| 2 | slow_cold | 6.188 | 6.184 | -0.19 | 6.198 | 6.195 | -0.17 | 1.0006 |
+| 2 | fast_hot | 6.324 | 6.313 | -0.18 | 6.313 | 6.310 | -0.17 | 1.0018 |
+| 31 | tt | 95.40 | 95.40 | -2.43 | 95.57 | 95.57 | -2.18 | 1.0000 |
+| 31 | slow_cold | 94.19 | 94.18 | -2.52 | 94.71 | 94.71 | -2.29 | 1.0000 |
+| 31 | fast_hot | 96.51 | 96.51 | -2.40 | 96.43 | 96.43 | -2.18 | 1.0000 |
+
+The steered driver keeps its output units in saturation while their phase is off, so none of them leaves triode at the edge and hands charge to its mirror gate, and the phases turn on without a peak (design note "Output driver topology"). The extra charge is negative because the load and pad take some tens of nanoseconds to follow the step.
+
+![Turn-on at tt, codes 1, 2 and 31](datasheet/turn_on.png)
+
+Electrode current over its settled current at each phase's turn-on at tt, from the 50% point of the enable at the cell input. At each edge the current first moves the other way for a few nanoseconds, by up to 1.1 uA.
+
+## Delivered code
+
+The code path from the co-simulated sequencer to the electrode is checked on three pulses with 5 us phases at codes 21, 10 and 4 (drawn: multibias_array, channel_dac; schematic: the rest). The code given to the sequencer changes halfway through each of the first two cathodic phases, so a sequencer that did not hold its sampled code would show it. The delivered code of a pulse in a phase is 31 times its charge over the sum of the charges of the pulses at codes 21 and 10 in that phase, so the channel's gain error cancels. A miss is a delivered code that rounds to other than the code given, and the specification's limit is at most 0 misses at every corner.
+
+| code given | phase | delivered, tt | delivered, slow_cold | delivered, fast_hot |
+|---|---|---|---|---|
+| 21 | cathodic | 20.97 | 20.96 | 20.97 |
+| 21 | anodic | 20.97 | 20.97 | 20.97 |
+| 10 | cathodic | 10.03 | 10.04 | 10.03 |
+| 10 | anodic | 10.03 | 10.03 | 10.03 |
+| 4 | cathodic | 4.026 | 4.026 | 4.025 |
+| 4 | anodic | 4.027 | 4.025 | 4.027 |
+| misses | both | 0 | 0 | 0 |
+
 ## Settling
 
-The bits step from 0 to 31 on the same edge as a phase enable, so the drawn cells move during the measured step. Settling runs from the 50% point of the enable to the last time the current leaves a 1 LSB band around its final value. At slow_cold the cathodic step settles in 318 ns and the anodic step in 159 ns (extracted core), against the specification's at most 1000 ns.
+The bits step from 0 to 31 on the same edge as a phase enable, so the drawn cells move during the measured step. Settling runs from the 50% point of the enable to the last time the current leaves a 1 LSB band around its final value. At slow_cold the cathodic step settles in 116 ns and the anodic step in 105 ns (drawn: multibias_array, channel_dac; schematic: the rest), against the specification's at most 1000 ns.
 
 ![Full-scale step at slow_cold](datasheet/settling.png)
 
@@ -150,13 +209,13 @@ Full-scale steps at slow_cold, with the 1 LSB band around the final current dash
 
 ## Charge balance
 
-A full-scale pulse with 20 us phases and 5 us of interphase is integrated at the electrode over each phase, edges included, before the short. The imbalance is the magnitude of anodic minus cathodic charge, against the specification's at most 94 pC at every corner with mismatch (extracted core). A phase carries about 1,940 pC, so the limit is 4.85% of it.
+A full-scale pulse with 20 us phases and 5 us of interphase is integrated at the electrode over each phase, edges included, before the short. The imbalance is the magnitude of anodic minus cathodic charge, against the specification's at most 94 pC at every corner with mismatch (drawn: multibias_array, channel_dac; schematic: the rest). A phase carries about 1,940 pC, so the limit is 4.85% of it.
 
 | corner | samples | mean, pC | sigma, pC | worst, pC |
 |---|---|---|---|---|
-| tt | 10 | 14.7 | 8.5 | 26.3 |
-| slow_cold | 10 | 13.2 | 9.5 | 31.2 |
-| fast_hot | 10 | 16.2 | 8.0 | 26.8 |
+| tt | 10 | 10.4 | 5.2 | 17.1 |
+| slow_cold | 10 | 13.5 | 6.6 | 24.8 |
+| fast_hot | 10 | 8.48 | 7.0 | 19.3 |
 
 ![Charge imbalance of every sample](datasheet/charge.png)
 
@@ -168,11 +227,11 @@ Power is drawn from both supplies by the generator and one channel at code 31, w
 
 | figure | corner | value | limit |
 |---|---|---|---|
-| power, cathodic phase | tt | 340 uW |  |
-| power, anodic phase | tt | 655 uW | at most 1300 uW |
+| power, cathodic phase | tt | 576 uW |  |
+| power, anodic phase | tt | 576 uW | at most 1300 uW |
 | idle channel, VDD | fast_hot | 20.9 nA |  |
-| idle channel, VDDH | fast_hot | 0.621 nA |  |
-| idle channel, both supplies | fast_hot | 21.5 nA | at most 100 nA (stretch) |
+| idle channel, VDDH | fast_hot | 1.14 nA |  |
+| idle channel, both supplies | fast_hot | 22.0 nA | at most 100 nA (stretch) |
 
 In an array the generator's share is paid once, and every idle channel adds only its leakage.
 
@@ -197,7 +256,20 @@ A start is refused when the cathodic and anodic widths differ or either is zero,
 
 The self-checking testbench, with Verilator's lint, made 140,425 checks and gave 0 failures (0 lint warnings among them) and 0 unknown output bits after reset (RTL in Icarus; limits at most 0 and at most 0). The lint waives only Verilator's warning that the port names abort and short are C++ words.
 
-The stock OpenROAD flow on sky130hd places and routes the sequencer in 90.7 um by 90.7 um with 455 cells, fill and taps excluded. With a 5% derate on cells and nets, read on the final database with one corner loaded at a time:
+The stock OpenROAD flow on sky130hd places and routes the sequencer in 90.7 um by 90.7 um with 455 cells, fill and taps excluded. It is timed under these conditions:
+
+| condition | value |
+|---|---|
+| clock | clk, 1000 ns, uncertainty 0.25 ns |
+| input delay | at most 200 ns and at least 0 ns from the clock at a register of the block |
+| output delay | at most 200 ns and at least 0 ns from the same pin |
+| input driver | sky130_fd_sc_hd__buf_2 |
+| output load | 10 fF |
+| derate | 0.95 early and 1.05 late, on cells and nets |
+| slow corner | sky130_fd_sc_hd__ss_n40C_1v60, max RC extraction |
+| fast corner | sky130_fd_sc_hd__ff_n40C_1v95, min RC extraction |
+
+The fast library is characterized at 1.95 V, while VDD may reach 1.98 V, so hold is timed 30 mV below the top of the supply. Hold slack assumes that the inputs are launched from registers on the block's own clock tree, because the port delays count from the clock at one of its registers. The figures are read on the final database with one corner loaded at a time.
 
 | figure | slow (ss, -40 C, 1.60 V) | fast (ff, -40 C, 1.95 V) | limit |
 |---|---|---|---|
@@ -214,7 +286,7 @@ One generator serves every channel of an array through the shared lines. A start
 
 | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| charge lost by a full-scale channel in its 20 us cathodic phase, 6 whole-channel starts on one edge, pC | 7.33 | 7.47 | 7.22 | at most 9.4 pC |
+| charge lost by a full-scale channel in its 20 us cathodic phase, 6 whole-channel starts on one edge, pC | 7.20 | 7.24 | 7.14 | at most 9.4 pC |
 | least dip of the VB lines in the same runs, mV | 1.86 | 1.88 | 1.83 | at least 0.1 mV |
 
 The loss per start at lower codes follows from the table below, `make array-record` on commit 2397219, outside CI. Each bit was started alone in eight channels in a 100 us phase, and each figure is the worst corner.
@@ -228,9 +300,11 @@ The loss per start at lower codes follows from the table below, `make array-reco
 | bit 4 | 0.360 | 0.391 |
 | code 31 | 1.244 | 1.344 |
 
-**VSSA strap.** Every active channel returns its DAC current on VSSA, and full scale falls as a channel's VSSA rises above the generator diodes' sources. The resistance from any tile to those sources must be at most 20 mOhm for phases up to 100 us, and its product with the longest phase in use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal across the array. A channel at the far end of 20 mOhm with 1023 further full-scale channels on the strap keeps a cathodic full scale of 94.2 uA at slow_cold, against 88 to 106 uA.
+**VSSA strap.** Every active channel returns its DAC current on VSSA, and full scale falls as a channel's VSSA rises above the generator diodes' sources. The resistance from any tile to those sources must be at most 20 mOhm for phases up to 100 us, and its product with the longest phase in use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal across the array. A channel at the far end of 20 mOhm with 1023 further full-scale channels on the strap keeps a cathodic full scale of 93.6 uA at slow_cold, against 88 to 106 uA.
 
-**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge (3.5 to 3.8 pC per mV in nominal runs of the shared-return bench on commit 2397219, outside CI). A channel's VSS may rise at most 6 mV above the generator's ground in its cathodic phase, from every cause. With the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels (about 5.5 mV), the worst imbalance of 10 mismatch samples is 44.9 pC at tt, 42.0 pC at slow_cold, 46.4 pC at fast_hot, against at most 94 pC.
+**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge. The output driver returns eight times the DAC current on VSS in the cathodic phase and almost none in the anodic phase. The rise costs 4.3 to 4.7 pC of imbalance per mV (nominal runs of the shared-return bench at 0.15, 0.45 and 1.0 Ohm on commit cdd2bdd, outside CI). A channel's VSS may rise at most 9 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. With the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, which rises by 8.5 to 9.1 mV in the run, the worst imbalance of 10 mismatch samples at each corner is 56.3 pC at tt, 49.4 pC at slow_cold, 58.3 pC at fast_hot, against at most 94 pC. The worst of all 30 samples, 58.3 pC, and the start rule's 9.4 pC leave about 26 pC of the limit.
+
+**VMID.** VMID must source and sink the sum of the electrode currents of every active channel, up to 106 uA a channel at full scale (the upper limit of the full-scale rows), so 128 channels active at once need about 13.6 mA.
 
 **Row ends.** The first tile of a row has no cascode beside its bit 0 unit, so every row of channel_dac tiles starts and ends with a dummy tile whose bits are tied to VSS.
 
@@ -242,7 +316,32 @@ The loss per start at lower codes follows from the table below, `make array-reco
 | channel_dac | 453 um2 | 103 fF | PASS | ![channel_dac](channel_dac.png) |
 | pulse_sequencer | 8,226 um2 |  | routed by the OpenROAD flow | ![pulse_sequencer](pulse_sequencer.png) |
 
-multibias_array and channel_dac are drawn by Magic Tcl scripts, pass Magic's and the kit's KLayout DRC, match their schematics in netgen and are simulated as their extractions in every whole-circuit row. A sign-off of OPEN means that every failing row is listed under Open items. The other analog cells are simulated as schematics with estimated wire loads. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd.
+multibias_array and channel_dac are drawn by Magic Tcl scripts, pass Magic's and the kit's KLayout DRC, match their schematics in netgen and are simulated as their extractions in every whole-circuit row. A sign-off of OPEN means that every failing row is listed under Open items. The other analog cells are simulated as schematics with estimated wire loads, and their gate areas are given under Channel site area. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd.
+
+## Channel site area
+
+A channel site holds one channel_dac tile, one output_driver, one short_switch, three level_shifter and, today, its own pulse sequencer. Only the tile is drawn and only the sequencer is routed. The other blocks are given as the gate area of the schematic netlists that the run simulated, which is not a cell area and leaves out wells, guard rings and wiring.
+
+| block | in a site | area, um2 | what the area is |
+|---|---|---|---|
+| channel_dac | 1 | 453 | drawn tile |
+| output_driver | 1 | 956 | gate area of its 47 devices, not drawn |
+| short_switch | 1 | 10.0 | gate area of its 2 devices, not drawn |
+| level_shifter | 3 | 9.09 (3.03 each) | gate area of 6 devices each, not drawn |
+| pulse_sequencer | 1 | 8,226 | routed die, one per channel today |
+
+Counted so, a site takes 9,654 um2 today. Of that, the tile and the sequencer, 8,679 um2, are drawn or routed, and the 975 um2 of the driver, switch and shifters is gate area only, less than their drawn cells will take.
+
+The site is planned against the budgets below. They are budgets, not measurements. Pads and ESD lie outside the site.
+
+| part of the site | budget |
+|---|---|
+| channel column today: the channel_dac tile, output_driver, short_switch and three level_shifter at one pitch, well spacings included | at most 3,000 um2 |
+| output_driver, drawn with its guard rings | at most 2,000 um2 |
+| short_switch and three level_shifter, drawn | at most 400 um2 together |
+| site after the array design: the column with the channel_dac tile grown to at most 950 um2, and a per-channel logic cell of about 300 um2 | at most 3,800 um2 |
+
+The site budget holds a per-channel logic cell of about 300 um2, not a routed sequencer in every channel, which alone takes 8,226 um2 today.
 
 ## Open items
 
