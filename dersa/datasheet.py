@@ -514,7 +514,7 @@ def delivered(sheet: Datasheet):
               f"pulse in a phase is {sum(scale)} times its charge over the sum of the charges "
               f"of the pulses at codes {listed(scale)} in that phase, so the "
               f"channel's gain error cancels. A miss is a delivered code that rounds to other "
-              f"than the code given, and the specification's limit is "
+              f"than the code given, and the limit of the project's row delivered_code is "
               f"{limit_text(rows['delivered_code'])} misses at every corner.")
     sheet.add()
     sheet.table(["code given", "phase", *[f"delivered, {corner}" for corner in CORNERS]],
@@ -573,8 +573,8 @@ def turn_on(sheet: Datasheet):
               f"current of a phase in its own direction, the settled current the mean over "
               f"the last {FINAL_SHARE:.0%} of the phase enable, and the extra charge the "
               f"phase's charge less the settled current times the enable's length. "
-              f"The specification's limit on the worse phase's peak over its settled current "
-              f"is {limit_text(definition)} at every code and corner, and the largest in the "
+              f"The limit of the project's row turn_on_peak on the worse phase's peak over its "
+              f"settled current is {limit_text(definition)} at every code and corner, and the largest in the "
               f"run is {number(worst, 5)}.")
     sheet.add()
     sheet.table(["code", "corner", "cathodic peak, uA", "cathodic settled, uA",

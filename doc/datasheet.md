@@ -165,7 +165,7 @@ Electrode current of the co-simulated pulse at tt, with the phase enables at the
 
 ## Turn-on
 
-The whole circuit runs one pulse with 5 us phases at each of codes 1, 2 and 31 at every corner, with the pulse sequencer co-simulated (drawn: multibias_array, channel_dac; schematic: the rest). The peak is the largest electrode current of a phase in its own direction, the settled current the mean over the last 5% of the phase enable, and the extra charge the phase's charge less the settled current times the enable's length. The specification's limit on the worse phase's peak over its settled current is at most 1.5 at every code and corner, and the largest in the run is 1.0035.
+The whole circuit runs one pulse with 5 us phases at each of codes 1, 2 and 31 at every corner, with the pulse sequencer co-simulated (drawn: multibias_array, channel_dac; schematic: the rest). The peak is the largest electrode current of a phase in its own direction, the settled current the mean over the last 5% of the phase enable, and the extra charge the phase's charge less the settled current times the enable's length. The limit of the project's row turn_on_peak on the worse phase's peak over its settled current is at most 1.5 at every code and corner, and the largest in the run is 1.0035.
 
 | code | corner | cathodic peak, uA | cathodic settled, uA | cathodic extra charge, pC | anodic peak, uA | anodic settled, uA | anodic extra charge, pC | peak over settled, worse phase |
 |---|---|---|---|---|---|---|---|---|
@@ -187,7 +187,7 @@ Electrode current over its settled current at each phase's turn-on at tt, from t
 
 ## Delivered code
 
-The code path from the co-simulated sequencer to the electrode is checked on three pulses with 5 us phases at codes 21, 10 and 4 (drawn: multibias_array, channel_dac; schematic: the rest). The code given to the sequencer changes halfway through each of the first two cathodic phases, so a sequencer that did not hold its sampled code would show it. The delivered code of a pulse in a phase is 31 times its charge over the sum of the charges of the pulses at codes 21 and 10 in that phase, so the channel's gain error cancels. A miss is a delivered code that rounds to other than the code given, and the specification's limit is at most 0 misses at every corner.
+The code path from the co-simulated sequencer to the electrode is checked on three pulses with 5 us phases at codes 21, 10 and 4 (drawn: multibias_array, channel_dac; schematic: the rest). The code given to the sequencer changes halfway through each of the first two cathodic phases, so a sequencer that did not hold its sampled code would show it. The delivered code of a pulse in a phase is 31 times its charge over the sum of the charges of the pulses at codes 21 and 10 in that phase, so the channel's gain error cancels. A miss is a delivered code that rounds to other than the code given, and the limit of the project's row delivered_code is at most 0 misses at every corner.
 
 | code given | phase | delivered, tt | delivered, slow_cold | delivered, fast_hot |
 |---|---|---|---|---|
