@@ -41,17 +41,23 @@ def columns(path: Path, *names: str) -> list[np.ndarray]:
     return [data[name] for name in names]
 
 
-def biphasic_windows(time, cathodic, anodic, threshold: float, tail: float):
-    """The first cathodic window and the first anodic window after it.
-
-    Each window's tail stops at the other phase's rise.
-    """
+def both_windows(time, cathodic, anodic, threshold: float, tail: float):
+    """Every cathodic and every anodic window, each tail stopped at the other phase's rise."""
     cathodic_starts = [start for start, _ in phase_windows(time, cathodic, threshold, 0)]
     anodic_starts = [start for start, _ in phase_windows(time, anodic, threshold, 0)]
     cathodic_windows = phase_windows(time, cathodic, threshold, tail, anodic_starts)
     anodic_windows = phase_windows(time, anodic, threshold, tail, cathodic_starts)
     if not cathodic_windows:
         raise DataError("no cathodic phase: the cath enable never rises")
+    return cathodic_windows, anodic_windows
+
+
+def biphasic_windows(time, cathodic, anodic, threshold: float, tail: float):
+    """The first cathodic window and the first anodic window after it.
+
+    Each window's tail stops at the other phase's rise.
+    """
+    cathodic_windows, anodic_windows = both_windows(time, cathodic, anodic, threshold, tail)
     cathodic_window = cathodic_windows[0]
     later = [window for window in anodic_windows if window[0] > cathodic_window[0]]
     if not later:
@@ -65,12 +71,7 @@ def pulse_windows(time, cathodic, anodic, threshold: float, tail: float):
     A pulse is a cathodic window and the one anodic window that starts after it
     and before the next cathodic rise.
     """
-    cathodic_starts = [start for start, _ in phase_windows(time, cathodic, threshold, 0)]
-    anodic_starts = [start for start, _ in phase_windows(time, anodic, threshold, 0)]
-    cathodic_windows = phase_windows(time, cathodic, threshold, tail, anodic_starts)
-    anodic_windows = phase_windows(time, anodic, threshold, tail, cathodic_starts)
-    if not cathodic_windows:
-        raise DataError("no cathodic phase: the cath enable never rises")
+    cathodic_windows, anodic_windows = both_windows(time, cathodic, anodic, threshold, tail)
     if anodic_windows and anodic_windows[0][0] < cathodic_windows[0][0]:
         raise DataError("an anodic phase comes before the first cathodic phase")
 
