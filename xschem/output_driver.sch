@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1020 370 0 0 {name=l31 sig_type=std_logic lab=GX}
 C {devices/lab_pin.sym} 980 400 2 0 {name=l32 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l33 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l34 sig_type=std_logic lab=VDDH}
-T {level drop, holds GX near the anodic ELEC at full scale, so DA moves under 5 mV between phases} 1070 440 0 0 0.2 0.2 {}
+T {level drop, holds GX near the anodic ELEC at full scale, so DA moves under 15 mV between phases} 1070 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MNCI[3:0]
 W=10
 L=0.5
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 1020 770 0 0 {name=l39 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 980 800 2 0 {name=l40 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {diode units, W/L 6, 50 um2 for 0.86% sigma at slow_cold, phase ratio sigma near 0.6%} 1070 840 0 0 0.2 0.2 {}
+T {diode units, W/L 6, 50 um2 for 0.86% sigma at slow_cold, phase ratio sigma near 0.5%} 1070 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 800 0 0 {name=MNK[3:0]
 W=17.4
 L=2.9
