@@ -1122,14 +1122,14 @@ def characteristics(sheet: Datasheet):
 
 # recorded outside CI by make array-record: the worst corner of each start, in pC at the
 # electrode of a full-scale channel, over the first 19 us after the start and its whole loss
-ARRAY_RECORD = "`make array-record` on commit 2397219, outside CI"
+ARRAY_RECORD = "`make array-record` on commit cdd2bdd, outside CI"
 LOSS_PER_START = [
-    ("bit 0", 0.206, 0.238),
-    ("bit 1", 0.247, 0.260),
-    ("bit 2", 0.279, 0.288),
-    ("bit 3", 0.313, 0.329),
-    ("bit 4", 0.360, 0.391),
-    ("code 31", 1.244, 1.344),
+    ("bit 0", 0.189, 0.227),
+    ("bit 1", 0.229, 0.249),
+    ("bit 2", 0.260, 0.278),
+    ("bit 3", 0.294, 0.320),
+    ("bit 4", 0.339, 0.384),
+    ("code 31", 1.206, 1.323),
 ]
 
 

@@ -209,31 +209,31 @@ In `signoff sim signoff/dersa.toml flow --corner tt` on a clean clone of commit 
 
 A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line. The generator diode of that line then carries less current until it has replaced the charge, and every unit on the line, the same device at the same gate voltage, loses the same charge whatever the line capacitance. What a pulsing channel loses is therefore set by the number of starts that fall in its phase, not by their average rate.
 
-The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its cathodic phase. The generator sits on the diodes' ground with its line loads, and the victim and eight further channels share one VSSA strap of 20 mOhm back to it. Each further channel is an instance of `channel` (with channel_dac extracted), with its own kit buffers, 9.88 kOhm load and pad, and is started as the sequencer starts a pulse: its bits rise and its short opens on one edge 1 us into the victim's phase, and its cathodic enable follows four cycles later. Channels above the count stay idle. The figure is the victim's cathodic charge at the electrode against that of a run in which every further channel stays idle, and the bench also prints the dip of each VB line. The tables come from the three `signoff sim` commands of `make array-record`, run on commit 2397219.
+The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its cathodic phase. The generator sits on the diodes' ground with its line loads, and the victim and eight further channels share one VSSA strap of 20 mOhm back to it. Each further channel is an instance of `channel` (with channel_dac extracted), with its own kit buffers, 9.88 kOhm load and pad, and is started as the sequencer starts a pulse: its bits rise and its short opens on one edge 1 us into the victim's phase, and its cathodic enable follows four cycles later. Channels above the count stay idle. The figure is the victim's cathodic charge at the electrode against that of a run in which every further channel stays idle, and the bench also prints the dip of each VB line. The tables come from the three `signoff sim` commands of `make array-record`, run on commit cdd2bdd.
 
 | starts on one edge | phase | lost charge at tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| 6 | 20 us | 7.33 pC | 7.47 pC | 7.22 pC |
-| 6 | 100 us | 7.92 pC | 8.07 pC | 7.79 pC |
-| 7 | 20 us | 8.55 pC | 8.71 pC | 8.43 pC |
-| 7 | 100 us | 9.25 pC | 9.41 pC | 9.09 pC |
-| 8 | 20 us | 9.78 pC | 9.96 pC | 9.63 pC |
-| 8 | 100 us | 10.57 pC | 10.76 pC | 10.39 pC |
+| 6 | 20 us | 7.20 pC | 7.24 pC | 7.14 pC |
+| 6 | 100 us | 7.84 pC | 7.94 pC | 7.74 pC |
+| 7 | 20 us | 8.40 pC | 8.44 pC | 8.33 pC |
+| 7 | 100 us | 9.15 pC | 9.27 pC | 9.03 pC |
+| 8 | 20 us | 9.60 pC | 9.65 pC | 9.52 pC |
+| 8 | 100 us | 10.46 pC | 10.59 pC | 10.32 pC |
 
-The loss is linear in the count, 1.25 pC a start in a 20 us phase and 1.35 pC over a 100 us phase at slow_cold. Each bit was measured alone with eight starts of that bit in a 100 us phase. The table gives the loss per start at the electrode, the worst of the three corners, in the first 19 us after the start and over the whole phase. VB0 recovers slowest, so part of a bit-0 loss falls after a 20 us phase. The losses are nearly equal across bits because every unit has the same gate.
+The loss is linear in the count, 1.21 pC a start in a 20 us phase and 1.32 pC over a 100 us phase at slow_cold. Each bit was measured alone with eight starts of that bit in a 100 us phase. The table gives the loss per start at the electrode, the worst of the three corners, in the first 19 us after the start and over the whole phase. VB0 recovers slowest, so part of a bit-0 loss falls after a 20 us phase. The losses are nearly equal across bits because every unit has the same gate.
 
 | start | first 19 us | whole loss |
 |---|---|---|
-| bit 0 | 0.206 pC | 0.238 pC |
-| bit 1 | 0.247 pC | 0.260 pC |
-| bit 2 | 0.279 pC | 0.288 pC |
-| bit 3 | 0.313 pC | 0.329 pC |
-| bit 4 | 0.360 pC | 0.391 pC |
-| code 31, from the six-start cases | 1.244 pC | 1.344 pC |
+| bit 0 | 0.189 pC | 0.227 pC |
+| bit 1 | 0.229 pC | 0.249 pC |
+| bit 2 | 0.260 pC | 0.278 pC |
+| bit 3 | 0.294 pC | 0.320 pC |
+| bit 4 | 0.339 pC | 0.384 pC |
+| code 31, from the six-start cases | 1.206 pC | 1.323 pC |
 
-Every worst is at slow_cold. A single bit's start also carries the short and cathodic-enable edges and its channel's current on the strap, so the five bits add to 1.50 pC, a little more than a full-scale start.
+Every worst is at slow_cold. A single bit's start also carries the short and cathodic-enable edges and its channel's current on the strap, so the five bits add to 1.46 pC, a little more than a full-scale start.
 
-At most 6 channels may start in any window as long as the longest phase in use, and never shorter than 20 us. Six full-scale starts in a phase cost a full-scale channel at most 7.47 pC in a 20 us phase and 8.07 pC over a 100 us phase (slow_cold), within 9.4 pC, a tenth of the charge-balance limit. Starts in earlier windows add what they lose more than one window after they happen. For 20 us windows that is at most 0.10 pC a start (the whole loss less its first 19 us), and for 100 us windows only the strap term of the channels still in their pulse, 0.06 pC a start, so six starts in each earlier window keep the whole loss near 8.2 pC and 8.4 pC. Seven starts already cost 9.41 pC over a 100 us phase, over 9.4 pC before any earlier start is counted. Starts at lower codes can be counted by the table above. For 1000 sites the rule allows 300, 60 and 30 pulses per second a site with 20, 100 and 200 us windows.
+At most 6 channels may start in any window as long as the longest phase in use, and never shorter than 20 us. Six full-scale starts in a phase cost a full-scale channel at most 7.24 pC in a 20 us phase and 7.94 pC over a 100 us phase (slow_cold), within 9.4 pC, a tenth of the charge-balance limit. Starts in earlier windows add what they lose more than one window after they happen. For 20 us windows that is at most 0.12 pC a start (the whole loss less its first 19 us), and for 100 us windows only the strap term of the channels still in their pulse, 0.06 pC a start, so six starts in each earlier window keep the whole loss near 7.9 pC and 8.3 pC. Seven starts cost 9.27 pC over a 100 us phase, and the strap terms of seven starts in the window before take that past 9.4 pC. Starts at lower codes can be counted by the table above. For 1000 sites the rule allows 300, 60 and 30 pulses per second a site with 20, 100 and 200 us windows.
 
 The rule replaced an earlier limit of 0.5 starts per microsecond, which let 10 starts fall in one 20 us phase. At the rule's average of 0.3 starts per microsecond, the start_rate bench at tt (`signoff sim signoff/dersa.toml start_rate --corner tt --at start_period=3.333u`, commit 2397219) sags VB0 by 0.94 mV over 100 us and lowers bit 0 of a channel already pulsing by 1.85%.
 
@@ -241,16 +241,16 @@ The rule replaced an earlier limit of 0.5 starts per microsecond, which let 10 s
 
 Every active channel returns its DAC current (24.2 uA at full scale) on VSSA, and full scale falls by about 1.3% per mV of VSSA above the generator diodes' sources. The resistance from any tile to the diodes' sources must be at most 20 mOhm, with phases of at most 100 us. For longer phases the budget falls in proportion, so that its product with the longest phase stays within 2 Ohm us (8 mOhm at the sequencer's longest phase of 255 us). The tile's own VSSA line (1.4 um of metal 3, about 1.2 Ohm a tile, estimated) cannot carry this, so VSSA must be strapped to the generator on upper metal across the array.
 
-The budget comes from the array bench. A start's DAC current on a shared strap costs the victim for as long as both are in their phase, which the same bench measured with a strap of 0.1 Ohm (`make array-record`, commit 2397219):
+The budget comes from the array bench. A start's DAC current on a shared strap costs the victim for as long as both are in their phase, which the same bench measured with a strap of 0.1 Ohm (`make array-record`, commit cdd2bdd):
 
 | six starts on one edge | phase | 20 mOhm | 0.1 Ohm | per start per Ohm |
 |---|---|---|---|---|
-| tt | 100 us | 7.92 pC | 9.29 pC | 2.8 pC |
-| slow_cold | 100 us | 8.07 pC | 9.47 pC | 2.9 pC |
-| fast_hot | 100 us | 7.79 pC | 9.07 pC | 2.7 pC |
-| slow_cold | 20 us | 7.47 pC | 7.73 pC | 0.56 pC |
+| tt | 100 us | 7.84 pC | 9.19 pC | 2.8 pC |
+| slow_cold | 100 us | 7.94 pC | 9.32 pC | 2.9 pC |
+| fast_hot | 100 us | 7.74 pC | 9.01 pC | 2.6 pC |
+| slow_cold | 20 us | 7.24 pC | 7.50 pC | 0.54 pC |
 
-At 20 mOhm the strap adds 0.06 pC a start to a 100 us phase, which the rule above allows for, while at 0.1 Ohm six starts alone cost 9.47 pC. With every one of 1023 further channels at full scale on the same 20 mOhm, the far tile's VSSA rises by 0.48 mV and its cathodic full scale is 94.24 uA at slow_cold, against 94.84 uA with the strap carrying only the array bench's own channels (row array_far_tile, `benches/array_far.sp`, in the CI run named under Results, and the array bench's idle case in `make array-record`).
+At 20 mOhm the strap adds 0.06 pC a start to a 100 us phase, which the rule above allows for, while at 0.1 Ohm six starts alone cost 9.32 pC. With every one of 1023 further channels at full scale on the same 20 mOhm, the far tile's VSSA rises by 0.48 mV and its cathodic full scale is 93.62 uA at slow_cold, against 94.21 uA with the strap carrying only the array bench's own channels (row array_far_tile, `benches/array_far.sp`, in the CI run named under Results, and the array bench's idle case in `make array-record`).
 
 ### Channel VSS
 
@@ -340,7 +340,7 @@ The time of every simulation in the CI run named under Results, taken from the t
 
 The spec check of dersa took 1,732 s of wall time, its six planted faults 1,185 s (they run side by side, and the two model faults set the time), the drawn cells about 10 s each, and the whole of `.ci/run` 49 min 36 s on eight cores. That is over the 30 minutes that CI aims at. The machine ran about three times slower than in earlier records: the earlier design's fullscale bench, run alone on commit 3032d6c during this run's session, took 27 s against 9 s a run in its own CI run, and the steered driver's took 28 s. The steered driver itself adds little to a run's time.
 
-The model bench ran its five decks one after another in that run. They now run side by side where they do not depend on each other (bits, driver and both sweeps, then the mismatch deck), which took one model run at tt from 541 s to 152 s of wall time alone, with the same figures, and shortens the fault check most. Outside CI, `make driver-study` took 18 minutes of wall time with JOBS=4 on commit af20e65, and `make array-record` ARRAY_RECORD_TIME.
+The model bench ran its five decks one after another in that run. They now run side by side where they do not depend on each other (bits, driver and both sweeps, then the mismatch deck), which took one model run at tt from 541 s to 152 s of wall time alone, with the same figures, and shortens the fault check most. Outside CI, `make driver-study` took 18 minutes of wall time with JOBS=4 on commit af20e65, and `make array-record` took 95 minutes of wall time with JOBS=5 on commit cdd2bdd, part of it beside the crossing runs.
 
 ## Folders
 

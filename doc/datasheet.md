@@ -289,16 +289,16 @@ One generator serves every channel of an array through the shared lines. A start
 | charge lost by a full-scale channel in its 20 us cathodic phase, 6 whole-channel starts on one edge, pC | 7.20 | 7.24 | 7.14 | at most 9.4 pC |
 | least dip of the VB lines in the same runs, mV | 1.86 | 1.88 | 1.83 | at least 0.1 mV |
 
-The loss per start at lower codes follows from the table below, `make array-record` on commit 2397219, outside CI. Each bit was started alone in eight channels in a 100 us phase, and each figure is the worst corner.
+The loss per start at lower codes follows from the table below, `make array-record` on commit cdd2bdd, outside CI. Each bit was started alone in eight channels in a 100 us phase, and each figure is the worst corner.
 
 | start | first 19 us, pC | whole loss, pC |
 |---|---|---|
-| bit 0 | 0.206 | 0.238 |
-| bit 1 | 0.247 | 0.260 |
-| bit 2 | 0.279 | 0.288 |
-| bit 3 | 0.313 | 0.329 |
-| bit 4 | 0.360 | 0.391 |
-| code 31 | 1.244 | 1.344 |
+| bit 0 | 0.189 | 0.227 |
+| bit 1 | 0.229 | 0.249 |
+| bit 2 | 0.260 | 0.278 |
+| bit 3 | 0.294 | 0.320 |
+| bit 4 | 0.339 | 0.384 |
+| code 31 | 1.206 | 1.323 |
 
 **VSSA strap.** Every active channel returns its DAC current on VSSA, and full scale falls as a channel's VSSA rises above the generator diodes' sources. The resistance from any tile to those sources must be at most 20 mOhm for phases up to 100 us, and its product with the longest phase in use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal across the array. A channel at the far end of 20 mOhm with 1023 further full-scale channels on the strap keeps a cathodic full scale of 93.6 uA at slow_cold, against 88 to 106 uA.
 
