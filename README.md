@@ -342,7 +342,7 @@ The spec check of dersa took 1,732 s of wall time, its six planted faults 1,185 
 
 Every point of the DC sweeps (linearity and the model's decks) reaches its solution only through ngspice's dynamic gmin stepping, with the earlier driver as well, and even when the swept code does not change between points. A shunt on every node (rshunt 1e7 to 1e12 Ohm), other abstol, vntol, itl2 and gminsteps settings, the KLU solver, the kit buffers removed and the layouts left unextracted were each tried on eight points of the linearity deck, and none removed it, so its cause is not known. It costs most of the linearity bench's time.
 
-The model bench ran its five decks one after another in that run. They now run side by side where they do not depend on each other (bits, driver and both sweeps, then the mismatch deck), which took one model run at tt from 541 s to 152 s of wall time alone, with the same figures, and shortens the fault check most. Outside CI, `make driver-study` took 18 minutes of wall time with JOBS=4 on commit af20e65, and `make array-record` took 95 minutes of wall time with JOBS=5 on commit cdd2bdd, part of it beside the crossing runs.
+The model bench ran its five decks one after another in that run. They now run side by side where they do not depend on each other (bits, driver and both sweeps, then the mismatch deck), which took one model run at tt to 152 s of wall time alone, with the same figures, and shortens the fault check most. In the CI run of commit 79363c2 on a clean clone, the spec check of dersa took 1,591 s, its faults 682 s, and the whole of `.ci/run` 38 min 50 s on eight cores, with the same verdicts, so CI still runs past its 30-minute aim on this machine. Outside CI, `make driver-study` took 18 minutes of wall time with JOBS=4 on commit af20e65, and `make array-record` took 95 minutes of wall time with JOBS=5 on commit cdd2bdd, part of it beside the crossing runs.
 
 ## Folders
 
