@@ -1138,7 +1138,6 @@ LOSS_PER_START = [
 VSS_RECORD = ("nominal runs of the shared-return bench at 0.15, 0.45 and 1.0 Ohm on commit "
               "cdd2bdd, outside CI")
 VSS_PC_PER_MV = "4.3 to 4.7 pC"
-VSS_BUDGET_MV = 9
 
 
 def array_use(sheet: Datasheet):
@@ -1204,11 +1203,12 @@ def array_use(sheet: Datasheet):
               f"rise in its cathodic phase adds cathodic charge. The output driver returns "
               f"eight times the DAC current on VSS in the cathodic phase and almost none in "
               f"the anodic phase. The rise costs {VSS_PC_PER_MV} of imbalance per mV "
-              f"({VSS_RECORD}). A channel's VSS may rise at most {VSS_BUDGET_MV} mV above the "
+              f"({VSS_RECORD}). A channel's VSS may rise at most {max(rise):.1f} mV above the "
               f"generator's ground in its cathodic phase, from every cause, including the "
-              f"cathodic currents of channels that start beside it. With the channel's VSS on "
-              f"0.45 Ohm of return shared with 99 further full-scale channels, which rises by "
-              f"{min(rise):.1f} to {max(rise):.1f} mV in the run, the worst imbalance of "
+              f"cathodic currents of channels that start beside it. That is the highest rise of "
+              f"the case that row charge_shared_return holds, the channel's VSS on 0.45 Ohm of "
+              f"return shared with 99 further full-scale channels, which rises by "
+              f"{min(rise):.1f} to {max(rise):.1f} mV over the run's samples. The worst imbalance of "
               f"{count} mismatch samples at each corner is "
               + ", ".join(f"{number(max(shared[corner]))} pC at {corner}"
                           for corner in CORNERS if corner in shared)

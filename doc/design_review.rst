@@ -268,7 +268,7 @@ The plan for the whole channel was reviewed before the driver was redesigned. Th
    * - F3
      - serious
      - The cathodic phase returns 8 x IDAC on the driver's VSS and the anodic phase none, so the shared-return case rises from about 5.5 to 8.7 mV and the body term adds about 16 to 20 pC.
-     - Listed among the topology's costs in the design note "Output driver topology". Row charge_shared_return carries it, and the README's channel VSS budget is restated from it: at most 9 mV in the cathodic phase, at 4.3 to 4.7 pC per mV. The isolated p-well of D3 removes the term with the array design.
+     - Listed among the topology's costs in the design note "Output driver topology". Row charge_shared_return carries it, and the README's channel VSS budget is restated from it: at most 9.1 mV in the cathodic phase, at 4.3 to 4.7 pC per mV. The isolated p-well of D3 removes the term with the array design.
      - Row charge_shared_return: worst 58.3 pC (fast_hot sample 2) against 46.4 pC with the earlier driver. Nominal runs at 0.15, 0.45 and 1.0 Ohm: 8.7 to 8.9 mV at 0.45 Ohm (``signoff sim signoff/dersa.toml charge_return --samples 0 --at return_ohm=0.15,0.45,1.0``, commit cdd2bdd).
    * - f1
      - minor

@@ -263,7 +263,7 @@ The channel units and the generator diodes have their bulks on VSS. A channel's 
 | 0.45 Ohm | 8.7 to 8.9 mV | 36.4 pC | 29.8 pC | 39.3 pC |
 | 1.0 Ohm | 19.8 to 20.2 mV | 88.3 pC | 81.8 pC | 88.3 pC |
 
-The steered driver returns eight times the DAC current on VSS in the cathodic phase (its NMOS diodes and outputs) and almost nothing in the anodic phase, so the same return rises 60% more than it did with the earlier driver (5.5 mV at 0.45 Ohm). The rise costs 4.3 to 4.7 pC of imbalance per mV. A channel's VSS may rise at most 9 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the case of row charge_shared_return, whose nominal imbalance is at most 39.3 pC and whose worst of 30 mismatch samples is 58.3 pC (the CI run named under Results). With the array rule's 9.4 pC that leaves about 26 pC of the 94 pC limit. Units and diodes in an isolated p-well tapped to VSSA would remove the term.
+The steered driver returns eight times the DAC current on VSS in the cathodic phase (its NMOS diodes and outputs) and almost nothing in the anodic phase, so the same return rises 60% more than it did with the earlier driver (5.5 mV at 0.45 Ohm). The rise costs 4.3 to 4.7 pC of imbalance per mV. A channel's VSS may rise at most 9.1 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the highest rise of the case of row charge_shared_return over its 30 mismatch samples, whose nominal imbalance is at most 39.3 pC and whose worst of 30 mismatch samples is 58.3 pC (the CI run named under Results). With the array rule's 9.4 pC that leaves about 26 pC of the 94 pC limit. Units and diodes in an isolated p-well tapped to VSSA would remove the term.
 
 ### Rows of tiles
 

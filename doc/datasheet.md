@@ -1,6 +1,6 @@
 # DERSA datasheet
 
-Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit ea197c6. Every figure below comes from that run unless its line names another. Change the generator, never this file.
+Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit 79363c2. Every figure below comes from that run unless its line names another. Change the generator, never this file.
 
 DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of a cortical visual prosthesis. It drives 3.125 uA steps up to 96.875 uA into each electrode in both phases. A multibias generator, shared by every channel of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each channel holds those five units with their gate switches, one cascode, an output driver that sources four times the DAC current in the anodic phase and sinks it in the cathodic phase, three level shifters and a shorting switch. A pulse sequencer orders the cathodic, interphase, anodic and short phases. There is no trim, so every figure is untrimmed.
 
@@ -302,7 +302,7 @@ The loss per start at lower codes follows from the table below, `make array-reco
 
 **VSSA strap.** Every active channel returns its DAC current on VSSA, and full scale falls as a channel's VSSA rises above the generator diodes' sources. The resistance from any tile to those sources must be at most 20 mOhm for phases up to 100 us, and its product with the longest phase in use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal across the array. A channel at the far end of 20 mOhm with 1023 further full-scale channels on the strap keeps a cathodic full scale of 93.6 uA at slow_cold, against 88 to 106 uA.
 
-**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge. The output driver returns eight times the DAC current on VSS in the cathodic phase and almost none in the anodic phase. The rise costs 4.3 to 4.7 pC of imbalance per mV (nominal runs of the shared-return bench at 0.15, 0.45 and 1.0 Ohm on commit cdd2bdd, outside CI). A channel's VSS may rise at most 9 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. With the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, which rises by 8.5 to 9.1 mV in the run, the worst imbalance of 10 mismatch samples at each corner is 56.3 pC at tt, 49.4 pC at slow_cold, 58.3 pC at fast_hot, against at most 94 pC. The worst of all 30 samples, 58.3 pC, and the start rule's 9.4 pC leave about 26 pC of the limit.
+**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge. The output driver returns eight times the DAC current on VSS in the cathodic phase and almost none in the anodic phase. The rise costs 4.3 to 4.7 pC of imbalance per mV (nominal runs of the shared-return bench at 0.15, 0.45 and 1.0 Ohm on commit cdd2bdd, outside CI). A channel's VSS may rise at most 9.1 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the highest rise of the case that row charge_shared_return holds, the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, which rises by 8.5 to 9.1 mV over the run's samples. The worst imbalance of 10 mismatch samples at each corner is 56.3 pC at tt, 49.4 pC at slow_cold, 58.3 pC at fast_hot, against at most 94 pC. The worst of all 30 samples, 58.3 pC, and the start rule's 9.4 pC leave about 26 pC of the limit.
 
 **VMID.** VMID must source and sink the sum of the electrode currents of every active channel, up to 106 uA a channel at full scale (the upper limit of the full-scale rows), so 128 channels active at once need about 13.6 mA.
 
