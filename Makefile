@@ -9,7 +9,7 @@ PYTHON := python3
 JOBS := 2
 ARRAY_CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all deps netlists layout pictures flow-picture rtl logic flow test pytest signoff pending array-record driver-study datasheet clean
+.PHONY: all deps netlists layout column pictures flow-picture rtl logic flow test pytest signoff pending array-record driver-study datasheet clean
 
 all: deps netlists layout rtl
 	$(SIGNOFF) sim signoff/dersa.toml fullscale --corner tt
@@ -34,8 +34,22 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
+# one channel as a column of its leaves, for its bounding box, the DRC of the joins and a picture
+COLUMN_LEAVES := channel_dac output_driver level_shifter short_switch
+column: build/layout/channel_column.gds
+	@grep -E '^(column|leaf|drc errors)' build/layout/channel_column.log
+
+build/layout/channel_column.gds: layout/column/channel_column.tcl $(COLUMN_LEAVES:%=build/layout/%.gds)
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >channel_column.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/channel_column.log)"; exit 1; }
+	@for cell in channel_column channel_column_pair; do \
+		grep -q "^drc errors in $$cell: 0$$" build/layout/channel_column.log || \
+			{ echo "DRC errors or no DRC count in $$cell (see build/layout/channel_column.log)"; rm -f $@; exit 1; }; \
+	done
+
 # layout pictures for the documents, committed beside the scripts that draw them
-pictures: $(LAYOUTS:build/layout/%.gds=doc/%.png)
+pictures: $(LAYOUTS:build/layout/%.gds=doc/%.png) doc/channel_column.png
 
 doc/%.png: build/layout/%.gds
 	$(PYTHON) -m dersa.layout_png $< $@ --width 500
@@ -64,7 +78,7 @@ $(FLOW_GDS):
 deps:
 	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-test: deps netlists layout rtl pending pytest signoff
+test: deps netlists layout column rtl pending pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

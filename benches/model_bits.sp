@@ -9,8 +9,6 @@ DERSA model, channel DAC bit currents, each bit alone
 Xgenerator VDD VDDH 0 0 IREF VB0 VB1 VB2 VB3 VB4 VCD VPC VNC generator
 Xdac VDD 0 0 VB0 VB1 VB2 VB3 VB4 VCD B0 B1 B2 B3 B4 DAC channel_dac
 Vidac IDAC DAC 0
-* estimated IDAC wire load, as in the channel
-Cidac IDAC 0 30f
 
 * An ideal sink on the summing node stands for the other bits' units, so each bit is measured
 * alone with the summing node where the whole code's current puts it.

@@ -55,7 +55,7 @@ def number(value: float, digits: int = 3) -> str:
 
 
 class Run:
-    """The three sign-off configurations of one CI run of a clean checkout."""
+    """The sign-off configurations of one CI run of a clean checkout, and its channel column."""
 
     def __init__(self, root: Path):
         self.root = Path(root)
@@ -64,7 +64,14 @@ class Run:
         self.dersa = Configuration(folder / "dersa")
         self.array = Configuration(folder / "multibias_array")
         self.tile = Configuration(folder / "channel_dac")
+        self.driver = Configuration(folder / "output_driver")
+        self.switch = Configuration(folder / "short_switch")
+        self.shifter = Configuration(folder / "level_shifter")
+        self.column = column_sizes(self.root / "build" / "layout" / "channel_column.log")
         self.pending = self._pending()
+
+    def configurations(self) -> list[Configuration]:
+        return [self.dersa, self.array, self.tile, self.driver, self.switch, self.shifter]
 
     def _pending(self) -> list[tuple[str, str]]:
         path = self.root / "signoff" / "pending"
@@ -93,6 +100,31 @@ class Run:
         cells = [configuration.cells(folder.path) for folder in configuration.runs(bench)]
         return source_text(cells, read_library(self.root, configuration.name),
                            f"{configuration.name} bench {bench}")
+
+
+COLUMN_LINE = re.compile(r"^column: ([0-9.]+) um by ([0-9.]+) um, ([0-9.]+) um2, pitch ([0-9.]+) um$")
+LEAF_LINE = re.compile(r"^leaf (\w+): ([0-9.]+) um by ([0-9.]+) um, ([0-9.]+) um2$")
+
+
+def column_sizes(log: Path) -> dict[str, tuple[float, float]]:
+    """Width and height of the channel column and of each leaf, from the column script's log."""
+    try:
+        lines = log.read_text().splitlines()
+    except FileNotFoundError:
+        raise DataError(f"{log}: no such file; run make column first") from None
+    sizes = {}
+    for line in lines:
+        if match := COLUMN_LINE.match(line):
+            sizes["column"] = (float(match[1]), float(match[2]))
+        elif match := LEAF_LINE.match(line):
+            sizes[match[1]] = (float(match[2]), float(match[3]))
+    for line in ("channel_column", "channel_column_pair"):
+        if f"drc errors in {line}: 0" not in lines:
+            raise DataError(f"{log}: no clean DRC count of {line}")
+    missing = [name for name in ("column", *COLUMN_LEAVES) if name not in sizes]
+    if missing:
+        raise DataError(f"{log}: no size of {', '.join(missing)}")
+    return sizes
 
 
 def source_text(runs: list[dict[str, str]], library: list[str], bench: str) -> str:
@@ -327,7 +359,7 @@ def header(sheet: Datasheet):
     sheet.add(BLOCK_DIAGRAM)
     sheet.add()
     verdicts = ", ".join(f"{configuration.name} {configuration.verdict}"
-                         for configuration in (run.dersa, run.array, run.tile))
+                         for configuration in run.configurations())
     sheet.add(f"Sign-off verdicts of that run: {verdicts}. Items still open are listed under "
               f"Open items.")
     sheet.add()
@@ -365,8 +397,9 @@ def driver(sheet: Datasheet):
               "edge. The driver needs no control beyond the CATH and ANOD enables and their "
               "level shifters.")
     sheet.add()
+    drawn = run.driver.figure("output_driver.area_um2")
     sheet.add(f"The driver holds {len(areas)} devices and {sum(areas.values()):,.0f} um2 of "
-              f"gate in the schematic that the run simulated. It is not drawn yet.")
+              f"gate, and its drawn cell takes {drawn:,.0f} um2 (see Layout).")
     sheet.add()
 
 
@@ -730,89 +763,122 @@ def layout(sheet: Datasheet):
     sheet.add("## Layout")
     sheet.add()
     table = []
-    for configuration, cell, picture in ((run.array, "multibias_array", "multibias_array.png"),
-                                         (run.tile, "channel_dac", "channel_dac.png")):
+    for configuration, cell in ((run.array, "multibias_array"), (run.tile, "channel_dac"),
+                                (run.driver, "output_driver"), (run.switch, "short_switch"),
+                                (run.shifter, "level_shifter")):
         area = configuration.figure(f"{cell}.area_um2")
         wiring = configuration.figure(f"{cell}.wiring_fF")
         table.append([cell, f"{area:,.0f} um2", f"{number(wiring)} fF", configuration.verdict,
-                      f"![{cell}]({picture})"])
+                      f"![{cell}]({cell}.png)"])
+    width, height = run.column["column"]
+    table.append(["channel column", f"{width * height:,.0f} um2", "",
+                  "placed from the leaves, Magic DRC of the joins",
+                  "![channel column](channel_column.png)"])
     flow = run.dersa.printed(single_run(run.dersa, "flow"), "die_area_um2", "cells")
     table.append(["pulse_sequencer", f"{flow['die_area_um2']:,.0f} um2",
                   "", "routed by the OpenROAD flow", "![pulse_sequencer](pulse_sequencer.png)"])
     sheet.table(["cell", "area", "extracted wiring capacitance", "sign-off", "picture"], table)
-    sheet.add("multibias_array and channel_dac are drawn by Magic Tcl scripts, pass Magic's "
-              "and the kit's KLayout DRC, match their schematics in netgen and are simulated "
-              "as their extractions in every whole-circuit row. A sign-off of OPEN means that "
-              "every failing row is listed under Open items. The other analog cells are "
-              "simulated as schematics with estimated wire loads, and their gate areas are "
-              "given under Channel site area. The sequencer is placed and routed by the stock "
-              "OpenROAD flow on sky130hd.")
+    sheet.add("Every analog cell except the generator's bias_reference is drawn by a Magic Tcl "
+              "script, passes Magic's and the kit's KLayout DRC, matches its schematic in "
+              "netgen and is simulated as its extraction in every whole-circuit row. Each has "
+              "a sign-off configuration of its own, and a sign-off of OPEN means that every "
+              "failing row is listed under Open items. The sequencer is placed and routed by "
+              "the stock OpenROAD flow on sky130hd.")
+    sheet.add()
+    sheet.add(f"The leaves of one channel abut as a column {width:.2f} um wide and "
+              f"{height:.2f} um high, with no routing between them: the channel_dac tile at the "
+              f"south, where the bits enter, the output_driver on its IDAC, and a control strip "
+              f"of three level_shifter and the short_switch, each a quarter of the pitch wide, "
+              f"on the driver's phase inputs and ELEC. The phase enables enter the strip from "
+              f"the north and ELEC leaves it there towards the pad. The rails and shared lines "
+              f"of each leaf run across its whole width, so columns abut east to west as the "
+              f"array row. The column is placed for its picture, its bounding box and the DRC "
+              f"of its joins, and is not a signed-off cell.")
     sheet.add()
 
 
-# cell and count in one site, each known only as the gate area of its schematic
-SITE_SCHEMATICS = [("output_driver", 1), ("short_switch", 1), ("level_shifter", 3)]
-SITE_BUDGETS = [
-    ["channel column today: the channel_dac tile, output_driver, short_switch and three "
-     "level_shifter at one pitch, well spacings included", "at most 3,000 um2"],
-    ["output_driver, drawn with its guard rings", "at most 2,000 um2"],
-    ["short_switch and three level_shifter, drawn", "at most 400 um2 together"],
-    ["site after the array design: the column with the channel_dac tile grown to at most "
-     "950 um2, and a per-channel logic cell of about 300 um2", "at most 3,800 um2"],
-]
+# blocks of one channel column and their count in it
+COLUMN_LEAVES = ["channel_dac", "output_driver", "short_switch", "level_shifter"]
+COLUMN_COUNTS = {"channel_dac": 1, "output_driver": 1, "short_switch": 1, "level_shifter": 3}
+
+# array design's site: the tile grown to its budget and a per-channel logic cell
+ARRAY_TILE_UM2 = 950
+LOGIC_CELL_UM2 = 300
 
 
-def site_rows(tile_area: float, schematics: dict[str, str],
-              sequencer_area: float) -> tuple[list[list[str]], float, float]:
-    """Area of each block of one channel site, and the drawn and gate-only totals."""
-    if tile_area <= 0 or sequencer_area <= 0:
+def site_rows(areas: dict[str, float], column: float,
+              sequencer: float) -> tuple[list[list[str]], float]:
+    """Area of each block of one channel site, and the site's area today."""
+    if column <= 0 or sequencer <= 0:
         raise DataError("a drawn or routed area is not positive")
-    table = [["channel_dac", "1", f"{tile_area:,.0f}", "drawn tile"]]
-    gate_total = 0.0
-    for cell, count in SITE_SCHEMATICS:
-        if cell not in schematics:
-            raise DataError(f"no schematic netlist of {cell}")
-        areas = gate_areas(schematics[cell], cell)
-        each = sum(areas.values())
-        gate_total += count * each
-        if count == 1:
-            table.append([cell, "1", number(each), f"gate area of its {len(areas)} devices, "
-                                                   f"not drawn"])
-        else:
-            table.append([cell, str(count), f"{number(count * each)} ({number(each)} each)",
-                          f"gate area of {len(areas)} devices each, not drawn"])
-    table.append(["pulse_sequencer", "1", f"{sequencer_area:,.0f}",
+    for cell in COLUMN_LEAVES:
+        if areas.get(cell, 0) <= 0:
+            raise DataError(f"no drawn area of {cell}")
+    leaves = sum(COLUMN_COUNTS[cell] * areas[cell] for cell in COLUMN_LEAVES)
+    if column < leaves - 1:
+        raise DataError(f"the column's {column:.0f} um2 is less than its leaves' {leaves:.0f} um2")
+    table = []
+    for cell in COLUMN_LEAVES:
+        count = COLUMN_COUNTS[cell]
+        area = f"{areas[cell]:,.0f}" if count == 1 else \
+            f"{count * areas[cell]:,.0f} ({areas[cell]:,.0f} each)"
+        table.append([cell, str(count), area, "drawn cell"])
+    table.append(["channel column", "1", f"{column:,.0f}",
+                  f"bounding box of the leaves as placed, {column - leaves:,.0f} um2 of it "
+                  f"outside every leaf"])
+    table.append(["pulse_sequencer", "1", f"{sequencer:,.0f}",
                   "routed die, one per channel today"])
-    return table, tile_area + sequencer_area, gate_total
+    return table, column + sequencer
+
+
+def budget_rows(areas: dict[str, float], column: float) -> list[list[str]]:
+    """The site's budgets beside the drawn figures."""
+    strip = areas["short_switch"] + 3 * areas["level_shifter"]
+    site = column - areas["channel_dac"] + ARRAY_TILE_UM2 + LOGIC_CELL_UM2
+    rows = [
+        ["channel column: the channel_dac tile, output_driver, short_switch and three "
+         "level_shifter at one pitch, well spacings included", 3000, column, "drawn"],
+        ["output_driver, drawn with its guard rings", 2000, areas["output_driver"], "drawn"],
+        ["short_switch and three level_shifter, drawn", 400, strip, "drawn"],
+        [f"site after the array design: the column with the channel_dac tile grown to "
+         f"{ARRAY_TILE_UM2} um2, and a per-channel logic cell of about {LOGIC_CELL_UM2} um2",
+         3800, site, "estimate from the drawn column"],
+    ]
+    return [[part, f"at most {budget:,} um2", f"{figure:,.0f} um2 ({kind})",
+             "within" if figure <= budget else "over"]
+            for part, budget, figure, kind in rows]
 
 
 def site_area(sheet: Datasheet):
     run = sheet.run
-    tile = run.tile.figure("channel_dac.area_um2")
+    configurations = {"channel_dac": run.tile, "output_driver": run.driver,
+                      "short_switch": run.switch, "level_shifter": run.shifter}
+    areas = {cell: configuration.figure(f"{cell}.area_um2")
+             for cell, configuration in configurations.items()}
+    width, height = run.column["column"]
+    column = width * height
     sequencer = run.dersa.printed(single_run(run.dersa, "flow"),
                                   "die_area_um2")["die_area_um2"]
-    schematics = {cell: run.dersa.schematic(cell) for cell, _ in SITE_SCHEMATICS}
-    table, drawn, gate = site_rows(tile, schematics, sequencer)
+    table, site = site_rows(areas, column, sequencer)
     sheet.add("## Channel site area")
     sheet.add()
-    sheet.add("A channel site holds one channel_dac tile, one output_driver, one short_switch, "
-              "three level_shifter and, today, its own pulse sequencer. Only the tile is "
-              "drawn and only the sequencer is routed. The other blocks are given as the gate "
-              "area of the schematic netlists that the run simulated, which is not a cell "
-              "area and leaves out wells, guard rings and wiring.")
+    sheet.add("A channel site holds one channel column and, today, its own pulse sequencer. "
+              "Every block of the column is drawn, and its area is that of its sign-off. The "
+              "column's area is the bounding box of the leaves as they abut.")
     sheet.add()
     sheet.table(["block", "in a site", "area, um2", "what the area is"], table)
-    sheet.add(f"Counted so, a site takes {drawn + gate:,.0f} um2 today. Of that, the tile and "
-              f"the sequencer, {drawn:,.0f} um2, are drawn or routed, and the "
-              f"{number(gate)} um2 of the driver, switch and shifters is gate area only, less "
-              f"than their drawn cells will take.")
+    sheet.add(f"A site takes {site:,.0f} um2 today, of which the column is {column:,.0f} um2 "
+              f"and the routed sequencer {sequencer:,.0f} um2. Pads and ESD lie outside the "
+              f"site.")
     sheet.add()
-    sheet.add("The site is planned against the budgets below. They are budgets, not "
-              "measurements. Pads and ESD lie outside the site.")
+    sheet.add("The site is planned against the budgets below.")
     sheet.add()
-    sheet.table(["part of the site", "budget"], SITE_BUDGETS)
-    sheet.add(f"The site budget holds a per-channel logic cell of about 300 um2, not a routed "
-              f"sequencer in every channel, which alone takes {sequencer:,.0f} um2 today.")
+    sheet.table(["part of the site", "budget", "today", "against the budget"],
+                budget_rows(areas, column))
+    sheet.add(f"The site budget holds a per-channel logic cell of about {LOGIC_CELL_UM2} um2, "
+              f"not a routed sequencer in every channel, which alone takes {sequencer:,.0f} um2 "
+              f"today. The replicated channel of Multibias DAC Stimulator (abstract), its DAC and "
+              f"output amplifier in a 0.35 um process, takes 29 um by 83.2 um, 2,246 um2.")
     sheet.add()
 
 
@@ -1068,10 +1134,11 @@ CHARACTERISTICS = [
     ("power, both supplies", "dersa", "power", "code 31, worse phase"),
     ("idle channel current", "dersa", "idle_current", "both supplies (stretch)"),
     ("least saturation margin", "dersa", "headroom", "vds - vdsat, codes 15, 16, 31"),
-    ("driver anodic-to-cathodic ratio error", "dersa", "driver_ratio",
+    ("driver anodic-to-cathodic ratio error", "output_driver", "driver_ratio",
      "sigma of 30 samples"),
-    ("shorting switch on-resistance", "dersa", "short_resistance", "ELEC at VMID"),
-    ("level shifter delay", "dersa", "level_shift_delay", "worse edge, one phase switch"),
+    ("shorting switch on-resistance", "short_switch", "short_resistance", "ELEC at VMID"),
+    ("level shifter delay", "level_shifter", "level_shift_delay",
+     "worse edge, one phase switch"),
     ("model against transistors", "dersa", "model_agreement", "largest error, 32 codes"),
     ("model's load loss against the transistors'", "dersa", "model_load",
      "largest difference, 32 codes, ELEC at VMID less into 9.88 kOhm"),
@@ -1087,7 +1154,8 @@ CHARACTERISTICS = [
 def characteristics(sheet: Datasheet):
     run = sheet.run
     configurations = {"dersa": run.dersa, "multibias_array": run.array,
-                      "channel_dac": run.tile}
+                      "channel_dac": run.tile, "output_driver": run.driver,
+                      "short_switch": run.switch, "level_shifter": run.shifter}
     rows = {name: read_rows(run.root, name) for name in configurations}
     sheet.add("## Electrical characteristics")
     sheet.add()

@@ -9,13 +9,7 @@ xshiftcath VDD VDDH VSS CATH CATH_H CATH_HB level_shifter
 xshiftanod VDD VDDH VSS ANOD ANOD_H ANOD_HB level_shifter
 xshiftshort VDD VDDH VSS SHORT SHORT_H SHORT_HB level_shifter
 
-* wire loads, estimated
-cidac IDAC VSS 30f
-ccathh CATH_H VSS 20f
-ccathhb CATH_HB VSS 20f
-canodh ANOD_H VSS 20f
-canodhb ANOD_HB VSS 20f
-cshorth SHORT_H VSS 20f
-cshorthb SHORT_HB VSS 20f
+* The leaves abut as one column, so IDAC and the shifter outputs are wires inside the drawn
+* cells and carry no estimated load here.
 
 .ends

@@ -4,7 +4,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from dersa.datasheet import (corner_of, delivered_rows, flow_libraries, library_corner,
+from dersa.datasheet import (budget_rows, column_sizes, corner_of, delivered_rows,
+                             flow_libraries, library_corner,
                              limit_text, listed, post_option, read_bench, read_library,
                              sdc_conditions, site_rows, source_text, spread_text,
                              turn_on_rows, vmid_text, worst_of)
@@ -448,37 +449,72 @@ def test_missing_library_or_garbled_name_fails():
 
 # area of one site and VMID
 
-SITE = {
-    "output_driver": ".subckt output_driver A B\n"
-                     "XMPI A B A A sky130_fd_pr__pfet_g5v0d10v5 l=1.6 w=44 mult=1 m=1\n"
-                     "XMN A B 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=2.9 w=17.4 m=1\n.ends\n",
-    "short_switch": ".subckt short_switch A B\n"
-                    "XMS A B 0 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 m=1\n.ends\n",
-    "level_shifter": ".subckt level_shifter A B\n"
-                     "XM1 A B 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=1\n.ends\n",
-}
+AREAS = {"channel_dac": 453.024, "output_driver": 1900.0, "short_switch": 95.0,
+         "level_shifter": 95.0}
+COLUMN_LOG = """Reading "channel_dac".
+column: 34.32 um by 80.00 um, 2745.6 um2, pitch 34.32 um
+leaf channel_dac: 34.32 um by 13.20 um, 453.0 um2
+leaf output_driver: 34.32 um by 55.00 um, 1887.6 um2
+leaf level_shifter: 8.58 um by 11.00 um, 94.4 um2
+leaf short_switch: 8.58 um by 11.00 um, 94.4 um2
+drc errors in channel_column: 0
+drc errors in channel_column_pair: 0
+"""
 
 
 def test_site_rows():
-    table, drawn, gate = site_rows(453.024, SITE, 8225.58)
-    assert table[0] == ["channel_dac", "1", "453", "drawn tile"]
-    assert table[1][:3] == ["output_driver", "1", "121"]
-    assert table[2][:3] == ["short_switch", "1", "5.00"]
-    assert table[3][:3] == ["level_shifter", "3", "0.900 (0.300 each)"]
-    assert table[4][:3] == ["pulse_sequencer", "1", "8,226"]
-    assert drawn == pytest.approx(8678.604)
-    assert gate == pytest.approx(70.4 + 50.46 + 5.0 + 0.9)
+    table, site = site_rows(AREAS, 2745.6, 8225.58)
+    assert table[0] == ["channel_dac", "1", "453", "drawn cell"]
+    assert table[1][:3] == ["output_driver", "1", "1,900"]
+    assert table[2][:3] == ["short_switch", "1", "95"]
+    assert table[3][:3] == ["level_shifter", "3", "285 (95 each)"]
+    assert table[4][:3] == ["channel column", "1", "2,746"]
+    assert "13 um2 of it outside every leaf" in table[4][3]
+    assert table[5][:3] == ["pulse_sequencer", "1", "8,226"]
+    assert site == pytest.approx(2745.6 + 8225.58)
 
 
-def test_site_without_a_schematic_fails():
+def test_site_without_a_leaf_or_smaller_than_its_leaves_fails():
     with pytest.raises(DataError, match="level_shifter"):
-        site_rows(453.0, {cell: text for cell, text in SITE.items()
-                          if cell != "level_shifter"}, 8225.58)
+        site_rows({cell: area for cell, area in AREAS.items() if cell != "level_shifter"},
+                  2745.6, 8225.58)
     with pytest.raises(DataError, match="not positive"):
-        site_rows(0.0, SITE, 8225.58)
-    with pytest.raises(DataError, match="holds no kit MOS"):
-        site_rows(453.0, {**SITE, "short_switch": ".subckt short_switch A\n.ends\n"},
-                  8225.58)
+        site_rows(AREAS, 0.0, 8225.58)
+    with pytest.raises(DataError, match="less than its leaves"):
+        site_rows(AREAS, 2000.0, 8225.58)
+
+
+def test_budget_rows_say_within_or_over():
+    rows = budget_rows({**AREAS, "output_driver": 2100.0}, 2945.6)
+    assert rows[0][1:] == ["at most 3,000 um2", "2,946 um2 (drawn)", "within"]
+    assert rows[1][1:] == ["at most 2,000 um2", "2,100 um2 (drawn)", "over"]
+    assert rows[2][2:] == ["380 um2 (drawn)", "within"]
+    assert rows[3][2] == f"{2945.6 - 453.024 + 1250:,.0f} um2 (estimate from the drawn column)"
+
+
+def test_column_sizes_are_read(tmp_path):
+    log = tmp_path / "channel_column.log"
+    log.write_text(COLUMN_LOG)
+    sizes = column_sizes(log)
+    assert sizes["column"] == (34.32, 80.0)
+    assert sizes["output_driver"] == (34.32, 55.0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("drc errors in channel_column: 0", "drc errors in channel_column: 3", "channel_column"),
+    ("drc errors in channel_column_pair: 0\n", "", "channel_column_pair"),
+    ("leaf short_switch", "leaf short switch", "short_switch"),
+])
+def test_column_with_drc_errors_or_a_missing_size_fails(tmp_path, old, new, message):
+    log = tmp_path / "channel_column.log"
+    log.write_text(COLUMN_LOG.replace(old, new))
+    with pytest.raises(DataError, match=message):
+        column_sizes(log)
+
+
+def test_column_without_its_log_fails(tmp_path):
+    with pytest.raises(DataError, match="make column"):
+        column_sizes(tmp_path / "channel_column.log")
 
 
 @pytest.mark.parametrize("anodic, cathodic", [(106, 104), (104, 106)])
