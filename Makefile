@@ -34,6 +34,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
+# the switch script checks the whole control strip, so it reads the level shifter's GDS
+build/layout/short_switch.gds: build/layout/level_shifter.gds
+
 # layout pictures for the documents, committed beside the scripts that draw them
 pictures: $(LAYOUTS:build/layout/%.gds=doc/%.png)
 
