@@ -6,10 +6,9 @@ Vddh vddh_source 0 {vddh}
 Rddh vddh_source VDDH 1
 Vmid VMID 0 {vddh/2}
 
-* closed by the core-level SHORT through its level shifter
-Vshort short_source 0 {vdd}
-Xdrive short_source 0 0 VDD VDD SHORT sky130_fd_sc_hd__buf_2
-Xshift VDD VDDH 0 SHORT SHORT_H SHORT_HB level_shifter
+* closed, gates at the rails where the SHORT level shifter holds them in DC
+Vshort SHORT_H 0 {vddh}
+Vshortb SHORT_HB 0 0
 Xswitch VDDH 0 ELEC VMID SHORT_H SHORT_HB short_switch
 
 * electrode forced 50 mV either side of VMID
