@@ -180,13 +180,15 @@ horizontal m3 $y_vmid 0 $width 0.4
 flatten level_shifter
 load level_shifter
 
-# ports in the schematic's order
+# ports in the schematic's order; the outputs are labelled again where the east neighbour takes them
 port_label VDD m1 0 [expr {$y_vdd - 0.2}] 0.5 [expr {$y_vdd + 0.2}] 1
 port_label VDDH m1 0 [expr {$y_vddh - 0.2}] 0.5 [expr {$y_vddh + 0.2}] 2
 port_label VSS m1 0 [expr {$y_vss - 0.2}] 0.5 [expr {$y_vss + 0.2}] 3
 port_label IN m2 [expr {$x_in - 0.2}] [expr {$height - 0.3}] [expr {$x_in + 0.2}] $height 4
 port_label OUT m2 [expr {$x_out - 0.2}] 0 [expr {$x_out + 0.2}] 0.3 5
 port_label OUTB m2 [expr {$x_outb - 0.2}] 0 [expr {$x_outb + 0.2}] 0.3 6
+port_label OUT m3 [expr {$width - 0.3}] [expr {$y_out - 0.2}] $width [expr {$y_out + 0.2}] 5
+port_label OUTB m3 [expr {$width - 0.3}] [expr {$y_outb - 0.2}] $width [expr {$y_outb + 0.2}] 6
 
 select top cell
 puts "cell: width $width um, height $height um"
