@@ -28,7 +28,7 @@ set x_mn2 1.805
 set x_mn1 [expr {$x_mn2 + 2.17}]
 set x_inv 7.25
 set y_invn [expr {$y_vss + 0.995}]
-set y_invp [expr {$y_vdd - 1.25}]
+set y_invp [expr {$y_invn + 2.775}]
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
