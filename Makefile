@@ -34,6 +34,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
+# the switch script checks the whole control strip, so it reads the level shifter's GDS
+build/layout/short_switch.gds: build/layout/level_shifter.gds
+
 # one channel as a column of its leaves, for its bounding box, the DRC of the joins and a picture
 COLUMN_LEAVES := channel_dac output_driver level_shifter short_switch
 column: build/layout/channel_column.gds
