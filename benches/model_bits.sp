@@ -31,6 +31,10 @@ Bb2 b2_source 0 V = {vdd}*(abs(V(step) - 3) < 0.5)
 Bb3 b3_source 0 V = {vdd}*(abs(V(step) - 4) < 0.5)
 Bb4 b4_source 0 V = {vdd}*(abs(V(step) - 5) < 0.5)
 
+* Every point of the sweep falls back on gmin stepping, so the direct tries before it are cut
+* short; the solutions are the same.
+.option noopiter itl2=10
+
 .control
 set num_threads=1
 dc iextra 0 26u 1u vstep 0 5 1

@@ -30,6 +30,10 @@ Vphase phase 0 0
 Bcath cath_source 0 V = {vdd}*(1 - V(phase))
 Banod anod_source 0 V = {vdd}*V(phase)
 
+* Every point of the sweep falls back on gmin stepping, so the direct tries before it are cut
+* short; the solutions are the same.
+.option noopiter itl2=10
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -7,6 +7,10 @@ DERSA model, transistor sweep of the 32 codes in both phases with ELEC held at V
 * electrode forced to VMID, so the load beside this source carries no current
 Vhold electrode VMID 0
 
+* Every point of the sweep falls back on gmin stepping, so the direct tries before it are cut
+* short; the solutions are the same.
+.option noopiter itl2=10
+
 .control
 set num_threads=1
 dc vcode 0 31 1

@@ -4,6 +4,10 @@ DERSA model, transistor sweep of the 32 codes in both phases
 .include $SIGNOFF_NETLIST
 .include code_sweep.inc
 
+* Every point of the sweep falls back on gmin stepping, so the direct tries before it are cut
+* short; the solutions are the same.
+.option noopiter itl2=10
+
 .control
 set num_threads=1
 dc vcode 0 31 1
