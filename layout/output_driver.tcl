@@ -1,0 +1,447 @@
+# output_driver, drawn as one column of the electrode array (coordinates in um, origin at the
+# south-west corner)
+
+units microns
+set width 34.32
+set height 78.0
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc vertical {layer x y1 y2 {w 0.26}} {
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+proc horizontal {layer y x1 x2 {w 0.3}} {
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+# each via paints its own metal pads, because the generator's 0.23 um strips are narrower than a via1
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# metal 3 riser between two points, with a via2 at each end
+proc riser {x y1 y2} {
+    via2 $x $y1
+    via2 $x $y2
+    vertical metal3 $x $y1 $y2 0.3
+}
+
+# tracks on metal 2, each drawn once its vias are known, 0.3 um past the outermost
+proc reach {name y x} {
+    global track_y track_low track_high
+    if {![info exists track_y($name)]} {
+        set track_y($name) $y
+        set track_low($name) $x
+        set track_high($name) $x
+    }
+    if {$x < $track_low($name)} {set track_low($name) $x}
+    if {$x > $track_high($name)} {set track_high($name) $x}
+}
+
+proc on_track {name y x} {
+    reach $name $y $x
+    via1 $x $y
+}
+
+# device from the kit's generator, one cell for each set of parameters, its centre at x, y
+proc device {kind x y parameters} {
+    global made
+    set name sky130_fd_pr__${kind}_g5v0d10v5
+    set all [dict merge [sky130::${name}_defaults] {guard 0} $parameters]
+    if {![info exists made($all)]} {
+        box 0um 0um 0um 0um
+        set instance [magic::gencell_create $name sky130 $all]
+        set made($all) [instance list celldef $instance]
+        select cell $instance
+        delete
+        select clear
+    }
+    # with gate contacts on one side only, the generator centres the cell and not the channel
+    set shift [expr {$kind eq "pfet" ? 0.18 : 0.155}]
+    set y [expr {$y + $shift * ([dict get $all topc] - [dict get $all botc])}]
+    box 0um 0um 0um 0um
+    getcell $made($all) child 0 0 parent ${x}um ${y}um
+}
+
+# strip positions of an nf-finger device centred at x
+proc strips {x nf l} {
+    set pitch [expr {$l + 0.29}]
+    set list {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend list [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    return $list
+}
+
+# tap strip with its contact row and a metal 1 rail over the whole width
+proc tap_rail {diff contact y} {
+    global width
+    rect $diff 0.4 [expr {$y - 0.2}] [expr {$width - 0.4}] [expr {$y + 0.2}]
+    rect $contact 0.6 [expr {$y - 0.085}] [expr {$width - 0.6}] [expr {$y + 0.085}]
+    rect locali 0.52 [expr {$y - 0.085}] [expr {$width - 0.52}] [expr {$y + 0.085}]
+    rect mcon 0.6 [expr {$y - 0.085}] [expr {$width - 0.6}] [expr {$y + 0.085}]
+    horizontal metal1 $y 0 $width 0.5
+}
+
+# a stale .mag in the run folder would be read back under the new drawing
+foreach name {output_driver output_driver_draft output_driver_row} {
+    file delete -force $name.mag
+}
+load output_driver_draft -silent
+
+# rows
+set y_vddh_low 1.75
+set y_pmirror 14.4
+set y_vddh_high 26.35
+set y_p_bottom 27.2
+set y_n_bottom 45.6
+set y_vss_low 56.4
+set y_nmirror_a 61.65
+set y_vss_mid 66.75
+set y_nmirror_b 72.0
+set y_vss_high 77.1
+set y_pin 77.6
+
+# gate channel between the PMOS and NMOS rows: VPC and VNC span the whole width
+set channel {GA 38.45 GS 39.05 VPC 39.65 VNC 40.25 GK 40.85 GD 41.45
+    ANOD_H 42.05 ANOD_HB 42.65 CATH_H 43.25 CATH_HB 43.85}
+# pin tracks above the NMOS switches
+set upper {ANOD_H 52.6 ANOD_HB 53.2 CATH_H 53.8 CATH_HB 54.4}
+set pins {ANOD_H 2.2 ANOD_HB 6.4 CATH_H 10.78 CATH_HB 14.98}
+set x_elec 30.03
+set x_idac 30.94
+
+# wells and taps
+rect nwell 0 1.0 $width 38.1
+tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_low
+tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_high
+tap_rail mvpsubdiff mvpsubdiffcont $y_vss_low
+tap_rail mvpsubdiff mvpsubdiffcont $y_vss_mid
+tap_rail mvpsubdiff mvpsubdiffcont $y_vss_high
+
+# PMOS mirror, D A A I A A D, units sharing their source strips
+set mirror_left 10.8
+set unit_map {A A I A A}
+set xs [strips [expr {$mirror_left + 11.34}] 12 1.6]
+device pfet [expr {$mirror_left + 0.945}] $y_pmirror {w 22 l 1.6 nf 1 topc 0 botc 1}
+device pfet [expr {$mirror_left + 21.735}] $y_pmirror {w 22 l 1.6 nf 1 topc 0 botc 1}
+for {set unit 0} {$unit < 5} {incr unit} {
+    device pfet [lindex $xs [expr {2 * $unit + 2}]] $y_pmirror {w 22 l 1.6 nf 2 topc 0 botc 1}
+}
+set top [expr {$y_pmirror + 11.0}]
+set bottom [expr {$y_pmirror - 11.0}]
+set y_gate [expr {$bottom - 0.32}]
+foreach k {0 1 3 5 7 9 11 12} {
+    vertical metal1 [lindex $xs $k] $top [expr {$y_vddh_high - 0.25}] 0.23
+}
+for {set unit 0} {$unit < 5} {incr unit} {
+    set x [lindex $xs [expr {2 * $unit + 2}]]
+    if {[lindex $unit_map $unit] eq "I"} {on_track DI 5.0 $x} else {on_track DA_low 23.8 $x}
+}
+horizontal metal1 $y_gate [expr {[lindex $xs 1] + 0.165}] [expr {[lindex $xs 11] - 0.165}] 0.23
+
+# dummies: gate and both strips to VDDH, down to the lower rail
+foreach {outer inner} {0 1 12 11} {
+    set x_outer [lindex $xs $outer]
+    set x_inner [lindex $xs $inner]
+    set sign [expr {$inner > $outer ? 1 : -1}]
+    set x_edge [expr {$x_inner - $sign * 0.165}]
+    set x_out [expr {$x_outer - $sign * 0.115}]
+    rect metal1 [expr {min($x_out, $x_edge)}] [expr {$y_vddh_low + 0.25}] [expr {max($x_out, $x_edge)}] [expr {$y_gate + 0.115}]
+    vertical metal1 $x_outer [expr {$y_vddh_low + 0.25}] $bottom 0.23
+}
+
+# IDAC from the south edge to the mirror gates and the input cascode
+set y_idac [expr {$y_gate}]
+via1 $x_idac $y_idac
+vertical metal2 $x_idac 0 $y_idac 0.4
+reach IDAC $y_idac $x_idac
+
+# input cascode MPCI, drain down to IDAC, sources to DI, gate to VPC
+set x_mpci 8.8
+set y_mpci 9.0
+device pfet $x_mpci $y_mpci {w 10 l 0.5 nf 2 topc 1 botc 0}
+lassign [strips $x_mpci 2 0.5] a b c
+vertical metal1 $b $y_idac [expr {$y_mpci - 5.0}] 0.23
+on_track IDAC $y_idac $b
+on_track DI 5.0 $a
+on_track DI 5.0 $c
+set y_top_gate [expr {$y_mpci + 5.32}]
+horizontal metal1 $y_top_gate [expr {$a + 0.165}] [expr {$c - 0.165}] 0.23
+via1 8.5 $y_top_gate
+riser 8.5 $y_top_gate [dict get $channel VPC]
+reach VPC [dict get $channel VPC] 8.5
+
+# level drop MPX, gate and drains to GN, sources to GX
+set x_mpx 5.0
+set y_mpx 20.0
+device pfet $x_mpx $y_mpx {w 10 l 0.5 nf 4 topc 0 botc 1}
+set xs [strips $x_mpx 4 0.5]
+foreach k {1 3} {on_track GN 15.6 [lindex $xs $k]}
+foreach k {0 2 4} {on_track GX_low 24.0 [lindex $xs $k]}
+set y_bottom_gate [expr {$y_mpx - 5.32}]
+horizontal metal1 $y_bottom_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 4] - 0.165}] 0.23
+via1 $x_mpx $y_bottom_gate
+vertical metal2 $x_mpx $y_bottom_gate 15.6
+riser $x_mpx 24.0 28.7
+
+# DA from the mirror to the steering cascodes
+riser 29.7 23.8 27.9
+
+# steering cascodes, MPCE[3:0] then MPCN[3:0], sharing their DA strips
+set cascode_left 20.75
+set y_cascode [expr {$y_p_bottom + 5.0}]
+set xs [strips [expr {$cascode_left + 6.32}] 16 0.5]
+for {set unit 0} {$unit < 8} {incr unit} {
+    device pfet [lindex $xs [expr {2 * $unit + 1}]] $y_cascode {w 10 l 0.5 nf 2 topc 1 botc 0}
+}
+for {set k 0} {$k <= 16} {incr k 2} {on_track DA 27.9 [lindex $xs $k]}
+foreach k {1 3 5 7} {on_track ELEC_P 29.5 [lindex $xs $k]}
+foreach k {9 11 13 15} {on_track GX 28.7 [lindex $xs $k]}
+reach DA 27.9 29.7
+reach GX 28.7 $x_mpx
+reach ELEC_P 29.5 $x_elec
+set y_top_gate [expr {$y_p_bottom + 10.32}]
+horizontal metal1 $y_top_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 8] - 0.165}] 0.23
+horizontal metal1 $y_top_gate [expr {[lindex $xs 8] + 0.165}] [expr {[lindex $xs 16] - 0.165}] 0.23
+foreach {x net} {23.9 GA 30.5 GS} {
+    set y [dict get $channel $net]
+    vertical metal1 $x $y_top_gate $y
+    on_track $net $y $x
+}
+
+# PMOS gate switches: drain, source and gate nets
+set y_switch [expr {$y_p_bottom + 3.0}]
+foreach {x drain source gate} {
+    0.9 VPC GS ANOD_H
+    2.7 VPC GA ANOD_HB
+    4.5 VNC GD CATH_H
+    6.3 VNC GK CATH_HB
+} {
+    device pfet $x $y_switch {w 6 l 0.5 nf 1 topc 1 botc 0}
+    foreach strip [strips $x 1 0.5] net [list $drain $source] {
+        set y [dict get $channel $net]
+        via1 $strip [expr {$y_switch + 2.7}]
+        riser $strip [expr {$y_switch + 2.7}] $y
+        reach $net $y $strip
+    }
+    set y [dict get $channel $gate]
+    vertical metal1 $x [expr {$y_switch + 3.32}] $y
+    on_track $gate $y $x
+}
+
+# PMOS off pulls, source strip down to the VDDH rail
+set y_pull [expr {$y_p_bottom + 0.21}]
+foreach {x drain gate} {10.0 GA ANOD_H 15.3 GS ANOD_HB} {
+    device pfet $x $y_pull {w 0.42 l 4 nf 1 topc 1 botc 0}
+    lassign [strips $x 1 4] source strip
+    vertical metal1 $source [expr {$y_vddh_high + 0.25}] $y_pull 0.23
+    set y [dict get $channel $drain]
+    via1 $strip $y_pull
+    riser $strip $y_pull $y
+    reach $drain $y $strip
+    set y [dict get $channel $gate]
+    vertical metal1 $x [expr {$y_pull + 0.53}] $y
+    on_track $gate $y $x
+}
+
+# NMOS gate switches, gates up to the pin tracks above them
+set y_switch [expr {$y_n_bottom + 3.0}]
+foreach {x drain source gate} {
+    1.8 GA VPC ANOD_H
+    3.6 GS VPC ANOD_HB
+    5.4 GK VNC CATH_H
+    7.2 GD VNC CATH_HB
+} {
+    device nfet $x $y_switch {w 6 l 0.5 nf 1 topc 1 botc 0}
+    foreach strip [strips $x 1 0.5] net [list $drain $source] {
+        set y [dict get $channel $net]
+        vertical metal1 $strip $y $y_n_bottom 0.23
+        on_track $net $y $strip
+    }
+    set y [dict get $upper $gate]
+    vertical metal1 $x [expr {$y_switch + 3.275}] $y
+    on_track ${gate}_N $y $x
+}
+
+# NMOS off pulls, source strip up to the VSS rail
+set y_pull [expr {$y_n_bottom + 0.21}]
+foreach {x drain gate} {10.7 GK CATH_HB 16.4 GD CATH_H} {
+    device nfet $x $y_pull {w 0.42 l 4 nf 1 topc 0 botc 1}
+    lassign [strips $x 1 4] source strip
+    vertical metal1 $source $y_pull [expr {$y_vss_low - 0.25}] 0.23
+    set y [dict get $channel $drain]
+    via1 $strip $y_pull
+    riser $strip $y_pull $y
+    reach $drain $y $strip
+    set y [dict get $channel $gate]
+    vertical metal1 $x $y [expr {$y_pull - 0.485}]
+    on_track $gate $y $x
+}
+
+# NMOS cascodes: MNCI[3:0] sharing strips, then MNCE and MNCD pairs sharing SK
+set y_cascode [expr {$y_n_bottom + 5.0}]
+set y_bottom_gate [expr {$y_n_bottom - 0.275}]
+set xs [strips 22.48 4 0.5]
+for {set unit 0} {$unit < 4} {incr unit} {
+    device nfet [expr {[lindex $xs $unit] + 0.395}] $y_cascode {w 10 l 0.5 nf 1 topc 0 botc 1}
+}
+foreach k {0 2 4} {on_track GN_N 48.7 [lindex $xs $k]}
+foreach k {1 3} {on_track SN_N 49.5 [lindex $xs $k]}
+horizontal metal1 $y_bottom_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 4] - 0.165}] 0.23
+vertical metal1 22.48 [dict get $channel VNC] $y_bottom_gate
+on_track VNC [dict get $channel VNC] 22.48
+foreach pair {25.64 28.01 30.38 32.75} {
+    device nfet [expr {$pair - 0.395}] $y_cascode {w 10 l 0.5 nf 1 topc 0 botc 1}
+    device nfet [expr {$pair + 0.395}] $y_cascode {w 10 l 0.5 nf 1 topc 0 botc 1}
+    on_track ELEC_N 46.3 [expr {$pair - 0.79}]
+    on_track SK_N 47.1 $pair
+    on_track VDDH_N 47.9 [expr {$pair + 0.79}]
+    foreach {offset net} {-0.395 GK 0.395 GD} {
+        set x [expr {$pair + $offset}]
+        set y [dict get $channel $net]
+        vertical metal1 $x $y $y_bottom_gate
+        on_track $net $y $x
+    }
+}
+riser $x_elec 29.5 46.3
+reach ELEC_N 46.3 $x_elec
+via1 33.9 $y_vddh_high
+riser 33.9 $y_vddh_high 47.9
+reach VDDH_N 47.9 33.9
+
+# NMOS mirror, two rows of D, four units and D, sharing source strips
+# M is an MND diode unit, K an MNK output unit
+set nmirror_left 1.21
+set rows [list $y_nmirror_a {M K K M} $y_vss_low $y_vss_mid $y_nmirror_b {K M M K} $y_vss_mid $y_vss_high]
+foreach {y map rail_low rail_high} $rows {
+    set xs [strips [expr {$nmirror_left + 15.95}] 10 2.9]
+    set top [expr {$y + 4.35}]
+    set bottom [expr {$y - 4.35}]
+    set y_gate [expr {$bottom - 0.275}]
+    device nfet [expr {$nmirror_left + 1.595}] $y {w 8.7 l 2.9 nf 1 topc 0 botc 1}
+    device nfet [expr {$nmirror_left + 30.305}] $y {w 8.7 l 2.9 nf 1 topc 0 botc 1}
+    for {set unit 0} {$unit < 4} {incr unit} {
+        set x [lindex $xs [expr {2 * $unit + 2}]]
+        device nfet $x $y {w 8.7 l 2.9 nf 2 topc 0 botc 1}
+        if {[lindex $map $unit] eq "M"} {
+            on_track SN_$y [expr {$bottom + 0.7}] $x
+        } else {
+            on_track SK_$y [expr {$bottom + 1.5}] $x
+        }
+    }
+    foreach k {0 1 3 5 7 9 10} {
+        vertical metal1 [lindex $xs $k] $top [expr {$rail_high - 0.25}] 0.23
+    }
+    horizontal metal1 $y_gate [expr {[lindex $xs 1] + 0.165}] [expr {[lindex $xs 9] - 0.165}] 0.23
+    foreach {outer inner} {0 1 10 9} {
+        set x_outer [lindex $xs $outer]
+        set x_inner [lindex $xs $inner]
+        set sign [expr {$inner > $outer ? 1 : -1}]
+        set x_edge [expr {$x_inner - $sign * 0.165}]
+        set x_out [expr {$x_outer - $sign * 0.115}]
+        rect metal1 [expr {min($x_out, $x_edge)}] [expr {$rail_low + 0.25}] [expr {max($x_out, $x_edge)}] [expr {$y_gate + 0.115}]
+        vertical metal1 $x_outer [expr {$rail_low + 0.25}] $bottom 0.23
+    }
+    via1 19.6 $y_gate
+    via2 19.6 $y_gate
+    set gate_top $y_gate
+    reach SN_$y [expr {$bottom + 0.7}] 22.0
+    reach SK_$y [expr {$bottom + 1.5}] 27.0
+}
+
+# GN from the level drop to both mirror rows and the diode cascodes
+riser 19.6 15.6 $gate_top
+reach GN 15.6 19.6
+via2 19.6 48.7
+reach GN_N 48.7 19.6
+
+# SN and SK from both mirror rows down to the cascodes
+set y_sn_b [expr {$y_nmirror_b - 4.35 + 0.7}]
+set y_sk_b [expr {$y_nmirror_b - 4.35 + 1.5}]
+riser 22.0 49.5 $y_sn_b
+via2 22.0 [expr {$y_nmirror_a - 4.35 + 0.7}]
+reach SN_N 49.5 22.0
+riser 27.0 47.1 $y_sk_b
+via2 27.0 [expr {$y_nmirror_a - 4.35 + 1.5}]
+reach SK_N 47.1 27.0
+
+# pins: the four gate controls down to both pin tracks, ELEC up from the NMOS cascodes
+foreach {net x} $pins {
+    riser $x [dict get $channel $net] $y_pin
+    via2 $x [dict get $upper $net]
+    reach $net [dict get $channel $net] $x
+    reach ${net}_N [dict get $upper $net] $x
+    vertical metal2 $x [expr {$y_pin - 0.2}] $height 0.4
+}
+riser $x_elec 46.3 $y_pin
+vertical metal2 $x_elec [expr {$y_pin - 0.2}] $height 0.4
+
+# metal 2 tracks, VPC and VNC over the whole width
+foreach name [array names track_y] {
+    if {$name in {VPC VNC}} {
+        horizontal metal2 $track_y($name) 0 $width
+    } else {
+        horizontal metal2 $track_y($name) [expr {$track_low($name) - 0.3}] [expr {$track_high($name) + 0.3}]
+    }
+}
+
+# The GDS holds one flat cell, so none of the generator's cell names, which other drawn
+# cells share, reaches the chip.
+flatten output_driver
+load output_driver
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make $index
+}
+
+# ports in the schematic's order
+set index 1
+port_label VDDH metal1 0 [expr {$y_vddh_low - 0.25}] 0.5 [expr {$y_vddh_low + 0.25}] $index
+incr index
+port_label VSS metal1 0 [expr {$y_vss_low - 0.25}] 0.5 [expr {$y_vss_low + 0.25}] $index
+incr index
+port_label IDAC metal2 [expr {$x_idac - 0.2}] 0 [expr {$x_idac + 0.2}] 0.3 $index
+incr index
+foreach name {VPC VNC} {
+    set y [dict get $channel $name]
+    port_label $name metal2 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}] $index
+    incr index
+}
+foreach {name x} [concat $pins ELEC $x_elec] {
+    port_label $name metal2 [expr {$x - 0.2}] [expr {$height - 0.3}] [expr {$x + 0.2}] $height $index
+    incr index
+}
+
+select top cell
+puts "driver: width $width um, height $height um, area [expr {$width * $height}] um2"
+drc style drc(full)
+drc check
+drc catchup
+puts "drc errors in output_driver: [drc list count total]"
+gds write output_driver
+
+# abutment check, three drivers side by side
+load output_driver_row
+for {set column 0} {$column < 3} {incr column} {
+    getcell output_driver child 0 0 parent [expr {$column * $width}]um 0um
+}
+select top cell
+drc check
+drc catchup
+puts "drc errors in output_driver_row: [drc list count total]"
+quit -noprompt
