@@ -17,12 +17,12 @@ C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=ELEC}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPI
 W=44
 L=1.6
-nf=4
+nf=2
 mult=1
 ad=6.38
-as=9.57
-pd=45.16
-ps=67.74
+as=12.76
+pd=44.58
+ps=89.16
 nrd=0.00659091 nrs=0.00659091
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -55,12 +55,12 @@ T {cascode, W/L 40 at the VPC replica's density} 70 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 0 0 0 {name=MPA[3:0]
 W=44
 L=1.6
-nf=4
+nf=2
 mult=1
 ad=6.38
-as=9.57
-pd=45.16
-ps=67.74
+as=12.76
+pd=44.58
+ps=89.16
 nrd=0.00659091 nrs=0.00659091
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
