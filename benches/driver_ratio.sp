@@ -1,6 +1,9 @@
 DERSA output driver alone, anodic-to-cathodic output ratio at full scale
 
 .include ../spice/generator.sp
+.include ../build/xschem/bias_reference.spice
+.include ../build/xschem/multibias_array.spice
+.include ../build/xschem/level_shifter.spice
 .include surroundings.inc
 .include drivers.inc
 
@@ -8,10 +11,6 @@ Xgenerator VDD VDDH 0 0 IREF VB0 VB1 VB2 VB3 VB4 VCD VPC VNC generator
 Xdriver VDDH 0 IDAC VPC VNC ANOD_H ANOD_HB CATH_H CATH_HB ELEC output_driver
 Xshiftcath VDD VDDH 0 CATH CATH_H CATH_HB level_shifter
 Xshiftanod VDD VDDH 0 ANOD ANOD_H ANOD_HB level_shifter
-Ccathh CATH_H 0 20f
-Ccathhb CATH_HB 0 20f
-Canodh ANOD_H 0 20f
-Canodhb ANOD_HB 0 20f
 Celec ELEC 0 50f
 
 * full-scale DAC current (24.2 uA with the shunt), sunk through the source impedance of a cascoded DAC
