@@ -112,7 +112,7 @@ set y_nmirror_a 61.65
 set y_vss_mid 66.75
 set y_nmirror_b 72.0
 set y_vss_high 77.1
-set y_pin 77.6
+set y_pin 77.4
 
 # gate channel between the PMOS and NMOS rows: VPC and VNC span the whole width
 set channel {GA 38.45 GS 39.05 VPC 39.65 VNC 40.25 GK 40.85 GD 41.45
@@ -127,9 +127,9 @@ set x_idac 30.94
 rect nwell 0 1.0 $width 38.1
 tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_low
 tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_high
-tap_rail mvpsubdiff mvpsubdiffcont $y_vss_low
-tap_rail mvpsubdiff mvpsubdiffcont $y_vss_mid
-tap_rail mvpsubdiff mvpsubdiffcont $y_vss_high
+tap_rail psubdiff psubdiffcont $y_vss_low
+tap_rail psubdiff psubdiffcont $y_vss_mid
+tap_rail psubdiff psubdiffcont $y_vss_high
 
 # PMOS mirror, D A A I A A D, units sharing their source strips
 set mirror_left 10.8
