@@ -55,7 +55,7 @@ def number(value: float, digits: int = 3) -> str:
 
 
 class Run:
-    """The three sign-off configurations of one CI run of a clean checkout."""
+    """The four sign-off configurations of one CI run of a clean checkout."""
 
     def __init__(self, root: Path):
         self.root = Path(root)
@@ -64,6 +64,7 @@ class Run:
         self.dersa = Configuration(folder / "dersa")
         self.array = Configuration(folder / "multibias_array")
         self.tile = Configuration(folder / "channel_dac")
+        self.driver = Configuration(folder / "output_driver")
         self.pending = self._pending()
 
     def _pending(self) -> list[tuple[str, str]]:
@@ -327,7 +328,7 @@ def header(sheet: Datasheet):
     sheet.add(BLOCK_DIAGRAM)
     sheet.add()
     verdicts = ", ".join(f"{configuration.name} {configuration.verdict}"
-                         for configuration in (run.dersa, run.array, run.tile))
+                         for configuration in (run.dersa, run.array, run.tile, run.driver))
     sheet.add(f"Sign-off verdicts of that run: {verdicts}. Items still open are listed under "
               f"Open items.")
     sheet.add()
@@ -1068,7 +1069,7 @@ CHARACTERISTICS = [
     ("power, both supplies", "dersa", "power", "code 31, worse phase"),
     ("idle channel current", "dersa", "idle_current", "both supplies (stretch)"),
     ("least saturation margin", "dersa", "headroom", "vds - vdsat, codes 15, 16, 31"),
-    ("driver anodic-to-cathodic ratio error", "dersa", "driver_ratio",
+    ("driver anodic-to-cathodic ratio error", "output_driver", "driver_ratio",
      "sigma of 30 samples"),
     ("shorting switch on-resistance", "dersa", "short_resistance", "ELEC at VMID"),
     ("level shifter delay", "dersa", "level_shift_delay", "worse edge, one phase switch"),
@@ -1087,7 +1088,7 @@ CHARACTERISTICS = [
 def characteristics(sheet: Datasheet):
     run = sheet.run
     configurations = {"dersa": run.dersa, "multibias_array": run.array,
-                      "channel_dac": run.tile}
+                      "channel_dac": run.tile, "output_driver": run.driver}
     rows = {name: read_rows(run.root, name) for name in configurations}
     sheet.add("## Electrical characteristics")
     sheet.add()
