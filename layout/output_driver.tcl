@@ -86,6 +86,8 @@ proc strips {x nf l} {
 }
 
 # tap strip with its contact row and a metal 1 rail over the whole width
+# The strip stops 0.4 um inside the edges, so the cell's own well encloses a thick-oxide tap
+# by the 0.33 um it needs.
 proc tap_rail {diff contact y} {
     global width
     rect $diff 0.4 [expr {$y - 0.2}] [expr {$width - 0.4}] [expr {$y + 0.2}]
@@ -124,6 +126,7 @@ set x_elec 30.03
 set x_idac 30.94
 
 # wells and taps
+# Thin-oxide p-taps keep Magic's thick-oxide marker around the NMOS rows inside the column.
 rect nwell 0 1.0 $width 38.1
 tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_low
 tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_high
