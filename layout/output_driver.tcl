@@ -3,7 +3,7 @@
 
 units microns
 set width 34.32
-set height 78.0
+set height 66.95
 
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -107,31 +107,28 @@ load output_driver_draft -silent
 set y_vddh_low 1.75
 set y_pmirror 14.4
 set y_vddh_high 26.35
-set y_p_bottom 27.2
-set y_n_bottom 45.6
-set y_vss_low 56.4
-set y_nmirror_a 61.65
-set y_vss_mid 66.75
-set y_nmirror_b 72.0
-set y_vss_high 77.1
-set y_pin 77.4
+set y_p_pull 27.41
+set y_p_top 33.6
+set y_n_bottom 39.45
+set y_n_pull 46.0
+set y_vss_low 47.0
+set y_nmirror_bottom 47.9
+set y_vss_high 66.05
+set y_pin [expr {$height - 0.6}]
 
 # gate channel between the PMOS and NMOS rows: VPC and VNC span the whole width
-set channel {GA 38.45 GS 39.05 VPC 39.65 VNC 40.25 GK 40.85 GD 41.45
-    ANOD_H 42.05 ANOD_HB 42.65 CATH_H 43.25 CATH_HB 43.85}
-# pin tracks above the NMOS switches
-set upper {ANOD_H 52.6 ANOD_HB 53.2 CATH_H 53.8 CATH_HB 54.4}
+set channel {GA 34.45 GS 34.91 VPC 35.37 VNC 35.83 GK 36.29 GD 36.75
+    ANOD_H 37.21 ANOD_HB 37.67 CATH_H 38.13 CATH_HB 38.59}
 set pins {ANOD_H 2.2 ANOD_HB 6.4 CATH_H 10.78 CATH_HB 14.98}
 set x_elec 30.03
 set x_idac 30.94
 
 # wells and taps
 # Thin-oxide p-taps keep Magic's thick-oxide marker around the NMOS rows inside the column.
-rect nwell 0 1.0 $width 38.1
+rect nwell 0 1.0 $width [expr {$y_p_top + 0.9}]
 tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_low
 tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_high
 tap_rail psubdiff psubdiffcont $y_vss_low
-tap_rail psubdiff psubdiffcont $y_vss_mid
 tap_rail psubdiff psubdiffcont $y_vss_high
 
 # PMOS mirror, D A A I A A D, units sharing their source strips
@@ -198,40 +195,45 @@ set y_bottom_gate [expr {$y_mpx - 5.32}]
 horizontal metal1 $y_bottom_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 4] - 0.165}] 0.23
 via1 $x_mpx $y_bottom_gate
 vertical metal2 $x_mpx $y_bottom_gate 15.6
-riser $x_mpx 24.0 28.7
+set y_da [expr {$y_p_top - 4.3}]
+set y_gx [expr {$y_p_top - 3.5}]
+set y_elec_p [expr {$y_p_top - 2.7}]
+riser $x_mpx 24.0 $y_gx
 
 # DA from the mirror to the steering cascodes
-riser 29.7 23.8 27.9
+riser 29.7 23.8 $y_da
 
-# steering cascodes, MPCE[3:0] then MPCN[3:0], sharing their DA strips
-set cascode_left 20.75
-set y_cascode [expr {$y_p_bottom + 5.0}]
-set xs [strips [expr {$cascode_left + 6.32}] 16 0.5]
+# steering cascodes, MPCE[3:0] then MPCN[3:0], four 5 um fingers each, sharing their DA strips
+set cascode_left 8.5
+set y_cascode [expr {$y_p_top - 2.5}]
+set xs [strips [expr {$cascode_left + 12.64}] 32 0.5]
 for {set unit 0} {$unit < 8} {incr unit} {
-    device pfet [lindex $xs [expr {2 * $unit + 1}]] $y_cascode {w 10 l 0.5 nf 2 topc 1 botc 0}
+    device pfet [lindex $xs [expr {4 * $unit + 2}]] $y_cascode {w 5 l 0.5 nf 4 topc 1 botc 0}
 }
-for {set k 0} {$k <= 16} {incr k 2} {on_track DA 27.9 [lindex $xs $k]}
-foreach k {1 3 5 7} {on_track ELEC_P 29.5 [lindex $xs $k]}
-foreach k {9 11 13 15} {on_track GX 28.7 [lindex $xs $k]}
-reach DA 27.9 29.7
-reach GX 28.7 $x_mpx
-reach ELEC_P 29.5 $x_elec
-set y_top_gate [expr {$y_p_bottom + 10.32}]
-horizontal metal1 $y_top_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 8] - 0.165}] 0.23
-horizontal metal1 $y_top_gate [expr {[lindex $xs 8] + 0.165}] [expr {[lindex $xs 16] - 0.165}] 0.23
-foreach {x net} {23.9 GA 30.5 GS} {
+for {set k 0} {$k <= 32} {incr k 2} {on_track DA $y_da [lindex $xs $k]}
+for {set k 1} {$k < 16} {incr k 2} {on_track ELEC_P $y_elec_p [lindex $xs $k]}
+for {set k 17} {$k < 32} {incr k 2} {on_track GX $y_gx [lindex $xs $k]}
+reach DA $y_da 29.7
+reach GX $y_gx $x_mpx
+reach ELEC_P $y_elec_p $x_elec
+set y_top_gate [expr {$y_p_top + 0.32}]
+horizontal metal1 $y_top_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 16] - 0.165}] 0.23
+horizontal metal1 $y_top_gate [expr {[lindex $xs 16] + 0.165}] [expr {[lindex $xs 32] - 0.165}] 0.23
+foreach {k net} {6 GA 26 GS} {
+    set x [expr {[lindex $xs $k] + 0.395}]
     set y [dict get $channel $net]
     vertical metal1 $x $y_top_gate $y
     on_track $net $y $x
 }
 
 # PMOS gate switches: drain, source and gate nets
-set y_switch [expr {$y_p_bottom + 3.0}]
+# The gate lines keep 0.6 um clear of the NMOS switch strips that come down beside them.
+set y_switch [expr {$y_p_top - 3.0}]
 foreach {x drain source gate} {
     0.9 VPC GS ANOD_H
-    2.7 VPC GA ANOD_HB
-    4.5 VNC GD CATH_H
-    6.3 VNC GK CATH_HB
+    3.3 VPC GA ANOD_HB
+    5.0 VNC GD CATH_H
+    7.4 VNC GK CATH_HB
 } {
     device pfet $x $y_switch {w 6 l 0.5 nf 1 topc 1 botc 0}
     foreach strip [strips $x 1 0.5] net [list $drain $source] {
@@ -245,28 +247,31 @@ foreach {x drain source gate} {
     on_track $gate $y $x
 }
 
-# PMOS off pulls, source strip down to the VDDH rail
-set y_pull [expr {$y_p_bottom + 0.21}]
-foreach {x drain gate} {10.0 GA ANOD_H 15.3 GS ANOD_HB} {
-    device pfet $x $y_pull {w 0.42 l 4 nf 1 topc 1 botc 0}
+# PMOS off pulls under the cascodes, source strip down to the VDDH rail, drain and gate up on
+# metal 3 past the cascodes
+foreach {x drain gate} {10.8 GA ANOD_H 16.1 GS ANOD_HB} {
+    device pfet $x $y_p_pull {w 0.42 l 4 nf 1 topc 1 botc 0}
     lassign [strips $x 1 4] source strip
-    vertical metal1 $source [expr {$y_vddh_high + 0.25}] $y_pull 0.23
+    vertical metal1 $source [expr {$y_vddh_high + 0.25}] $y_p_pull 0.23
     set y [dict get $channel $drain]
-    via1 $strip $y_pull
-    riser $strip $y_pull $y
+    via1 $strip $y_p_pull
+    riser $strip $y_p_pull $y
     reach $drain $y $strip
+    set y_contact [expr {$y_p_pull + 0.53}]
     set y [dict get $channel $gate]
-    vertical metal1 $x [expr {$y_pull + 0.53}] $y
-    on_track $gate $y $x
+    via1 $x $y_contact
+    riser $x $y_contact $y
+    reach $gate $y $x
 }
 
-# NMOS gate switches, gates up to the pin tracks above them
+# NMOS gate switches, each gate on its control pin's riser
 set y_switch [expr {$y_n_bottom + 3.0}]
+set y_contact [expr {$y_switch + 3.275}]
 foreach {x drain source gate} {
-    1.8 GA VPC ANOD_H
-    3.6 GS VPC ANOD_HB
-    5.4 GK VNC CATH_H
-    7.2 GD VNC CATH_HB
+    2.2 GA VPC ANOD_H
+    6.4 GS VPC ANOD_HB
+    10.78 GK VNC CATH_H
+    12.5 GD VNC CATH_HB
 } {
     device nfet $x $y_switch {w 6 l 0.5 nf 1 topc 1 botc 0}
     foreach strip [strips $x 1 0.5] net [list $drain $source] {
@@ -274,122 +279,125 @@ foreach {x drain source gate} {
         vertical metal1 $strip $y $y_n_bottom 0.23
         on_track $net $y $strip
     }
-    set y [dict get $upper $gate]
-    vertical metal1 $x [expr {$y_switch + 3.275}] $y
-    on_track ${gate}_N $y $x
+    via1 $x $y_contact
+    set x_pin [dict get $pins $gate]
+    if {$x_pin != $x} {horizontal metal2 $y_contact $x $x_pin 0.28}
+    via2 $x_pin $y_contact
 }
 
-# NMOS off pulls, source strip up to the VSS rail
-set y_pull [expr {$y_n_bottom + 0.21}]
-foreach {x drain gate} {10.7 GK CATH_HB 16.4 GD CATH_H} {
-    device nfet $x $y_pull {w 0.42 l 4 nf 1 topc 0 botc 1}
-    lassign [strips $x 1 4] source strip
-    vertical metal1 $source $y_pull [expr {$y_vss_low - 0.25}] 0.23
-    set y [dict get $channel $drain]
-    via1 $strip $y_pull
-    riser $strip $y_pull $y
-    reach $drain $y $strip
-    set y [dict get $channel $gate]
-    vertical metal1 $x $y [expr {$y_pull - 0.485}]
-    on_track $gate $y $x
-}
-
-# NMOS cascodes: MNCI[3:0] sharing strips, then MNCE and MNCD pairs sharing SK
-set y_cascode [expr {$y_n_bottom + 5.0}]
+# NMOS cascodes: MNCI[3:0], then MNCE and MNCD pairs sharing SK, two 5 um fingers each
+set y_cascode [expr {$y_n_bottom + 2.5}]
 set y_bottom_gate [expr {$y_n_bottom - 0.275}]
-set xs [strips 22.48 4 0.5]
+set y_elec_n [expr {$y_n_bottom + 0.7}]
+set y_sk_n [expr {$y_n_bottom + 1.5}]
+set y_vddh_n [expr {$y_n_bottom + 2.3}]
+set y_gn_n [expr {$y_n_bottom + 3.1}]
+set y_sn_n [expr {$y_n_bottom + 3.9}]
+set xs [strips 16.76 8 0.5]
 for {set unit 0} {$unit < 4} {incr unit} {
-    device nfet [expr {[lindex $xs $unit] + 0.395}] $y_cascode {w 10 l 0.5 nf 1 topc 0 botc 1}
+    device nfet [lindex $xs [expr {2 * $unit + 1}]] $y_cascode {w 5 l 0.5 nf 2 topc 0 botc 1}
 }
-foreach k {0 2 4} {on_track GN_N 48.7 [lindex $xs $k]}
-foreach k {1 3} {on_track SN_N 49.5 [lindex $xs $k]}
-horizontal metal1 $y_bottom_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 4] - 0.165}] 0.23
-vertical metal1 22.48 [dict get $channel VNC] $y_bottom_gate
-on_track VNC [dict get $channel VNC] 22.48
-foreach pair {25.64 28.01 30.38 32.75} {
-    device nfet [expr {$pair - 0.395}] $y_cascode {w 10 l 0.5 nf 1 topc 0 botc 1}
-    device nfet [expr {$pair + 0.395}] $y_cascode {w 10 l 0.5 nf 1 topc 0 botc 1}
-    on_track ELEC_N 46.3 [expr {$pair - 0.79}]
-    on_track SK_N 47.1 $pair
-    on_track VDDH_N 47.9 [expr {$pair + 0.79}]
-    foreach {offset net} {-0.395 GK 0.395 GD} {
-        set x [expr {$pair + $offset}]
+foreach k {0 2 4 6 8} {on_track GN_N $y_gn_n [lindex $xs $k]}
+foreach k {1 3 5 7} {on_track SN_N $y_sn_n [lindex $xs $k]}
+horizontal metal1 $y_bottom_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 8] - 0.165}] 0.23
+set x [expr {[lindex $xs 4] + 0.395}]
+vertical metal1 $x [dict get $channel VNC] $y_bottom_gate
+on_track VNC [dict get $channel VNC] $x
+
+# pair strips: SK ELEC SK VDDH SK, MNCE[k] on the ELEC strip and MNCD[k] on the VDDH strip
+set xs [strips 27.03 16 0.5]
+for {set pair 0} {$pair < 4} {incr pair} {
+    set first [expr {4 * $pair}]
+    foreach {offset net track} {1 GK ELEC_N 3 GD VDDH_N} {
+        set x [lindex $xs [expr {$first + $offset}]]
+        device nfet $x $y_cascode {w 5 l 0.5 nf 2 topc 0 botc 1}
+        on_track $track [dict get [list ELEC_N $y_elec_n VDDH_N $y_vddh_n] $track] $x
+        set left [lindex $xs [expr {$first + $offset - 1}]]
+        set right [lindex $xs [expr {$first + $offset + 1}]]
+        horizontal metal1 $y_bottom_gate [expr {$left + 0.165}] [expr {$right - 0.165}] 0.23
         set y [dict get $channel $net]
         vertical metal1 $x $y $y_bottom_gate
         on_track $net $y $x
     }
 }
-riser $x_elec 29.5 46.3
-reach ELEC_N 46.3 $x_elec
+for {set k 0} {$k <= 16} {incr k 2} {on_track SK_N $y_sk_n [lindex $xs $k]}
+riser $x_elec $y_elec_p $y_elec_n
+reach ELEC_N $y_elec_n $x_elec
 via1 33.9 $y_vddh_high
-riser 33.9 $y_vddh_high 47.9
-reach VDDH_N 47.9 33.9
+riser 33.9 $y_vddh_high $y_vddh_n
+reach VDDH_N $y_vddh_n 33.9
 
-# NMOS mirror, two rows of D, four units and D, sharing source strips
-# M is an MND diode unit, K an MNK output unit
-set nmirror_left 1.21
-set rows [list $y_nmirror_a {M K K M} $y_vss_low $y_vss_mid $y_nmirror_b {K M M K} $y_vss_mid $y_vss_high]
-foreach {y map rail_low rail_high} $rows {
-    set xs [strips [expr {$nmirror_left + 15.95}] 10 2.9]
-    set top [expr {$y + 4.35}]
-    set bottom [expr {$y - 4.35}]
-    set y_gate [expr {$bottom - 0.275}]
-    device nfet [expr {$nmirror_left + 1.595}] $y {w 8.7 l 2.9 nf 1 topc 0 botc 1}
-    device nfet [expr {$nmirror_left + 30.305}] $y {w 8.7 l 2.9 nf 1 topc 0 botc 1}
-    for {set unit 0} {$unit < 4} {incr unit} {
-        set x [lindex $xs [expr {2 * $unit + 2}]]
-        device nfet $x $y {w 8.7 l 2.9 nf 2 topc 0 botc 1}
-        if {[lindex $map $unit] eq "M"} {
-            on_track SN_$y [expr {$bottom + 0.7}] $x
-        } else {
-            on_track SK_$y [expr {$bottom + 1.5}] $x
-        }
-    }
-    foreach k {0 1 3 5 7 9 10} {
-        vertical metal1 [lindex $xs $k] $top [expr {$rail_high - 0.25}] 0.23
-    }
-    horizontal metal1 $y_gate [expr {[lindex $xs 1] + 0.165}] [expr {[lindex $xs 9] - 0.165}] 0.23
-    foreach {outer inner} {0 1 10 9} {
-        set x_outer [lindex $xs $outer]
-        set x_inner [lindex $xs $inner]
-        set sign [expr {$inner > $outer ? 1 : -1}]
-        set x_edge [expr {$x_inner - $sign * 0.165}]
-        set x_out [expr {$x_outer - $sign * 0.115}]
-        rect metal1 [expr {min($x_out, $x_edge)}] [expr {$rail_low + 0.25}] [expr {max($x_out, $x_edge)}] [expr {$y_gate + 0.115}]
-        vertical metal1 $x_outer [expr {$rail_low + 0.25}] $bottom 0.23
-    }
-    via1 19.6 $y_gate
-    via2 19.6 $y_gate
-    set gate_top $y_gate
-    reach SN_$y [expr {$bottom + 0.7}] 22.0
-    reach SK_$y [expr {$bottom + 1.5}] 27.0
+# NMOS off pulls over the cascodes, source strip up to the VSS rail, drain and gate down on
+# metal 3 past the cascodes
+foreach {x drain gate} {16.6 GK CATH_HB 24.8 GD CATH_H} {
+    device nfet $x $y_n_pull {w 0.42 l 4 nf 1 topc 0 botc 1}
+    lassign [strips $x 1 4] west east
+    if {$drain eq "GK"} {lassign [list $west $east] source strip} else {lassign [list $east $west] source strip}
+    vertical metal1 $source $y_n_pull [expr {$y_vss_low - 0.25}] 0.23
+    set y [dict get $channel $drain]
+    via1 $strip $y_n_pull
+    riser $strip $y_n_pull $y
+    reach $drain $y $strip
+    set y_contact [expr {$y_n_pull - 0.485}]
+    set y [dict get $channel $gate]
+    via1 $x $y_contact
+    riser $x $y_contact $y
+    reach $gate $y $x
 }
 
-# GN from the level drop to both mirror rows and the diode cascodes
-riser 19.6 15.6 $gate_top
+# NMOS mirror, one row of D, eight single-finger units and D, sharing their strips
+# M is an MND diode unit, K an MNK output unit; pairs of units share a drain strip.
+set nmirror_left 1.21
+set map {M M K K K K M M}
+set xs [strips [expr {$nmirror_left + 15.95}] 10 2.9]
+set bottom $y_nmirror_bottom
+set top [expr {$bottom + 17.4}]
+set y [expr {$bottom + 8.7}]
+set y_gate [expr {$bottom - 0.275}]
+set y_sn [expr {$bottom + 0.7}]
+set y_sk [expr {$bottom + 1.5}]
+for {set gate 0} {$gate < 10} {incr gate} {
+    device nfet [expr {[lindex $xs $gate] + 1.595}] $y {w 17.4 l 2.9 nf 1 topc 0 botc 1}
+}
+foreach k {2 4 6 8} {
+    if {[lindex $map [expr {$k - 1}]] eq "M"} {on_track SN $y_sn [lindex $xs $k]} else {on_track SK $y_sk [lindex $xs $k]}
+}
+foreach k {0 1 3 5 7 9 10} {
+    vertical metal1 [lindex $xs $k] $top [expr {$y_vss_high - 0.25}] 0.23
+}
+horizontal metal1 $y_gate [expr {[lindex $xs 1] + 0.165}] [expr {[lindex $xs 9] - 0.165}] 0.23
+foreach {outer inner} {0 1 10 9} {
+    set x_outer [lindex $xs $outer]
+    set x_inner [lindex $xs $inner]
+    set sign [expr {$inner > $outer ? 1 : -1}]
+    set x_edge [expr {$x_inner - $sign * 0.165}]
+    set x_out [expr {$x_outer - $sign * 0.115}]
+    rect metal1 [expr {min($x_out, $x_edge)}] [expr {$y_vss_low + 0.25}] [expr {max($x_out, $x_edge)}] [expr {$y_gate + 0.115}]
+    vertical metal1 $x_outer [expr {$y_vss_low + 0.25}] $bottom 0.23
+}
+via1 19.6 $y_gate
+reach SN $y_sn 22.0
+reach SK $y_sk 27.0
+
+# GN from the level drop to the mirror gates and the diode cascodes
+riser 19.6 15.6 $y_gate
 reach GN 15.6 19.6
-via2 19.6 48.7
-reach GN_N 48.7 19.6
+via2 19.6 $y_gn_n
+reach GN_N $y_gn_n 19.6
 
-# SN and SK from both mirror rows down to the cascodes
-set y_sn_b [expr {$y_nmirror_b - 4.35 + 0.7}]
-set y_sk_b [expr {$y_nmirror_b - 4.35 + 1.5}]
-riser 22.0 49.5 $y_sn_b
-via2 22.0 [expr {$y_nmirror_a - 4.35 + 0.7}]
-reach SN_N 49.5 22.0
-riser 27.0 47.1 $y_sk_b
-via2 27.0 [expr {$y_nmirror_a - 4.35 + 1.5}]
-reach SK_N 47.1 27.0
+# SN and SK from the mirror down to the cascodes
+riser 22.0 $y_sn_n $y_sn
+reach SN_N $y_sn_n 22.0
+riser 27.0 $y_sk_n $y_sk
+reach SK_N $y_sk_n 27.0
 
-# pins: the four gate controls down to both pin tracks, ELEC up from the NMOS cascodes
+# pins: the four gate controls down to the channel, ELEC up from the NMOS cascodes
 foreach {net x} $pins {
     riser $x [dict get $channel $net] $y_pin
-    via2 $x [dict get $upper $net]
     reach $net [dict get $channel $net] $x
-    reach ${net}_N [dict get $upper $net] $x
     vertical metal2 $x [expr {$y_pin - 0.2}] $height 0.4
 }
-riser $x_elec 46.3 $y_pin
+riser $x_elec $y_elec_n $y_pin
 vertical metal2 $x_elec [expr {$y_pin - 0.2}] $height 0.4
 
 # metal 2 tracks, VPC and VNC over the whole width

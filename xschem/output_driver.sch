@@ -74,12 +74,12 @@ T {output units, 70 um2, shared by both phases so their mismatch leaves the phas
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 200 0 0 {name=MPCE[3:0]
 W=20
 L=0.5
-nf=2
+nf=4
 mult=1
 ad=2.9
-as=5.8
-pd=20.58
-ps=41.16
+as=4.35
+pd=21.16
+ps=31.74
 nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -93,12 +93,12 @@ T {steering cascode to ELEC, anodic phase} 570 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 200 0 0 {name=MPCN[3:0]
 W=20
 L=0.5
-nf=2
+nf=4
 mult=1
 ad=2.9
-as=5.8
-pd=20.58
-ps=41.16
+as=4.35
+pd=21.16
+ps=31.74
 nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -131,12 +131,12 @@ T {level drop, holds GX near the anodic ELEC at full scale, so DA moves under 15
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MNCI[3:0]
 W=10
 L=0.5
-nf=1
+nf=2
 mult=1
-ad=2.9
+ad=1.45
 as=2.9
-pd=20.58
-ps=20.58
+pd=10.58
+ps=21.16
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -150,12 +150,12 @@ T {diode cascode, W/L 20 at the VNC replica's density} 1070 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 800 0 0 {name=MND[3:0]
 W=17.4
 L=2.9
-nf=2
+nf=1
 mult=1
-ad=2.523
+ad=5.046
 as=5.046
-pd=17.98
-ps=35.96
+pd=35.38
+ps=35.38
 nrd=0.0166667 nrs=0.0166667
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -169,12 +169,12 @@ T {diode units, W/L 6, 50 um2 for 0.86% sigma at slow_cold, phase ratio sigma ne
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 800 0 0 {name=MNK[3:0]
 W=17.4
 L=2.9
-nf=2
+nf=1
 mult=1
-ad=2.523
+ad=5.046
 as=5.046
-pd=17.98
-ps=35.96
+pd=35.38
+ps=35.38
 nrd=0.0166667 nrs=0.0166667
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -188,12 +188,12 @@ T {output units, equal to the diodes} 570 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 600 0 0 {name=MNCE[3:0]
 W=10
 L=0.5
-nf=1
+nf=2
 mult=1
-ad=2.9
+ad=1.45
 as=2.9
-pd=20.58
-ps=20.58
+pd=10.58
+ps=21.16
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -207,12 +207,12 @@ T {output cascode to ELEC, cathodic phase} 570 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MNCD[3:0]
 W=10
 L=0.5
-nf=1
+nf=2
 mult=1
-ad=2.9
+ad=1.45
 as=2.9
-pd=20.58
-ps=20.58
+pd=10.58
+ps=21.16
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
