@@ -306,12 +306,13 @@ on_track VNC [dict get $channel VNC] $x
 
 # pair strips: SK ELEC SK VDDH SK, MNCE[k] on the ELEC strip and MNCD[k] on the VDDH strip
 set xs [strips 27.03 16 0.5]
+set drain_tracks [list ELEC_N $y_elec_n VDDH_N $y_vddh_n]
 for {set pair 0} {$pair < 4} {incr pair} {
     set first [expr {4 * $pair}]
     foreach {offset net track} {1 GK ELEC_N 3 GD VDDH_N} {
         set x [lindex $xs [expr {$first + $offset}]]
         device nfet $x $y_cascode {w 5 l 0.5 nf 2 topc 0 botc 1}
-        on_track $track [dict get [list ELEC_N $y_elec_n VDDH_N $y_vddh_n] $track] $x
+        on_track $track [dict get $drain_tracks $track] $x
         set left [lindex $xs [expr {$first + $offset - 1}]]
         set right [lindex $xs [expr {$first + $offset + 1}]]
         horizontal metal1 $y_bottom_gate [expr {$left + 0.165}] [expr {$right - 0.165}] 0.23
