@@ -3,7 +3,6 @@
 
 units microns
 set width 34.32
-set height 66.95
 
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -107,18 +106,24 @@ load output_driver_draft -silent
 set y_vddh_low 1.75
 set y_pmirror 14.4
 set y_vddh_high 26.35
-set y_p_pull 27.41
-set y_p_top 33.6
-set y_n_bottom 39.45
-set y_n_pull 46.0
-set y_vss_low 47.0
-set y_nmirror_bottom 47.9
-set y_vss_high 66.05
+set y_p_pull 27.24
+set y_p_top 33.4
+
+# gate channel between the PMOS and NMOS rows, tracks 0.44 um apart
+set y_track [expr {$y_p_top + 0.6}]
+set channel {}
+foreach net {GA GS VPC VNC GK GD ANOD_H ANOD_HB CATH_H CATH_HB} {
+    lappend channel $net $y_track
+    set y_track [expr {$y_track + 0.44}]
+}
+set y_n_bottom [expr {$y_track + 0.16}]
+set y_n_pull [expr {$y_n_bottom + 6.0}]
+set y_vss_low [expr {$y_n_pull + 0.9}]
+set y_nmirror_bottom [expr {$y_vss_low + 0.85}]
+set y_vss_high [expr {$y_nmirror_bottom + 18.05}]
+set height [expr {$y_vss_high + 0.45}]
 set y_pin [expr {$height - 0.6}]
 
-# gate channel between the PMOS and NMOS rows: VPC and VNC span the whole width
-set channel {GA 34.45 GS 34.91 VPC 35.37 VNC 35.83 GK 36.29 GD 36.75
-    ANOD_H 37.21 ANOD_HB 37.67 CATH_H 38.13 CATH_HB 38.59}
 set pins {ANOD_H 2.2 ANOD_HB 6.4 CATH_H 10.78 CATH_HB 14.98}
 set x_elec 30.03
 set x_idac 30.94
