@@ -103,11 +103,15 @@ foreach name {output_driver output_driver_draft output_driver_row} {
 load output_driver_draft -silent
 
 # rows
-set y_vddh_low 1.75
-set y_pmirror 14.4
-set y_vddh_high 26.35
-set y_p_pull 27.24
-set y_p_top 33.4
+set y_vddh_low 1.55
+set y_pmirror 13.45
+set y_vddh_high 25.4
+set y_p_pull 26.29
+set y_p_top 32.45
+set y_di 4.05
+set y_gn 14.65
+set y_da_low 22.85
+set y_gx_low 23.05
 
 # gate channel between the PMOS and NMOS rows, tracks 0.44 um apart
 set y_track [expr {$y_p_top + 0.6}]
@@ -153,7 +157,7 @@ foreach k {0 1 3 5 7 9 11 12} {
 }
 for {set unit 0} {$unit < 5} {incr unit} {
     set x [lindex $xs [expr {2 * $unit + 2}]]
-    if {[lindex $unit_map $unit] eq "I"} {on_track DI 5.0 $x} else {on_track DA_low 23.8 $x}
+    if {[lindex $unit_map $unit] eq "I"} {on_track DI $y_di $x} else {on_track DA_low $y_da_low $x}
 }
 horizontal metal1 $y_gate [expr {[lindex $xs 1] + 0.165}] [expr {[lindex $xs 11] - 0.165}] 0.23
 
@@ -176,13 +180,13 @@ reach IDAC $y_idac $x_idac
 
 # input cascode MPCI, drain down to IDAC, sources to DI, gate to VPC
 set x_mpci 8.8
-set y_mpci 9.0
+set y_mpci 8.05
 device pfet $x_mpci $y_mpci {w 10 l 0.5 nf 2 topc 1 botc 0}
 lassign [strips $x_mpci 2 0.5] a b c
 vertical metal1 $b $y_idac [expr {$y_mpci - 5.0}] 0.23
 on_track IDAC $y_idac $b
-on_track DI 5.0 $a
-on_track DI 5.0 $c
+on_track DI $y_di $a
+on_track DI $y_di $c
 set y_top_gate [expr {$y_mpci + 5.32}]
 horizontal metal1 $y_top_gate [expr {$a + 0.165}] [expr {$c - 0.165}] 0.23
 via1 8.5 $y_top_gate
@@ -191,22 +195,22 @@ reach VPC [dict get $channel VPC] 8.5
 
 # level drop MPX, gate and drains to GN, sources to GX
 set x_mpx 5.0
-set y_mpx 20.0
+set y_mpx 19.05
 device pfet $x_mpx $y_mpx {w 10 l 0.5 nf 4 topc 0 botc 1}
 set xs [strips $x_mpx 4 0.5]
-foreach k {1 3} {on_track GN 15.6 [lindex $xs $k]}
-foreach k {0 2 4} {on_track GX_low 24.0 [lindex $xs $k]}
+foreach k {1 3} {on_track GN $y_gn [lindex $xs $k]}
+foreach k {0 2 4} {on_track GX_low $y_gx_low [lindex $xs $k]}
 set y_bottom_gate [expr {$y_mpx - 5.32}]
 horizontal metal1 $y_bottom_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 4] - 0.165}] 0.23
 via1 $x_mpx $y_bottom_gate
-vertical metal2 $x_mpx $y_bottom_gate 15.6
+vertical metal2 $x_mpx $y_bottom_gate $y_gn
 set y_da [expr {$y_p_top - 4.3}]
 set y_gx [expr {$y_p_top - 3.5}]
 set y_elec_p [expr {$y_p_top - 2.7}]
-riser $x_mpx 24.0 $y_gx
+riser $x_mpx $y_gx_low $y_gx
 
 # DA from the mirror to the steering cascodes
-riser 29.7 23.8 $y_da
+riser 29.7 $y_da_low $y_da
 
 # steering cascodes, MPCE[3:0] then MPCN[3:0], four 5 um fingers each, sharing their DA strips
 set cascode_left 8.5
@@ -386,8 +390,8 @@ reach SN $y_sn 22.0
 reach SK $y_sk 27.0
 
 # GN from the level drop to the mirror gates and the diode cascodes
-riser 19.6 15.6 $y_gate
-reach GN 15.6 19.6
+riser 19.6 $y_gn $y_gate
+reach GN $y_gn 19.6
 via2 19.6 $y_gn_n
 reach GN_N $y_gn_n 19.6
 
