@@ -105,26 +105,26 @@ load output_driver_draft -silent
 # rows
 set y_vddh_low 1.55
 set y_pmirror 13.45
-set y_vddh_high 25.4
-set y_p_pull 26.29
-set y_p_top 32.45
+set y_vddh_high 24.95
+set y_p_pull 25.84
+set y_p_top 32.0
 set y_di 4.05
 set y_gn 14.65
 set y_da_low 22.85
 set y_gx_low 23.05
 
 # gate channel between the PMOS and NMOS rows, tracks 0.44 um apart
-set y_track [expr {$y_p_top + 0.6}]
+set y_track [expr {$y_p_top + 0.45}]
 set channel {}
 foreach net {GA GS VPC VNC GK GD ANOD_H ANOD_HB CATH_H CATH_HB} {
     lappend channel $net $y_track
     set y_track [expr {$y_track + 0.44}]
 }
-set y_n_bottom [expr {$y_track + 0.16}]
+set y_n_bottom [expr {[lindex $channel end] + 0.5}]
 set y_n_pull [expr {$y_n_bottom + 6.0}]
 set y_vss_low [expr {$y_n_pull + 0.9}]
 set y_nmirror_bottom [expr {$y_vss_low + 0.85}]
-set y_vss_high [expr {$y_nmirror_bottom + 18.05}]
+set y_vss_high [expr {$y_nmirror_bottom + 17.87}]
 set height [expr {$y_vss_high + 0.45}]
 set y_pin [expr {$height - 0.6}]
 
