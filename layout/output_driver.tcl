@@ -106,26 +106,25 @@ load output_driver_draft -silent
 set y_vddh_low 1.55
 set y_pmirror 13.45
 set y_vddh_high 24.95
-set y_p_pull 25.84
-set y_p_top 32.0
+set y_p_top 29.45
 set y_di 4.05
 set y_gn 14.65
 set y_da_low 22.85
 set y_gx_low 23.05
 
-# gate channel between the PMOS and NMOS rows, tracks 0.44 um apart
-set y_track [expr {$y_p_top + 0.45}]
+# gate channel between the PMOS and NMOS rows, tracks 0.42 um apart
+set y_track [expr {$y_p_top + 0.35}]
 set channel {}
-foreach net {GA GS VPC VNC GK GD ANOD_H ANOD_HB CATH_H CATH_HB} {
+foreach net {GA GS VPC VNC GK GD} {
     lappend channel $net $y_track
-    set y_track [expr {$y_track + 0.44}]
+    set y_track [expr {$y_track + 0.42}]
 }
-set y_n_bottom [expr {[lindex $channel end] + 0.5}]
+set y_n_bottom [expr {[lindex $channel end] + 0.35}]
 set y_n_pull [expr {$y_n_bottom + 6.0}]
-set y_vss_low [expr {$y_n_pull + 0.9}]
+set y_vss_low [expr {$y_n_pull + 0.85}]
 set y_nmirror_bottom [expr {$y_vss_low + 0.85}]
 set y_vss_high [expr {$y_nmirror_bottom + 17.87}]
-set height [expr {$y_vss_high + 0.45}]
+set height [expr {$y_vss_high + 0.4}]
 set y_pin [expr {$height - 0.6}]
 
 set pins {ANOD_H 2.2 ANOD_HB 6.4 CATH_H 10.78 CATH_HB 14.98}
@@ -190,8 +189,7 @@ on_track DI $y_di $c
 set y_top_gate [expr {$y_mpci + 5.32}]
 horizontal metal1 $y_top_gate [expr {$a + 0.165}] [expr {$c - 0.165}] 0.23
 via1 8.5 $y_top_gate
-riser 8.5 $y_top_gate [dict get $channel VPC]
-reach VPC [dict get $channel VPC] 8.5
+via2 8.5 $y_top_gate
 
 # level drop MPX, gate and drains to GN, sources to GX
 set x_mpx 5.0
@@ -204,73 +202,97 @@ set y_bottom_gate [expr {$y_mpx - 5.32}]
 horizontal metal1 $y_bottom_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 4] - 0.165}] 0.23
 via1 $x_mpx $y_bottom_gate
 vertical metal2 $x_mpx $y_bottom_gate $y_gn
-set y_da [expr {$y_p_top - 4.3}]
-set y_gx [expr {$y_p_top - 3.5}]
-set y_elec_p [expr {$y_p_top - 2.7}]
+set y_da [expr {$y_p_top - 3.2}]
+set y_gx [expr {$y_p_top - 2.4}]
+set y_elec_p [expr {$y_p_top - 1.6}]
 riser $x_mpx $y_gx_low $y_gx
 
 # DA from the mirror to the steering cascodes
 riser 29.7 $y_da_low $y_da
 
-# steering cascodes, MPCE[3:0] then MPCN[3:0], four 5 um fingers each, sharing their DA strips
-set cascode_left 8.5
-set y_cascode [expr {$y_p_top - 2.5}]
-set xs [strips [expr {$cascode_left + 12.64}] 32 0.5]
+# steering cascodes, MPCE[3:0] then MPCN[3:0], five 4 um fingers each
+# Even strips are DA, odd strips the drains: ELEC west of strip 20, GX east of it.
+set y_cascode [expr {$y_p_top - 2.0}]
+set xs [strips 17.0 40 0.5]
 for {set unit 0} {$unit < 8} {incr unit} {
-    device pfet [lindex $xs [expr {4 * $unit + 2}]] $y_cascode {w 5 l 0.5 nf 4 topc 1 botc 0}
+    device pfet [expr {[lindex $xs [expr {5 * $unit + 2}]] + 0.395}] $y_cascode {w 4 l 0.5 nf 5 topc 1 botc 0}
 }
-for {set k 0} {$k <= 32} {incr k 2} {on_track DA $y_da [lindex $xs $k]}
-for {set k 1} {$k < 16} {incr k 2} {on_track ELEC_P $y_elec_p [lindex $xs $k]}
-for {set k 17} {$k < 32} {incr k 2} {on_track GX $y_gx [lindex $xs $k]}
+for {set k 0} {$k <= 40} {incr k 2} {on_track DA $y_da [lindex $xs $k]}
+for {set k 1} {$k < 20} {incr k 2} {on_track ELEC_P $y_elec_p [lindex $xs $k]}
+for {set k 21} {$k < 40} {incr k 2} {on_track GX $y_gx [lindex $xs $k]}
 reach DA $y_da 29.7
 reach GX $y_gx $x_mpx
 reach ELEC_P $y_elec_p $x_elec
 set y_top_gate [expr {$y_p_top + 0.32}]
-horizontal metal1 $y_top_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 16] - 0.165}] 0.23
-horizontal metal1 $y_top_gate [expr {[lindex $xs 16] + 0.165}] [expr {[lindex $xs 32] - 0.165}] 0.23
-foreach {k net} {6 GA 26 GS} {
+horizontal metal1 $y_top_gate [expr {[lindex $xs 0] + 0.165}] [expr {[lindex $xs 20] - 0.165}] 0.23
+horizontal metal1 $y_top_gate [expr {[lindex $xs 20] + 0.165}] [expr {[lindex $xs 40] - 0.165}] 0.23
+foreach {k net} {16 GA 34 GS} {
     set x [expr {[lindex $xs $k] + 0.395}]
     set y [dict get $channel $net]
     vertical metal1 $x $y_top_gate $y
     on_track $net $y $x
 }
 
-# PMOS gate switches: drain, source and gate nets
-# The gate lines keep 0.6 um clear of the NMOS switch strips that come down beside them.
-set y_switch [expr {$y_p_top - 3.0}]
-foreach {x drain source gate} {
-    0.9 VPC GS ANOD_H
-    3.3 VPC GA ANOD_HB
-    5.0 VNC GD CATH_H
-    7.4 VNC GK CATH_HB
-} {
+# PMOS gate switches and off pulls, west of MPCI and under MPX
+# Each net leaves on metal 2 at its own height to a metal 3 riser, and every gate goes to the
+# riser of its control pin, which comes down to here from the north edge.
+set y_switch 5.45
+foreach x {0.9 2.7 4.5 6.3} {
     device pfet $x $y_switch {w 6 l 0.5 nf 1 topc 1 botc 0}
-    foreach strip [strips $x 1 0.5] net [list $drain $source] {
-        set y [dict get $channel $net]
-        via1 $strip [expr {$y_switch + 2.7}]
-        riser $strip [expr {$y_switch + 2.7}] $y
-        reach $net $y $strip
-    }
-    set y [dict get $channel $gate]
-    vertical metal1 $x [expr {$y_switch + 3.32}] $y
-    on_track $gate $y $x
+}
+set y_pull_a 10.1
+set y_pull_b 11.8
+foreach y [list $y_pull_a $y_pull_b] {
+    device pfet 3.6 $y {w 0.42 l 4 nf 1 topc 1 botc 0}
+}
+lassign [strips 3.6 1 4] pull_drain pull_source
+
+# terminal nets: strips at one height each, across to the net's riser
+set risers {VPC 8.5 VNC 7.2 GA 1.1 GS 0.45 GK 7.85 GD 3.7}
+foreach {net y strips} {
+    VPC 2.9 {0.505 2.305}
+    VNC 3.5 {4.105 5.905}
+    GD 4.4 {4.895}
+    GK 5.2 {6.695}
+    GA 6.0 {3.095}
+    GS 6.8 {1.295}
+} {
+    set x_riser [dict get $risers $net]
+    set x_all [concat $strips $x_riser]
+    horizontal metal2 $y [expr {min([tcl::mathfunc::min {*}$x_all]) - 0.16}] [expr {[tcl::mathfunc::max {*}$x_all] + 0.16}] 0.26
+    foreach x $strips {via1 $x $y}
+    set y_channel [dict get $channel $net]
+    riser $x_riser $y $y_channel
+    reach $net $y_channel $x_riser
+}
+via2 8.5 [expr {$y_mpci + 5.32}]
+
+# off pull drains to GA and GS, sources across to the mirror's VDDH dummy strip
+foreach {y net} [list $y_pull_a GA $y_pull_b GS] {
+    set x_riser [dict get $risers $net]
+    via1 $pull_drain $y
+    horizontal metal2 $y $x_riser $pull_drain 0.26
+    via2 $x_riser $y
+    via1 $pull_source $y
+    via1 10.8 $y
+    horizontal metal2 $y $pull_source 10.8 0.26
 }
 
-# PMOS off pulls under the cascodes, source strip down to the VDDH rail, drain and gate up on
-# metal 3 past the cascodes
-foreach {x drain gate} {10.8 GA ANOD_H 16.1 GS ANOD_HB} {
-    device pfet $x $y_p_pull {w 0.42 l 4 nf 1 topc 1 botc 0}
-    lassign [strips $x 1 4] source strip
-    vertical metal1 $source [expr {$y_vddh_high + 0.25}] $y_p_pull 0.23
-    set y [dict get $channel $drain]
-    via1 $strip $y_p_pull
-    riser $strip $y_p_pull $y
-    reach $drain $y $strip
-    set y_contact [expr {$y_p_pull + 0.53}]
-    set y [dict get $channel $gate]
-    via1 $x $y_contact
-    riser $x $y_contact $y
-    reach $gate $y $x
+# gates to the control pin risers
+set y_contact [expr {$y_switch + 3.32}]
+set pin_low [dict create]
+foreach {x_gate y_gate x_pin net} [list \
+    0.9 $y_contact 2.2 ANOD_H \
+    6.3 $y_contact 14.98 CATH_HB \
+    2.7 [expr {$y_contact + 0.43}] 6.4 ANOD_HB \
+    4.5 [expr {$y_contact + 0.86}] 10.78 CATH_H \
+    3.6 [expr {$y_pull_a + 0.53}] 2.2 ANOD_H \
+    3.6 [expr {$y_pull_b + 0.53}] 6.4 ANOD_HB] {
+    if {$y_gate != $y_contact && $x_gate != 3.6} {vertical metal1 $x_gate $y_contact $y_gate}
+    via1 $x_gate $y_gate
+    horizontal metal2 $y_gate [expr {min($x_gate, $x_pin)}] [expr {max($x_gate, $x_pin)}] 0.26
+    via2 $x_pin $y_gate
+    if {![dict exists $pin_low $net] || $y_gate < [dict get $pin_low $net]} {dict set pin_low $net $y_gate}
 }
 
 # NMOS gate switches, each gate on its control pin's riser
@@ -337,8 +359,8 @@ via1 33.9 $y_vddh_high
 riser 33.9 $y_vddh_high $y_vddh_n
 reach VDDH_N $y_vddh_n 33.9
 
-# NMOS off pulls over the cascodes, source strip up to the VSS rail, drain and gate down on
-# metal 3 past the cascodes
+# NMOS off pulls over the cascodes, source strip up to the VSS rail, drain down on metal 3 past
+# the cascodes
 foreach {x drain gate} {16.6 GK CATH_HB 24.8 GD CATH_H} {
     device nfet $x $y_n_pull {w 0.42 l 4 nf 1 topc 0 botc 1}
     lassign [strips $x 1 4] west east
@@ -348,12 +370,16 @@ foreach {x drain gate} {16.6 GK CATH_HB 24.8 GD CATH_H} {
     via1 $strip $y_n_pull
     riser $strip $y_n_pull $y
     reach $drain $y $strip
-    set y_contact [expr {$y_n_pull - 0.485}]
-    set y [dict get $channel $gate]
-    via1 $x $y_contact
-    riser $x $y_contact $y
-    reach $gate $y $x
 }
+
+# off pull gates to the control pin risers, CATH_H under the MSKD pull, CATH_HB on the MSDN jog
+set y_pull_gate [expr {$y_n_pull - 0.485}]
+via1 24.8 $y_pull_gate
+horizontal metal2 $y_pull_gate 10.78 24.8 0.26
+via2 10.78 $y_pull_gate
+vertical metal1 16.6 $y_pull_gate $y_contact
+via1 16.6 $y_contact
+horizontal metal2 $y_contact 14.98 16.6 0.28
 
 # NMOS mirror, one row of D, eight single-finger units and D, sharing their strips
 # M is an MND diode unit, K an MNK output unit; pairs of units share a drain strip.
@@ -401,10 +427,13 @@ reach SN_N $y_sn_n 22.0
 riser 27.0 $y_sk_n $y_sk
 reach SK_N $y_sk_n 27.0
 
-# pins: the four gate controls down to the channel, ELEC up from the NMOS cascodes
+# pins: the four gate controls down to the PMOS switches, ELEC up from the NMOS cascodes
 foreach {net x} $pins {
-    riser $x [dict get $channel $net] $y_pin
-    reach $net [dict get $channel $net] $x
+    riser $x [dict get $pin_low $net] $y_pin
+    if {[dict exists $channel $net]} {
+        via2 $x [dict get $channel $net]
+        reach $net [dict get $channel $net] $x
+    }
     vertical metal2 $x [expr {$y_pin - 0.2}] $height 0.4
 }
 riser $x_elec $y_elec_n $y_pin
@@ -413,9 +442,9 @@ vertical metal2 $x_elec [expr {$y_pin - 0.2}] $height 0.4
 # metal 2 tracks, VPC and VNC over the whole width
 foreach name [array names track_y] {
     if {$name in {VPC VNC}} {
-        horizontal metal2 $track_y($name) 0 $width
+        horizontal metal2 $track_y($name) 0 $width 0.28
     } else {
-        horizontal metal2 $track_y($name) [expr {$track_low($name) - 0.3}] [expr {$track_high($name) + 0.3}]
+        horizontal metal2 $track_y($name) [expr {$track_low($name) - 0.3}] [expr {$track_high($name) + 0.3}] 0.28
     }
 }
 
@@ -440,7 +469,7 @@ port_label IDAC metal2 [expr {$x_idac - 0.2}] 0 [expr {$x_idac + 0.2}] 0.3 $inde
 incr index
 foreach name {VPC VNC} {
     set y [dict get $channel $name]
-    port_label $name metal2 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}] $index
+    port_label $name metal2 0 [expr {$y - 0.14}] 0.5 [expr {$y + 0.14}] $index
     incr index
 }
 foreach {name x} [concat $pins ELEC $x_elec] {
@@ -449,7 +478,7 @@ foreach {name x} [concat $pins ELEC $x_elec] {
 }
 
 select top cell
-puts "driver: width $width um, height $height um, area [expr {$width * $height}] um2"
+puts [format "driver: width %.2f um, height %.2f um, area %.1f um2" $width $height [expr {$width * $height}]]
 drc style drc(full)
 drc check
 drc catchup

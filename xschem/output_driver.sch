@@ -74,12 +74,12 @@ T {output units, 70 um2, shared by both phases so their mismatch leaves the phas
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 200 0 0 {name=MPCE[3:0]
 W=20
 L=0.5
-nf=4
+nf=5
 mult=1
-ad=2.9
-as=4.35
-pd=21.16
-ps=31.74
+ad=3.48
+as=3.48
+pd=25.74
+ps=25.74
 nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -93,12 +93,12 @@ T {steering cascode to ELEC, anodic phase} 570 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 200 0 0 {name=MPCN[3:0]
 W=20
 L=0.5
-nf=4
+nf=5
 mult=1
-ad=2.9
-as=4.35
-pd=21.16
-ps=31.74
+ad=3.48
+as=3.48
+pd=25.74
+ps=25.74
 nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
