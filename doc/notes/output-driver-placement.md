@@ -1,6 +1,6 @@
 # output_driver layout
 
-The output driver is drawn by `layout/output_driver.tcl` from the kit's Magic generators, every device a pfet_g5v0d10v5 or nfet_g5v0d10v5. The cell is one column of the electrode array, 34.32 um wide and 78.0 um high, with its origin at the south-west corner. The channel DAC tile abuts it to the south, the control strip to the north, and the drivers of the neighbouring channels to the east and west. The PMOS half lies in one n-well on VDDH over the southern 38 um, and the NMOS half in the substrate above it, with a channel of gate tracks between the two.
+The output driver is drawn by `layout/output_driver.tcl` from the kit's Magic generators, every device a pfet_g5v0d10v5 or nfet_g5v0d10v5. The cell is one column of the electrode array, 34.32 um wide and 58.22 um high, with its origin at the south-west corner. The channel DAC tile abuts it to the south, the control strip to the north, and the drivers of the neighbouring channels to the east and west. The PMOS half lies in one n-well on VDDH over the southern 30 um, and the NMOS half in the substrate above it, with a channel of gate tracks between the two.
 
 ## Placement
 
@@ -8,16 +8,15 @@ Rows are listed from the south edge. Heights are those of the diffusion.
 
 | rows | y | devices |
 |---|---|---|
-| PMOS mirror band | 3.4 to 25.4 | MPI and MPA[3:0] with two dummies, east of MPCI and MPX |
-| PMOS cascodes and switches | 27.2 to 37.2 | MPCE[3:0] and MPCN[3:0] in the east, MSSP, MSAP, MSDP, MSKP, MSAU and MSSU in the west |
-| gate channel | 38.3 to 44.0 | metal2 tracks GA, GS, VPC, VNC, GK, GD, ANOD_H, ANOD_HB, CATH_H and CATH_HB |
-| NMOS cascodes and switches | 45.6 to 55.6 | MNCI[3:0] and the MNCE and MNCD pairs in the east, MSAN, MSSN, MSKN, MSDN, MSKD and MSDD in the west |
-| NMOS mirror, row A | 57.3 to 66.0 | four units and two dummies |
-| NMOS mirror, row B | 67.65 to 76.35 | four units and two dummies |
+| PMOS mirror band | 2.45 to 24.45 | MPI and MPA[3:0] with two dummies, east of MPCI, MPX, the PMOS gate switches and the PMOS off pulls |
+| PMOS cascodes | 25.45 to 29.45 | MPCE[3:0] and MPCN[3:0] |
+| gate channel | 29.8 to 31.9 | metal2 tracks GA, GS, VPC, VNC, GK and GD |
+| NMOS cascodes and switches | 32.25 to 38.46 | MNCI[3:0] and the MNCE and MNCD pairs under MSKD and MSDD, MSAN, MSSN, MSKN and MSDN in the west |
+| NMOS mirror | 39.95 to 57.35 | eight units and two dummies |
 
-Every matched unit is its own generator instance, and the units of a row share their source strips with their neighbours, so each unit sees a unit or a dummy on both sides. A dummy has its gate and both strips on its row's source net.
+Every matched unit is its own generator instance, and the units of a row share their strips with their neighbours, so each unit sees a unit or a dummy on both sides. A dummy has its gate and both strips on its row's source net.
 
-The PMOS mirror is one row, west to east from x = 10.8 um. I is MPI, A an MPA unit and D a dummy. Each unit is W = 44 um, L = 1.6 um in two fingers of 22 um.
+The PMOS mirror is one row, west to east from x = 10.8 um. I is MPI, A an MPA unit and D a dummy of one 22 um finger. Each unit is W = 44 um, L = 1.6 um in two fingers of 22 um.
 
 | row | map |
 |---|---|
@@ -25,32 +24,39 @@ The PMOS mirror is one row, west to east from x = 10.8 um. I is MPI, A an MPA un
 
 The input unit takes the centre place and the four output units lie symmetric about it, so a linear gradient along the row moves MPI and the sum of the MPA units alike. The four MPA units share DA, so their order within the row does not show in the netlist.
 
-The NMOS mirror is a 2 x 4 common centroid of the diode units (M, MND) and the output units (K, MNK), each W = 17.4 um, L = 2.9 um in two fingers, west to east from x = 1.065 um.
+The NMOS mirror is one row of the diode units (M, MND) and the output units (K, MNK), each W = 17.4 um, L = 2.9 um in one finger, with its first strip at x = 1.21 um. Neighbouring units share a drain strip in pairs, and a dummy of one finger closes each end.
 
 | row | map |
 |---|---|
-| B (north) | D K M M K D |
-| A (south) | D M K K M D |
+| NMOS mirror | D M M K K K K M M D |
 
-Both groups have their centroid at the centre of the core in x and in y, so a linear gradient in either direction leaves the anodic-to-cathodic ratio. Each group holds two places at the ends of the core, next to a dummy, and two inner places.
+Both groups have their centroid at the centre of the row, and every finger spans the full height of the row, so a linear gradient in either direction leaves the anodic-to-cathodic ratio. Because units share drains in pairs, the row is symmetric only with one group at both ends: the diode units hold the two end pairs, next to the dummies, and the output units the two middle pairs.
 
-The other devices are not matched to one another and are drawn at the schematic's sizes.
+The other devices are not matched to one another. The cascodes are folded into short fingers, and the PMOS gate switches and off pulls fill the west part of the PMOS mirror band, so that the PMOS cascode row holds nothing else.
 
 | device | drawn as | place |
 |---|---|---|
-| MPCI | 2 fingers of 10 um | x = 8.8, y = 9.0 |
-| MPX | 4 fingers of 10 um | x = 5.0, y = 20.0 |
-| MPCE[3:0], MPCN[3:0] | 2 fingers of 10 um each, sharing their DA strips | strips at x = 20.75 to 33.39 |
-| MNCI[3:0] | 1 finger of 10 um each, sharing their strips | strips at x = 20.9 to 24.06 |
-| MNCE[k], MNCD[k] | 1 finger of 10 um each, a pair sharing its SK strip | pairs at x = 25.64, 28.01, 30.38, 32.75 |
-| gate switches | 1 finger of 6 um | x = 0.9 to 7.2 |
-| off pulls | 1 finger of 0.42 um, L = 4 um | x = 10.0 to 16.4 |
+| MPCI | 2 fingers of 10 um | x = 8.8, y = 8.05 |
+| MPX | 4 fingers of 10 um | x = 5.0, y = 19.05 |
+| MPCE[3:0], MPCN[3:0] | 5 fingers of 4 um each, sharing their end strips | strips at x = 1.2 to 32.8 |
+| MNCI[3:0] | 2 fingers of 5 um each, sharing their strips | strips at x = 13.6 to 19.92 |
+| MNCE[k], MNCD[k] | 2 fingers of 5 um each, the pairs sharing their SK strips | strips at x = 20.71 to 33.35 |
+| PMOS gate switches | 1 finger of 6 um | x = 0.9, 2.7, 4.5 and 6.3, y = 5.45 |
+| PMOS off pulls | 1 finger of 0.42 um, L = 4 um | x = 3.6, y = 10.1 and 11.8 |
+| NMOS gate switches | 1 finger of 6 um | x = 2.2, 6.4, 10.78 and 12.5 |
+| NMOS off pulls | 1 finger of 0.42 um, L = 4 um, over the cascodes | x = 16.6 and 24.8 |
+
+In the PMOS cascode row every even strip is DA and every odd strip a drain, ELEC in the west half and GX in the east half, so neighbouring devices share a DA strip or a drain strip in turn.
 
 ## Routing
 
-Source and drain strips of the large devices reach metal2 tracks laid over their own diffusion. The mirrors' source strips run up to the rail above their row, and their gates are joined by a metal1 line over the south gate contacts. Metal3 risers join the tracks of one net between rows (DA, GX, GN, SN, SK, ELEC and VDDH) and take MPCI's gate to VPC.
+Source and drain strips of the large devices reach metal2 tracks laid over their own diffusion. The mirrors' source strips run to the tap rail beside their row, and their gates are joined by a metal1 line over the south gate contacts. Metal3 risers join the tracks of one net between rows (DA, GX, GN, SN, SK, ELEC and VDDH).
 
-Every line into the gate channel is vertical and ends at its own track, so two lines of one layer from opposite sides must not share an x where their spans overlap. The PMOS gates come up on metal1 and the PMOS switch and pull terminals on metal3. From above, the NMOS switch terminals come down on metal1, 0.5 um beside the PMOS gate lines, and the NMOS pull drains on metal3 to GK and GD, at x where no PMOS metal3 line runs. In the east half the only lines from below are the PMOS cascode gates to GA and GS, the two lowest tracks, so the NMOS cascode gates come down on metal1 to VNC, GK and GD. The NMOS switches take their gates from a second set of pin tracks above them (y = 52.6 to 54.4 um). The four control pins come down on metal3 at their own x, with a via2 on each of the two pin tracks of their net.
+The gate channel has six tracks 0.42 um apart. Every line into it is vertical and ends at its own track. From below come the PMOS cascode gates on metal1, to GA and GS, and six metal3 risers from the PMOS switches at x = 0.45 (GS), 1.1 (GA), 3.7 (GD), 7.2 (VNC), 7.85 (GK) and 8.5 um (VPC, shared with MPCI's gate). From above come the NMOS switch terminals and cascode gates on metal1 and the NMOS off pull drains on metal3. The PMOS cascode gate lines are the only metal1 from below, so the lines from above need no room beside them.
+
+West of MPCI each PMOS switch terminal and off pull drain leaves on metal2 at a height of its own and runs across to its net's riser. The off pull sources run east on metal2 to the outer strip of the PMOS mirror's west dummy, which is on VDDH.
+
+The four control pins have no track. Each pin's metal3 riser comes down from the north edge through the NMOS row, the channel and the PMOS cascodes to the height of the PMOS switch gates, and every gate of its net joins it on metal2: the PMOS switch and off pull gates under MPX, the NMOS switch gates through a via stack or, for MSDN, a jog of 2.5 um, and the NMOS off pull gates at the top of the NMOS row. The MSDP gate climbs 0.86 um on metal1 to its jog, which stays below the off pulls because the metal1 of their gate contacts runs along the 4 um gate (design note "PMOS off pull gate contact across a switch gate line").
 
 ## Edges
 
@@ -64,31 +70,37 @@ Every port is labelled on the metal that reaches the edge. The rails and the VPC
 | CATH_H | metal2 | north | x = 10.78 um | 0.4 um |
 | CATH_HB | metal2 | north | x = 14.98 um | 0.4 um |
 | ELEC | metal2 | north | x = 30.03 um | 0.4 um |
-| VDDH | metal1 | east and west | y = 1.75 um | 0.5 um |
-| VDDH | metal1 | east and west | y = 26.35 um | 0.5 um |
-| VPC | metal2 | east and west | y = 39.65 um | 0.3 um |
-| VNC | metal2 | east and west | y = 40.25 um | 0.3 um |
-| VSS | metal1 | east and west | y = 56.4 um | 0.5 um |
-| VSS | metal1 | east and west | y = 66.75 um | 0.5 um |
-| VSS | metal1 | east and west | y = 77.1 um | 0.5 um |
+| VDDH | metal1 | east and west | y = 1.55 um | 0.5 um |
+| VDDH | metal1 | east and west | y = 24.95 um | 0.5 um |
+| VPC | metal2 | east and west | y = 30.64 um | 0.28 um |
+| VNC | metal2 | east and west | y = 31.06 um | 0.28 um |
+| VSS | metal1 | east and west | y = 39.1 um | 0.5 um |
+| VSS | metal1 | east and west | y = 57.82 um | 0.5 um |
 
-The n-well runs from y = 1.0 um to 38.1 um over the whole width and merges with the neighbours' wells, which are on VDDH too. The north edge carries no metal2 but the five pins, and no other layer reaches the north or south edge. The nearest shapes to the north edge are the pins' via2 pads, whose metal3 ends 0.43 um inside it.
+The n-well runs from y = 1.0 um to 30.35 um over the whole width and merges with the neighbours' wells, which are on VDDH too. The north edge carries no metal2 but the five pins, and no other layer reaches the north or south edge. The nearest shapes to the north edge are the upper VSS rail, whose metal1 ends 0.15 um inside it, and the pins' via2 pads, whose metal3 ends 0.435 um inside it.
 
 The n-taps under the VDDH rails lie 0.4 um inside the east and west edges, because the n-well must enclose a thick-oxide tap by 0.33 um and the single cell's well ends at its edge. The p-taps under the VSS rails are thin-oxide taps. With thick-oxide p-taps, Magic's thick-oxide marker (HVI) around the NMOS rows grew 0.09 um past the east edge and the cell measured 34.41 um wide.
 
-Three drivers abutted east to west pass Magic's full DRC with no error, which the layout script checks after every build.
+Three drivers abutted east to west pass Magic's full DRC with no error, which the layout script checks after every build. The spacings that set the heights of the rows are listed in the design note "Closing up the driver's rows".
 
 ## Size
 
 | item | figure |
 |---|---|
-| cell | 34.32 um by 78.0 um |
-| area (output_driver.area_um2) | 2,677 um2 |
+| cell | 34.32 um by 58.22 um |
+| area (output_driver.area_um2) | 1,998 um2 |
 | area budget | 2,000 um2 (58.27 um high) |
 | gate area of the 47 devices | 956 um2 |
-| gate area of the six dummies | 171 um2 |
+| gate area of the four dummies | 171 um2 |
 
-The cell is 34% over its area budget. The two mirrors with their taps take about 47 um of the height, at their schematic sizes, and the cascode and switch rows each take a 10 um row of their own. Folding the cascodes into more and shorter fingers would not fit their rows in the column's width beside the switches, so a drawing within budget needs a new floor plan, with the switches beside the PMOS mirror and the cascodes folded.
+Two drawings have been made against the budget.
+
+| drawing | height | area | driver_ratio sigma, tt and slow_cold | wiring capacitance |
+|---|---|---|---|---|
+| first | 78.0 um | 2,677 um2 | 0.390% and 0.412% | 437 fF |
+| second (this one) | 58.22 um | 1,998 um2 | 0.349% and 0.378% | 403 fF |
+
+The first drawing had the cascodes in fingers of 10 um, each in a 10 um row of its own beside the switches, the NMOS mirror in two rows of 2 x 4 units with a tap between them, a channel of ten tracks 0.6 um apart and a second set of pin tracks over the NMOS switches, and it was 34% over the budget. The second folds the PMOS cascodes into fingers of 4 um and the NMOS cascodes into fingers of 5 um, draws the NMOS mirror as one row, moves the PMOS gate switches and off pulls into the west part of the PMOS mirror band, takes every switch and off pull gate from its pin's riser so that the channel keeps six tracks, and closes each row up to its tap. It meets the budget with 0.05 um of height to spare, so a further device or track must find room within the present rows.
 
 ## Results
 
@@ -96,7 +108,7 @@ The cell is 34% over its area budget. The two mirrors with their taps take about
 
 | figure | tt | slow_cold | limit |
 |---|---|---|---|
-| driver_ratio, sigma of 30 samples | 0.390% | 0.412% | at most 0.9% |
-| wiring capacitance (output_driver.wiring_fF) | 437 fF | | |
+| driver_ratio, sigma of 30 samples | 0.349% | 0.378% | at most 0.9% |
+| wiring capacitance (output_driver.wiring_fF) | 403 fF | | |
 
-The schematic gave 0.46% and 0.48%. The driver_ratio bench simulates the extracted driver with the generator and two level shifters as schematics. The 20 fF estimates on the four control nets are gone from the bench, because their wiring is now part of the extraction.
+The schematic gave 0.46% and 0.48%. Every device keeps the gate area of the first drawing, which is all that the kit's mismatch model reads. Intermediate drawings of the second attempt, with the same devices, gave 0.495% and 0.591% at slow_cold, so differences of this size between drawings are taken as the spread of a sigma from 30 samples, whose standard error is about 13%. The driver_ratio bench simulates the extracted driver with the generator and two level shifters as schematics.
