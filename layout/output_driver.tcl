@@ -248,7 +248,7 @@ foreach y [list $y_pull_a $y_pull_b] {
 lassign [strips 3.6 1 4] pull_drain pull_source
 
 # terminal nets: strips at one height each, across to the net's riser
-set risers {VPC 8.5 VNC 7.2 GA 1.1 GS 0.45 GK 7.85 GD 3.7}
+set riser_x {VPC 8.5 VNC 7.2 GA 1.1 GS 0.45 GK 7.85 GD 3.7}
 foreach {net y strips} {
     VPC 2.9 {0.505 2.305}
     VNC 3.5 {4.105 5.905}
@@ -257,19 +257,18 @@ foreach {net y strips} {
     GA 6.0 {3.095}
     GS 6.8 {1.295}
 } {
-    set x_riser [dict get $risers $net]
+    set x_riser [dict get $riser_x $net]
     set x_all [concat $strips $x_riser]
-    horizontal metal2 $y [expr {min([tcl::mathfunc::min {*}$x_all]) - 0.16}] [expr {[tcl::mathfunc::max {*}$x_all] + 0.16}] 0.26
+    horizontal metal2 $y [expr {[tcl::mathfunc::min {*}$x_all] - 0.16}] [expr {[tcl::mathfunc::max {*}$x_all] + 0.16}] 0.26
     foreach x $strips {via1 $x $y}
     set y_channel [dict get $channel $net]
     riser $x_riser $y $y_channel
     reach $net $y_channel $x_riser
 }
-via2 8.5 [expr {$y_mpci + 5.32}]
 
 # off pull drains to GA and GS, sources across to the mirror's VDDH dummy strip
 foreach {y net} [list $y_pull_a GA $y_pull_b GS] {
-    set x_riser [dict get $risers $net]
+    set x_riser [dict get $riser_x $net]
     via1 $pull_drain $y
     horizontal metal2 $y $x_riser $pull_drain 0.26
     via2 $x_riser $y
@@ -278,8 +277,11 @@ foreach {y net} [list $y_pull_a GA $y_pull_b GS] {
     horizontal metal2 $y $pull_source 10.8 0.26
 }
 
-# gates to the control pin risers
+# gates to the control pin risers, each jog at its own height
+# MSDP's jog must pass below the off pulls, whose gate contact metal runs along the whole 4 um gate.
 set y_contact [expr {$y_switch + 3.32}]
+vertical metal1 2.7 $y_contact [expr {$y_contact + 0.43}]
+vertical metal1 4.5 $y_contact [expr {$y_contact + 0.86}]
 set pin_low [dict create]
 foreach {x_gate y_gate x_pin net} [list \
     0.9 $y_contact 2.2 ANOD_H \
@@ -288,7 +290,6 @@ foreach {x_gate y_gate x_pin net} [list \
     4.5 [expr {$y_contact + 0.86}] 10.78 CATH_H \
     3.6 [expr {$y_pull_a + 0.53}] 2.2 ANOD_H \
     3.6 [expr {$y_pull_b + 0.53}] 6.4 ANOD_HB] {
-    if {$y_gate != $y_contact && $x_gate != 3.6} {vertical metal1 $x_gate $y_contact $y_gate}
     via1 $x_gate $y_gate
     horizontal metal2 $y_gate [expr {min($x_gate, $x_pin)}] [expr {max($x_gate, $x_pin)}] 0.26
     via2 $x_pin $y_gate
