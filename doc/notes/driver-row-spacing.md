@@ -14,7 +14,7 @@ When the rows of output_driver were moved closer to their taps and to one anothe
 
 ## Cause
 
-The off pulls sit over or under the cascodes with their gate contacts facing them, so the contact's poly meets the end caps of the cascode gates. The NMOS switches have their gate contacts on top, next to the tap. The GN via1 on the NMOS mirror's gate line has a metal1 pad 0.32 um high, which reaches further south than the 0.23 um gate line.
+The NMOS off pulls sit over the cascodes, and the PMOS off pulls then sat under them, each with its gate contacts facing the cascodes, so the contact's poly meets the end caps of the cascode gates. The NMOS switches have their gate contacts on top, next to the tap. The GN via1 on the NMOS mirror's gate line has a metal1 pad 0.32 um high, which reaches further south than the 0.23 um gate line.
 
 ## Fix
 
