@@ -70,6 +70,14 @@ class Run:
         self.column = column_sizes(self.root / "build" / "layout" / "channel_column.log")
         self.pending = self._pending()
 
+    def schematic(self, cell: str) -> str:
+        """A cell's schematic netlist as xschem wrote it in the run, also for a drawn cell."""
+        path = self.root / "build" / "xschem" / f"{cell}.spice"
+        try:
+            return path.read_text()
+        except FileNotFoundError:
+            raise DataError(f"{path}: no such file") from None
+
     def configurations(self) -> list[Configuration]:
         return [self.dersa, self.array, self.tile, self.driver, self.switch, self.shifter]
 
@@ -375,7 +383,7 @@ DRIVER_PATHS = [
 
 def driver(sheet: Datasheet):
     run = sheet.run
-    areas = gate_areas(run.dersa.schematic("output_driver"), "output_driver")
+    areas = gate_areas(run.schematic("output_driver"), "output_driver")
     sheet.add("## Output driver")
     sheet.add()
     sheet.add("The output driver takes IDAC, the channel DAC's sink current, into a cascoded "
@@ -1166,7 +1174,8 @@ def characteristics(sheet: Datasheet):
     sheet.add()
     sheet.add(f"The column from names the cells that the row's testbench simulates as drawn, "
               f"each as its Magic extraction with wiring capacitance, and those it simulates "
-              f"as schematics with estimated wire loads. \"The rest\" means every cell of "
+              f"as schematics. The lines from the generator to the channel and the electrode's "
+              f"route to its pad carry estimated loads. \"The rest\" means every cell of "
               f"dersa's library ({', '.join(library)}) that is not named as drawn. The kit's "
               f"sky130_fd_sc_hd__buf_2 is always the kit's own netlist.")
     sheet.add()

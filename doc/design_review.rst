@@ -264,7 +264,7 @@ The plan for the whole channel was reviewed before the driver was redesigned. Th
      - serious
      - The column budget of 453 + 2,000 + 400 um2 under 3,000 um2 leaves almost nothing for the spacing between high-voltage and core n-wells, and the array design grows the tile and adds a logic cell, so a site comes to about 3,600 um2.
      - The datasheet states the site budget as the array will build it (at most 3,800 um2, pads and ESD outside) beside today's column budget of 3,000 um2 with well spacings included. No area row is locked.
-     - The drawn cells' areas from their sign-off. The column is not drawn yet, so no bounding box exists.
+     - The drawn cells' areas from their sign-off, and the column's bounding box from ``make column`` (section below).
    * - F3
      - serious
      - The cathodic phase returns 8 x IDAC on the driver's VSS and the anodic phase none, so the shared-return case rises from about 5.5 to 8.7 mV and the body term adds about 16 to 20 pC.
@@ -285,6 +285,56 @@ The plan for the whole channel was reviewed before the driver was redesigned. Th
      - The sink becomes a 4:4 NMOS mirror fed by the 1:4 PMOS mirror, and VPC takes charge at both anodic edges.
      - The README and the datasheet state the structure. The array design's VPC budget must count both edges.
      - The README's section Output driver and the datasheet. The array design is not built yet.
+
+Review of the drawn channel
+---------------------------
+
+The channel was reviewed once output_driver, short_switch and level_shifter were drawn, placed with the channel DAC tile as one column and simulated as their extractions in every whole-circuit row. The review covered the three layout scripts, the column script and its note, the placement and failure notes, the block configurations and the benches that moved to them. Unless stated otherwise, each figure is from the CI run of ``.ci/run`` on a clean clone of commit 530e2cb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - G1
+     - serious
+     - The first drawing of output_driver was 78.0 um high, 2,677 um2 against its budget of 2,000 um2, and put the column at 3,516 um2 against 3,000 um2. The cascodes stood in 10 um fingers in rows of their own beside a few switches, the NMOS mirror took two rows with whole-unit dummies, and the gate channel held ten tracks.
+     - The second drawing folds the cascodes into 4 and 5 um fingers, draws the NMOS mirror as one row with one-finger dummies, moves the PMOS switches and off pulls beside the PMOS mirror and takes every switch gate from its pin's riser, so the channel keeps six tracks (design note "output_driver layout", both drawings with their figures).
+     - output_driver.area_um2: 1,998 um2, 58.22 um high. ``make column``: 34.32 um by 82.68 um, 2,838 um2, Magic DRC of the joins clean.
+   * - G2
+     - moderate
+     - The one-row NMOS mirror shares drains in pairs, so it is symmetric only with the diode units at both ends (D M M K K K K M M D). Only the diode group then has a unit beside a dummy, and an edge effect on the end units moves the ratio, which the kit's mismatch model does not show.
+     - None in this drawing. The dummies are one finger of the unit's own size, so the end units see the same edge as the others, and the two-row centroid of the first drawing, which gave each group two end places, cost about 9 um of height.
+     - Row driver_ratio reads random mismatch only: 0.35% at tt and 0.38% at slow_cold (output_driver sign-off). No systematic edge term is simulated.
+   * - G3
+     - moderate
+     - The bits enter the DAC tile at the column's south edge and the phase enables enter the level shifters at its north edge, so a logic cell at one end of the column must route three lines past it.
+     - None here. The array design, which adds the per-channel logic cell, chooses the route or moves the control strip (design note "Channel column").
+     - The column picture and note.
+   * - G4
+     - minor
+     - The level shifters carry VMID and the switch carries VDD as unlabelled feed-through tracks, whose capacitance is in no cell's extraction.
+     - Stated in the design note "Channel column". Both lines are held by low-impedance sources in every bench, so a few fF a cell do not show.
+     - None.
+   * - G5
+     - minor
+     - The first planted layout fault exchanged the drains of an MND and an MNK unit, which LVS cannot see, because the eight units are alike and only their count on SN and on SK shows in the netlist.
+     - The fault exchanges the drains of MNCE[0] and MNCD[0] (ELEC and VDDH) instead.
+     - Fault ``tests/faults/driver_drains_exchanged.patch``, caught by lvs in ``signoff/output_driver.toml``.
+   * - G6
+     - minor
+     - Every point of the DC sweeps (linearity and the model's decks) falls back on dynamic gmin stepping, and the direct Newton tries before it took about a third of each sweep. On a slow_cold linearity sample the fallback stays at the first point of each sweep when the driver and the level shifters are taken out and IDAC is held by a source, and returns with either of them, but its cause is not known.
+     - The DC decks set ``noopiter`` and ``itl2=10``, so the fallback starts sooner.
+     - One linearity sample at tt ran in 53 s against 82 s, with a byte-identical output file (the deck of commit 6df6662 and the one before it, run side by side). The CPU table of the README.
+   * - G7
+     - minor
+     - The joins of the column and of the control strip are checked by Magic's full rules only.
+     - None. The kit's KLayout deck runs on each leaf in its sign-off.
+     - ``make column``: no Magic DRC error in the column or in two columns abutted.
 
 Headroom
 --------
@@ -351,4 +401,4 @@ Least vds minus vdsat, in mV, of each group of devices that must saturate, over 
      - 146
      - 330
 
-The reference's PC sink cascode has the least margin at slow_cold, and the driver's PMOS output units the least of the driver, 97 mV. The VPC and VNC replicas share each stack's room between units and cascodes so that the cascodes also keep at least 50 mV at the hot crossings with low supplies, where ELEC comes nearest the rails (corner crossings record).
+The reference's PC sink cascode has the least margin at slow_cold, and the driver's PMOS output units the least of the driver, 97 mV. The VPC and VNC replicas share each stack's room between units and cascodes so that the cascodes also kept at least 50 mV at the hot crossings with low supplies, where ELEC comes nearest the rails, with the driver as a schematic. With the drawn channel the NMOS output cascodes keep 48.3 mV there (corner crossings record).

@@ -27,21 +27,21 @@ DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesi
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit ea197c6, which ran `signoff run` on the three configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). The drawn cells, multibias_array and channel_dac, are simulated there as their Magic extractions with wiring capacitance, and every other cell (bias_reference, output_driver, short_switch, level_shifter and the kit's buffers) as its schematic. signoff marks a whole-circuit row "met on the schematic" because not every cell of it is drawn. In the column "from", "extracted core" means a run with both drawn cells extracted and the rest as schematics, "schematic" a block bench whose own cells are all undrawn (the generator's array beside it may be extracted), and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 530e2cb, which ran `signoff run` on the six configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). Every drawn cell, the generator's multibias_array and the whole channel (channel_dac, output_driver, short_switch and three level_shifter), is simulated there as its Magic extraction with wiring capacitance, and the generator's bias_reference and the kit's buffers as their schematics. signoff marks a whole-circuit row "met on the schematic" because bias_reference is not drawn. In the column "from", "extracted channel" means a run with every drawn cell extracted, "extracted CELL" a block row of that cell's own configuration, and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| full scale, anodic | 88 to 106 uA | 94.71 uA | slow_cold (96.44 at fast_hot) | extracted core | met |
-| full scale, cathodic | 88 to 106 uA | 94.20 uA | slow_cold (96.52 at fast_hot) | extracted core | met |
-| linearity, share of 40 samples | at least 0.95 | 1.00 | slow_cold, 40 samples | extracted core | met |
-| charge balance, code 31, 20 us phases | at most 94 pC | 24.8 pC | slow_cold sample 1, 30 samples over 3 corners | extracted core | met |
-| settling of a full-scale step | at most 1000 ns | 116 ns | slow_cold | extracted core | met |
-| power, both supplies | at most 1300 uW | 576 uW | tt | extracted core | met |
-| model against transistors | at most 0.3 LSB | 0.0073 LSB | slow_cold (0.0049 at tt, 0.0039 at fast_hot) | model against the extracted core | met |
+| full scale, anodic | 88 to 106 uA | 94.91 uA | slow_cold (96.67 at fast_hot) | extracted channel | met |
+| full scale, cathodic | 88 to 106 uA | 94.38 uA | slow_cold (96.74 at fast_hot) | extracted channel | met |
+| linearity, share of 40 samples | at least 0.95 | 1.00 | slow_cold, 40 samples | extracted channel | met |
+| charge balance, code 31, 20 us phases | at most 94 pC | 20.1 pC | slow_cold sample 10, 30 samples over 3 corners | extracted channel | met |
+| settling of a full-scale step | at most 1000 ns | 118 ns | slow_cold | extracted channel | met |
+| power, both supplies | at most 1300 uW | 577 uW | tt | extracted channel | met |
+| model against transistors | at most 0.3 LSB | 0.0080 LSB | slow_cold (0.0053 at tt, 0.0043 at fast_hot) | model against the extracted channel | met |
 | model DNL yield (stretch) | at least 0.99 | 1.000 | every corner, 2000 draws | model | met |
-| idle channel current (stretch) | at most 100 nA | 22.0 nA | fast_hot | extracted core | met |
-| function at tt, code 21 | at most 10 % | 1.23 % | tt | extracted core | met |
-| function at every corner, code 21 | at most 10 % | 2.09 % | slow_cold | extracted core | met |
+| idle channel current (stretch) | at most 100 nA | 22.2 nA | fast_hot | extracted channel | met |
+| function at tt, code 21 | at most 10 % | 1.07 % | tt | extracted channel | met |
+| function at every corner, code 21 | at most 10 % | 1.93 % | slow_cold | extracted channel | met |
 | logic bench | 0 failures | 0 of 140,425 checks, 0 lint warnings | | RTL | met |
 | reset test | 0 unknown outputs | 0 | | RTL | met |
 | flow violations | 0 | 0 | | routed | met |
@@ -52,39 +52,51 @@ Rows of the project's own, in the same run:
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 76 mV (the reference's PC sink cascode) | slow_cold | extracted core | met |
-| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.22 % | tt | extracted core | met |
-| charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 0.12 pC | tt | extracted core | met |
-| model's load loss against the transistors', ELEC held at VMID against 9.88 kOhm, every code and both phases | at most 0.05 LSB | 0.0073 LSB | slow_cold (0.0049 at tt, 0.0039 at fast_hot) | model against the extracted core | met |
-| delivered codes and phases that differ from the programmed code, pulses at codes 21, 10 and 4 through the co-simulated sequencer | 0 | 0 | every corner | extracted core | met |
-| worse phase's turn-on peak over its settled current, codes 1, 2 and 31 | at most 1.5 | 1.0035 | fast_hot, code 1 | extracted core | met |
-| charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 58.3 pC | fast_hot sample 2, 30 samples over 3 corners | extracted core | met |
-| charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.24 pC | slow_cold | extracted core | met |
-| least VB line dip in the same runs | at least 0.1 mV | 1.83 mV | fast_hot | extracted core | met |
-| cathodic full scale at the far end of 20 mOhm of VSSA with 1023 further full-scale channels | 88 to 106 uA | 93.62 uA | slow_cold | extracted core | met |
-| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 0.85 % | slow_cold | extracted core | met |
-| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 1.07 % | slow_cold | extracted core | met |
-| shorting switch on-resistance with ELEC at VMID | at most 2000 Ohm | 894 Ohm | slow_cold | schematic | met |
-| level shifter delay, worse of rise and fall, loaded by one steering pair's gate switches | at most 20 ns | 3.31 ns | slow_cold | schematic | met |
-| sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.48 % (0.46 % at tt) | slow_cold | schematic | met |
+| headroom, least vds minus vdsat of every device that must saturate, codes 15, 16 and 31, both phases | at least 0 mV | 76 mV (the reference's PC sink cascode) | slow_cold | extracted channel | met |
+| function at code 20 with a short width unlike the anodic width | at most 10 % | 1.06 % | tt | extracted channel | met |
+| charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 0.27 pC | tt | extracted channel | met |
+| model's load loss against the transistors', ELEC held at VMID against 9.88 kOhm, every code and both phases | at most 0.05 LSB | 0.0080 LSB | slow_cold (0.0054 at tt, 0.0043 at fast_hot) | model against the extracted channel | met |
+| delivered codes and phases that differ from the programmed code, pulses at codes 21, 10 and 4 through the co-simulated sequencer | 0 | 0 | every corner | extracted channel | met |
+| worse phase's turn-on peak over its settled current, codes 1, 2 and 31 | at most 1.5 | 1.0244 | fast_hot, code 1 | extracted channel | met |
+| charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 54.7 pC | fast_hot sample 7, 30 samples over 3 corners | extracted channel | met |
+| charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.30 pC | slow_cold | extracted channel | met |
+| least VB line dip in the same runs | at least 0.1 mV | 1.83 mV | fast_hot | extracted channel | met |
+| cathodic full scale at the far end of 20 mOhm of VSSA with 1023 further full-scale channels | 88 to 106 uA | 93.80 uA | slow_cold | extracted channel | met |
+| worse phase charge error at code 1 after 1 ms of idle | at most 10 % | 0.60 % | slow_cold | extracted channel | met |
+| worse phase charge error at code 2 after 1 ms of idle | at most 10 % | 0.85 % | slow_cold | extracted channel | met |
+| shorting switch on-resistance with ELEC at VMID, gates held at the rails | at most 2000 Ohm | 886 Ohm | slow_cold | extracted short_switch | met |
+| level shifter delay, worse of rise and fall, loaded by one steering pair's gate switches | at most 20 ns | 3.66 ns | slow_cold | extracted level_shifter | met |
+| sigma of the driver's anodic-to-cathodic ratio error, output_driver alone, 30 samples | at most 0.9 % | 0.38 % (0.35 % at tt) | slow_cold | extracted output_driver | met |
 | generator bit-weight error, channel units at each VBk into the channel's own cascode, against their binary share of IARR | at most 2.5 % | 1.86 % (bit 4) | slow_cold (1.52 at tt, 1.10 at fast_hot) | extracted multibias_array | met |
 | channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.80 uA | slow_cold (24.13 at fast_hot) | extracted channel_dac | met |
 
-The last two rows are the single-cell rows of `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Both cells pass Magic's full DRC and the kit's KLayout DRC with no error and match their schematics in netgen. The verdicts of that run were SIGNOFF PASS for dersa, multibias_array and channel_dac, with 29 of 29 rows and 6 of 6 planted faults on dersa.
+The last five rows are the single-cell rows of `signoff/short_switch.toml`, `signoff/level_shifter.toml`, `signoff/output_driver.toml`, `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Each drawn cell passes Magic's full DRC and the kit's KLayout DRC with no error and matches its schematic in netgen. The level shifter and driver rows feed their cell from the other blocks' schematics (the generator, a kit buffer, two level shifters). The verdicts of that run were SIGNOFF PASS on all six configurations, with 26 of 26 rows and 6 of 6 planted faults on dersa and one planted fault each on multibias_array and output_driver.
 
-The model's largest error lies in its load term at every corner, so rows model_agreement and model_load read nearly alike. In the same run the transistors' largest load loss, which a model without its output resistance would miss, was 0.177 LSB at tt, 0.216 LSB at slow_cold and 0.149 LSB at fast_hot, each cathodic at code 31.
+Against the run of commit ea197c6, whose channel was drawn only in its DAC tile, full scale moved by less than 0.2 uA at every corner, settling from 116 to 118 ns and the turn-on peak from 1.0035 to 1.0244 at fast_hot, code 1. The mismatch rows moved both ways: charge balance from 24.8 to 20.1 pC, the shared return from 58.3 to 54.7 pC and the driver's ratio sigma from 0.48% to 0.38%. The samples come from fixed seeds drawn over the devices in netlist order, which the drawn cells changed, so these moves are taken as new draws. That was not checked further.
+
+The model's largest error lies in its load term at every corner, so rows model_agreement and model_load read nearly alike. In the same run the transistors' largest load loss, which a model without its output resistance would miss, was 0.182 LSB at tt, 0.222 LSB at slow_cold and 0.153 LSB at fast_hot, each cathodic at code 31.
 
 The bit-weight row holds a systematic term common to the five bits. Each generator diode has its drain at its own gate (VBk, 0.5 to 0.8 V), while the channel units sit at the summing node, and channel-length modulation of the L = 4 um unit over that difference takes 0.7 to 1.9% from each bit across the corners. The summing node follows VCD, which the VCD replica in bias_reference sets as a copy of the channel cascode standing on a triode drop. That drop was lengthened so that the node sits at 0.39 V at slow_cold, 0.43 V at tt and 0.50 V at fast_hot. At 0.32 V the row had read 2.60% at slow_cold, a miss. The note "Channel unit current against its generator diode" gives the runs. Cascoding each diode would remove the term, and it is left for the next redraw of the generator.
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which CI prints on every run. The corner crossings, run outside CI, are recorded in `doc/crossings.md`, and every block meets its row there.
 ## Layout
 
-| cell | size | area | drawn by | picture |
-|---|---|---|---|---|
-| multibias_array | 78.75 um by 128.125 um | 10,090 um2 | `layout/multibias_array.tcl` | `doc/multibias_array.png` |
-| channel_dac | 34.32 um by 13.2 um, pitch 34.32 um | 453 um2 | `layout/channel_dac.tcl` | `doc/channel_dac.png` |
+| cell | size | area | extracted wiring capacitance | drawn by | picture |
+|---|---|---|---|---|---|
+| multibias_array | 78.75 um by 128.125 um | 10,090 um2 | 1,802 fF | `layout/multibias_array.tcl` | `doc/multibias_array.png` |
+| channel_dac | 34.32 um by 13.2 um | 453 um2 | 103 fF | `layout/channel_dac.tcl` | `doc/channel_dac.png` |
+| output_driver | 34.32 um by 58.22 um | 1,998 um2 | 403 fF | `layout/output_driver.tcl` | `doc/output_driver.png` |
+| short_switch | 8.58 um by 11.26 um | 97 um2 | 17.9 fF | `layout/short_switch.tcl` | `doc/short_switch.png` |
+| level_shifter | 8.58 um by 11.26 um | 97 um2 | 17.3 fF | `layout/level_shifter.tcl` | `doc/level_shifter.png` |
+| channel column | 34.32 um by 82.68 um | 2,838 um2 | | `layout/column/channel_column.tcl` | `doc/channel_column.png` |
 
-The generator's 63 PMOS units and one dummy form an 8 x 8 common-centroid core inside a ring of 36 dummies, with the cascodes in three finger rows above and the five bias diodes in a row of their own. The placement map is in `doc/notes/multibias-array-placement.md`. The channel DAC is drawn as one tile of the electrode array: VB0 to VB4, VCD and VSSA run straight through on metal 3 and the rails on metal 1, so tiles abut east to west, the bits enter at the south edge and IDAC leaves at the north edge. Its tracks are given in `doc/notes/channel-dac-tile.md`. The pictures are made by `make pictures` (`dersa/layout_png.py`) from the built GDS.
+Areas and wiring capacitances are the figures CELL.area_um2 and CELL.wiring_fF of each cell's own sign-off in the CI run named under Results, and the column's size is printed by `make column`. Every analog cell but the generator's bias_reference is drawn, and every cell of the channel, so the whole-circuit rows simulate an extracted channel.
+
+The generator's 63 PMOS units and one dummy form an 8 x 8 common-centroid core inside a ring of 36 dummies, with the cascodes in three finger rows above and the five bias diodes in a row of their own. The placement map is in `doc/notes/multibias-array-placement.md`. The channel DAC is drawn as one tile of the electrode array: VB0 to VB4, VCD and VSSA run straight through on metal 3 and the rails on metal 1, so tiles abut east to west, the bits enter at the south edge and IDAC leaves at the north edge. Its tracks are given in `doc/notes/channel-dac-tile.md`.
+
+The output driver abuts the tile's north edge at the same pitch. Its PMOS mirror is one row with the input unit at the centre (D A A I A A D), and its NMOS mirror one row of the four diode and four output units, symmetric about its centre (D M M K K K K M M D), each unit its own instance and each row closed by dummies. The placement map, edges and the two drawings made against the 2,000 um2 budget are in `doc/notes/output-driver-placement.md`. Above the driver a control strip of four cells, a quarter of the pitch each, holds the ANOD, CATH and SHORT level shifters and the shorting switch, whose outputs and ELEC meet the driver's pins at its north edge.
+
+`make column` places the leaves as one channel column, checks its joins with Magic's full rules (alone and with a second column to the east) and prints its bounding box. It is not a signed-off cell. The joins, the lines of the array row and the column's open ends are described in `doc/notes/channel-column.md`. A site of the array holds the column and, today, its own routed sequencer. The datasheet states the site's area against the budgets of the whole-channel plan: the driver at most 2,000 um2, the switch and three shifters at most 400 um2, the column at most 3,000 um2, and at most 3,800 um2 for a site after the array design, estimated as the column with the tile grown to 950 um2 and a per-channel logic cell of about 300 um2. Each is met (driver 1,998 um2, switch and shifters 386 um2, column 2,838 um2, site after the array design about 3,635 um2; with the routed sequencer of 8,226 um2 a site takes 11,063 um2 today). The pictures are made by `make pictures` (`dersa/layout_png.py`) from the built GDS.
 
 ## Output driver
 
@@ -99,7 +111,7 @@ The driver (`xschem/output_driver.sch`) takes IDAC, the channel DAC's sink curre
 
 Each steering pair switches make-before-break: the cascode that turns on has gate switches of W 6 um, and the one that turns off is pulled to its rail by a W 0.42, L 4 um device, so no output unit enters triode at a phase edge and the phases turn on without a peak (row turn_on_peak). The driver needs no control beyond the CATH and ANOD enables and their level shifters.
 
-The driver holds 47 devices and 956 um2 of gate (`python3 -m dersa.area build/xschem/output_driver.spice output_driver`), against 4,273 um2 for the earlier driver, whose cathodic path ran through a one-unit PMOS copy into one NMOS diode. The design note "Output driver topology" compares the two on block runs at every corner (`make driver-study`), and gives the reason for each size.
+The driver holds 47 devices and 956 um2 of gate (`python3 -m dersa.area build/xschem/output_driver.spice output_driver`) in a drawn cell of 1,998 um2, against 4,273 um2 of gate for the earlier driver, whose cathodic path ran through a one-unit PMOS copy into one NMOS diode. The design note "Output driver topology" compares the two on block runs at every corner (`make driver-study`), and gives the reason for each size.
 
 ## Ports of dersa
 
@@ -209,7 +221,7 @@ In `signoff sim signoff/dersa.toml flow --corner tt` on a clean clone of commit 
 
 A start of a channel charges each enabled unit gate (about 0.13 pF) from its VB line. The generator diode of that line then carries less current until it has replaced the charge, and every unit on the line, the same device at the same gate voltage, loses the same charge whatever the line capacitance. What a pulsing channel loses is therefore set by the number of starts that fall in its phase, not by their average rate.
 
-The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its cathodic phase. The generator sits on the diodes' ground with its line loads, and the victim and eight further channels share one VSSA strap of 20 mOhm back to it. Each further channel is an instance of `channel` (with channel_dac extracted), with its own kit buffers, 9.88 kOhm load and pad, and is started as the sequencer starts a pulse: its bits rise and its short opens on one edge 1 us into the victim's phase, and its cathodic enable follows four cycles later. Channels above the count stay idle. The figure is the victim's cathodic charge at the electrode against that of a run in which every further channel stays idle, and the bench also prints the dip of each VB line. The tables come from the three `signoff sim` commands of `make array-record`, run on commit cdd2bdd.
+The array bench (`benches/array.sp`) measures that loss on a full-scale channel in its cathodic phase. The generator sits on the diodes' ground with its line loads, and the victim and eight further channels share one VSSA strap of 20 mOhm back to it. Each further channel is an instance of `channel`, whose cells are extracted as the victim's, with its own kit buffers, 9.88 kOhm load and pad, and is started as the sequencer starts a pulse: its bits rise and its short opens on one edge 1 us into the victim's phase, and its cathodic enable follows four cycles later. Channels above the count stay idle. The figure is the victim's cathodic charge at the electrode against that of a run in which every further channel stays idle, and the bench also prints the dip of each VB line. The tables come from the three `signoff sim` commands of `make array-record`, run on commit cdd2bdd.
 
 | starts on one edge | phase | lost charge at tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -271,7 +283,7 @@ The first channel_dac tile at the west end of a row has no cascode beside its bi
 
 ### In CI
 
-Row array_starts holds six starts in a 20 us phase at every corner, row array_vb_dip holds the least VB line dip of the same runs at 0.1 mV or more, and row array_far_tile holds the far tile's full scale at slow_cold. The other cases take 140 to 550 s a run on a loaded machine and are made outside CI by `make array-record`, which writes them to `build/record`.
+The tables above are from `make array-record` on commit cdd2bdd, when only channel_dac of the channel was drawn, and were not run again with the drawn channel. In the CI run named under Results, with the whole channel extracted, six starts cost 7.30 pC at slow_cold, against 7.24 pC in the record, and the far tile's full scale is 93.80 uA. Row array_starts holds six starts in a 20 us phase at every corner, row array_vb_dip holds the least VB line dip of the same runs at 0.1 mV or more, and row array_far_tile holds the far tile's full scale at slow_cold. The other cases take 140 to 550 s a run on a loaded machine and are made outside CI by `make array-record`, which writes them to `build/record`.
 
 ## Building and testing
 
@@ -281,8 +293,9 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and the Ica
 |---|---|
 | `make` | netlists the schematics, draws the layouts, builds the sequencer, and runs the whole circuit at the typical corner (full scale and the co-simulated pulse), printing its figures |
 | `make layout` | runs each cell's Magic script in `build/layout`, writing its GDS |
+| `make column` | places the drawn leaves as one channel column, checks its joins with Magic's full DRC and prints its bounding box |
 | `make pictures` | renders the layout pictures in `doc/` from the built GDS |
-| `make test` | prints the open items, runs the pytest suite of the `dersa` package, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the column, prints the open items, runs the pytest suite of the `dersa` package, and runs `signoff run` on every configuration in `signoff/` |
 | `make -C rtl bench` | runs the sequencer's self-checking testbench in Icarus |
 | `make logic` | lints the sequencer in Verilator and runs its testbench, as the bench `logic` does |
 | `make flow` | takes the sequencer through the OpenROAD flow into `build/flow` and checks the final database, as the bench `flow` does |
@@ -301,6 +314,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 |---|---|---|---|
 | `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught, anodic full scale near 0 uA at the three corners |
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
+| `tests/faults/driver_drains_exchanged.patch` | the drains of the output driver's MNCE[0] and MNCD[0] cascodes exchanged in `layout/output_driver.tcl`, so one of the four NMOS outputs sinks from VDDH in the cathodic phase and from ELEC in every other phase (an exchange of an MND and an MNK unit would not show, because the eight units are alike) | lvs (`signoff/output_driver.toml`) | caught |
 | `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.83 to 7.96 LSB at the three corners |
 | `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | caught, 18 failures |
 | `tests/faults/sequencer_bits_swapped.patch` | bits 0 and 1 swapped on the sequencer's output bridge in `benches/sequencer.inc`, which turns code 21 into 22 and leaves the function row within its limit (4.20 %, 3.24 % and 5.18 % at tt, slow_cold and fast_hot in `signoff sim` on a patched copy of commit c6847b4, with the earlier driver) | row delivered_code (`signoff/dersa.toml`) | caught, 4 misses at each of the three corners |
@@ -351,7 +365,7 @@ The model bench ran its five decks one after another in that run. They now run s
 | xschem | leaf schematics |
 | spice | generator, channel and the top cell dersa |
 | rtl | pulse sequencer, its d_cosim wrapper and testbench |
-| layout | Magic Tcl scripts of the drawn cells |
+| layout | Magic Tcl scripts of the drawn cells, and in column/ the script that places one channel's leaves |
 | flow | OpenROAD flow configuration, constraints and the final database's checks |
 | benches | ngspice decks and their includes |
 | dersa | Python package: measurements that the benches use, the model and its bench, the datasheet writer, layout pictures |

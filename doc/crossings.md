@@ -12,6 +12,8 @@ The output driver was later replaced by the steered design (design note "Output 
 
 The summing node was earlier lifted by about 0.07 V (note "Channel unit current against its generator diode"). On commit 2397219 every bench that draws VCD from bias_reference was run again at the three crossings: the generator's bit_weights, channel_dac's dac_fullscale, and the whole circuit's headroom, fullscale and pulse. The short_switch, level_shift and driver_ratio benches do not use VCD (driver_ratio feeds the driver from an ideal current), so their figures are still those of commit 00328f5.
 
+The driver, the shorting switch and the level shifters were then drawn, and on commit f3474d1 every bench that holds one of them was run again at the three crossings with all five drawn cells extracted: the whole circuit's headroom, fullscale, pulse and turn_on (codes 1, 2 and 31), and the block benches level_shift, short_switch and driver_ratio (10 samples) in their own configurations (`signoff sim signoff/CELL.toml BENCH ...` with the same options). bit_weights and dac_fullscale hold none of the newly drawn cells and were not run again. The table below gives both sets of runs, the drawn channel's in the last three columns.
+
 ## Results
 
 | block | bench, figure | limit | ss 0 C 1.62 / 3.6 V | ff 70 C 1.62 / 3.0 V | ss 70 C 1.62 / 3.0 V |
@@ -26,6 +28,18 @@ The summing node was earlier lifted by about 0.07 V (note "Channel unit current 
 | whole circuit | pulse, worst phase charge error at code 21 | at most 10 % | 1.83 % | 1.08 % | 1.05 % |
 | whole circuit | turn_on, worse phase's peak over settled, codes 1, 2 and 31 | at most 1.5 | 1.003 | 1.003 | 1.002 |
 
-Every block works and meets its row at every crossing. The least headroom at the two hot crossings is the driver's cathodic output cascodes, 50.5 and 53.0 mV, where ELEC at full scale sits lowest (VDDH 3.0 V) and the hot units' drains highest; the VPC and VNC replicas' triode drops were shortened to leave them that much, from 22.7 and 24.9 mV with the circuits of commit af20e65. The generator's bit-weight error follows the summing node, which the channel's cascode holds at 0.409 V, 0.485 V and 0.508 V at the three crossings. Each generator diode has its drain at its own gate (VB4 is 0.77 to 0.82 V), while the channel unit's drain sits at the summing node, and channel-length modulation of the L = 4 um unit over that difference takes up to 1.8% from a bit there. The lowest summing node is at the slow_cold corner itself (0.394 V, 1.86%). Before the node was lifted the same bench read 2.43%, 1.85% and 1.75% at the three crossings and 2.60% at slow_cold, a miss.
+| block | bench, figure, drawn channel | limit | ss 0 C 1.62 / 3.6 V | ff 70 C 1.62 / 3.0 V | ss 70 C 1.62 / 3.0 V |
+|---|---|---|---|---|---|
+| short_switch | short_switch, on-resistance at VMID | at most 2000 Ohm | 484 Ohm | 664 Ohm | 947 Ohm |
+| level_shifter | level_shift, worse delay | at most 20 ns | 3.29 ns | 3.24 ns | 4.14 ns |
+| output_driver | driver_ratio, sigma of the ratio error, 10 samples | at most 0.9 % | 0.37 % | 0.33 % | 0.32 % |
+| bias_reference and the whole circuit | headroom, least vds minus vdsat | at least 0 mV | 75.9 mV | 48.3 mV | 51.6 mV |
+| whole circuit | fullscale, anodic and cathodic | 88 to 106 uA | 95.20, 95.10 uA | 95.91, 95.58 uA | 95.87, 95.42 uA |
+| whole circuit | pulse, worst phase charge error at code 21 | at most 10 % | 1.69 % | 0.89 % | 0.92 % |
+| whole circuit | turn_on, worse phase's peak over settled, codes 1, 2 and 31 | at most 1.5 | 1.021 | 1.019 | 1.016 |
+
+Every block works and meets its row at every crossing, as drawn too. The least headroom at the two hot crossings is the driver's cathodic output cascodes, 50.5 and 53.0 mV, where ELEC at full scale sits lowest (VDDH 3.0 V) and the hot units' drains highest; the VPC and VNC replicas' triode drops were shortened to leave them that much, from 22.7 and 24.9 mV with the circuits of commit af20e65. The generator's bit-weight error follows the summing node, which the channel's cascode holds at 0.409 V, 0.485 V and 0.508 V at the three crossings. Each generator diode has its drain at its own gate (VB4 is 0.77 to 0.82 V), while the channel unit's drain sits at the summing node, and channel-length modulation of the L = 4 um unit over that difference takes up to 1.8% from a bit there. The lowest summing node is at the slow_cold corner itself (0.394 V, 1.86%). Before the node was lifted the same bench read 2.43%, 1.85% and 1.75% at the three crossings and 2.60% at slow_cold, a miss.
 
 The passive crossing has nothing to vary. The IP holds no kit resistor or capacitor, and the extracted wiring capacitance is the same netlist at every corner in these runs, so no passive corner can be set against the transistors. It was not run.
+
+With the drawn channel the least headroom at the fast, hot crossing with low supplies is again the driver's cathodic output cascodes (MNCE), 48.3 mV, 2.2 mV below the schematic's. The turn-on peak at code 1 rose from about 1.003 to at most 1.021 of the settled current. Both stay far inside their rows, and neither was studied further.

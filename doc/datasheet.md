@@ -1,6 +1,6 @@
 # DERSA datasheet
 
-Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit 79363c2. Every figure below comes from that run unless its line names another. Change the generator, never this file.
+Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit 530e2cb. Every figure below comes from that run unless its line names another. Change the generator, never this file.
 
 DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of a cortical visual prosthesis. It drives 3.125 uA steps up to 96.875 uA into each electrode in both phases. A multibias generator, shared by every channel of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each channel holds those five units with their gate switches, one cascode, an output driver that sources four times the DAC current in the anodic phase and sinks it in the cathodic phase, three level shifters and a shorting switch. A pulse sequencer orders the cathodic, interphase, anodic and short phases. There is no trim, so every figure is untrimmed.
 
@@ -27,7 +27,7 @@ DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of
                             +-----------------+
 ```
 
-Sign-off verdicts of that run: dersa PASS, multibias_array PASS, channel_dac PASS. Items still open are listed under Open items.
+Sign-off verdicts of that run: dersa PASS, multibias_array PASS, channel_dac PASS, output_driver PASS, short_switch PASS, level_shifter PASS. Items still open are listed under Open items.
 
 ## Output driver
 
@@ -42,7 +42,7 @@ The output driver takes IDAC, the channel DAC's sink current, into a cascoded PM
 
 SETUP and the interphase draw 9 x IDAC from VDDH, against 5 x IDAC in either phase, because the NMOS outputs dump their current there. The cathodic phase returns 8 x IDAC on VSS and the anodic phase almost none. Each steering pair switches make-before-break, so no output unit leaves saturation at a phase edge. The driver needs no control beyond the CATH and ANOD enables and their level shifters.
 
-The driver holds 47 devices and 956 um2 of gate in the schematic that the run simulated. It is not drawn yet.
+The driver holds 47 devices and 956 um2 of gate, and its drawn cell takes 1,998 um2 (see Layout).
 
 ## Pins
 
@@ -84,53 +84,53 @@ Every figure is given at the three corners below. Mismatch figures use the kit's
 
 Where a row has mismatch samples, a cell gives their mean, sigma and worst value, and where it is run at several codes, the worst of them. A dash marks a corner at which the row is not run.
 
-The column from names the cells that the row's testbench simulates as drawn, each as its Magic extraction with wiring capacitance, and those it simulates as schematics with estimated wire loads. "The rest" means every cell of dersa's library (bias_reference, multibias_array, channel_dac, output_driver, short_switch, level_shifter) that is not named as drawn. The kit's sky130_fd_sc_hd__buf_2 is always the kit's own netlist.
+The column from names the cells that the row's testbench simulates as drawn, each as its Magic extraction with wiring capacitance, and those it simulates as schematics. The lines from the generator to the channel and the electrode's route to its pad carry estimated loads. "The rest" means every cell of dersa's library (bias_reference, multibias_array, channel_dac, output_driver, short_switch, level_shifter) that is not named as drawn. The kit's sky130_fd_sc_hd__buf_2 is always the kit's own netlist.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit | from |
 |---|---|---|---|---|---|---|
-| full-scale current, anodic, uA | code 31 | 95.6 | 94.7 | 96.4 | 88 to 106 uA | drawn: multibias_array, channel_dac; schematic: the rest |
-| full-scale current, cathodic, uA | code 31 | 95.4 | 94.2 | 96.5 | 88 to 106 uA | drawn: multibias_array, channel_dac; schematic: the rest |
+| full-scale current, anodic, uA | code 31 | 95.8 | 94.9 | 96.7 | 88 to 106 uA | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| full-scale current, cathodic, uA | code 31 | 95.6 | 94.4 | 96.7 | 88 to 106 uA | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 | channel DAC sink current, uA | code 31, IDAC at 1.75 V | 24.0 | 23.8 | 24.1 | 22 to 26.5 uA | drawn: channel_dac |
 | generator bit-weight error, % | worst bit, against its binary share of IARR | 1.52 | 1.86 | 1.10 | at most 2.5 % | drawn: multibias_array |
-| charge imbalance, pC | code 31, 20 us phases, 10 samples | 10.4 ± 5.2, worst 17.1 | 13.5 ± 6.6, worst 24.8 | 8.48 ± 7.0, worst 19.3 | at most 94 pC | drawn: multibias_array, channel_dac; schematic: the rest |
-| charge imbalance on a shared return, pC | as above, VSS on 0.45 Ohm shared with 99 channels | 37.8 ± 12, worst 56.3 | 31.2 ± 13, worst 49.4 | 40.6 ± 11, worst 58.3 | at most 94 pC | drawn: multibias_array, channel_dac; schematic: the rest |
-| charge error of a co-simulated pulse, % | code 21, worse phase | 1.23 | 2.09 | 0.407 | at most 10 % | drawn: multibias_array, channel_dac; schematic: the rest |
-| settling of a full-scale step, ns | to 1 LSB, worse phase | - | 116 | - | at most 1000 ns | drawn: multibias_array, channel_dac; schematic: the rest |
-| power, both supplies, uW | code 31, worse phase | 576 | - | - | at most 1300 uW | drawn: multibias_array, channel_dac; schematic: the rest |
-| idle channel current, nA | both supplies (stretch) | - | - | 22.0 | at most 100 nA | drawn: multibias_array, channel_dac; schematic: the rest |
-| least saturation margin, mV | vds - vdsat, codes 15, 16, 31 | 112 | 75.9 | 127 | at least 0 mV | drawn: multibias_array, channel_dac; schematic: the rest |
-| driver anodic-to-cathodic ratio error, % | sigma of 30 samples | 0.460 | 0.482 | - | at most 0.9 % | drawn: multibias_array; schematic: bias_reference, output_driver, level_shifter |
-| shorting switch on-resistance, Ohm | ELEC at VMID | - | 894 | - | at most 2000 Ohm | schematic: short_switch, level_shifter |
-| level shifter delay, ns | worse edge, one phase switch | 2.71 | 3.31 | 2.40 | at most 20 ns | schematic: level_shifter |
-| model against transistors, LSB | largest error, 32 codes | 0.00487 | 0.00729 | 0.00392 | at most 0.3 LSB | drawn: multibias_array, channel_dac; schematic: the rest |
-| model's load loss against the transistors', LSB | largest difference, 32 codes, ELEC at VMID less into 9.88 kOhm | 0.00488 | 0.00729 | 0.00392 | at most 0.05 LSB | drawn: multibias_array, channel_dac; schematic: the rest |
-| share of samples with DNL within 0.8 LSB | 40 samples, both phases and full scales | - | 1.00 | - | at least 0.95 | drawn: multibias_array, channel_dac; schematic: the rest |
-| delivered code misses | codes 21, 10 and 4, both phases, 5 us phases | 0 | 0 | 0 | at most 0 | drawn: multibias_array, channel_dac; schematic: the rest |
-| turn-on peak over settled current | worse phase, worst of codes 1, 2 and 31 | 1.0030 | 1.0023 | 1.0035 | at most 1.5 | drawn: multibias_array, channel_dac; schematic: the rest |
+| charge imbalance, pC | code 31, 20 us phases, 10 samples | 7.41 ± 4.1, worst 12.6 | 8.40 ± 7.0, worst 20.1 | 8.00 ± 5.1, worst 16.2 | at most 94 pC | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| charge imbalance on a shared return, pC | as above, VSS on 0.45 Ohm shared with 99 channels | 41.1 ± 8.5, worst 53.3 | 35.0 ± 9.2, worst 48.0 | 43.7 ± 7.6, worst 54.7 | at most 94 pC | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| charge error of a co-simulated pulse, % | code 21, worse phase | 1.07 | 1.93 | 0.216 | at most 10 % | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| settling of a full-scale step, ns | to 1 LSB, worse phase | - | 118 | - | at most 1000 ns | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| power, both supplies, uW | code 31, worse phase | 577 | - | - | at most 1300 uW | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| idle channel current, nA | both supplies (stretch) | - | - | 22.2 | at most 100 nA | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| least saturation margin, mV | vds - vdsat, codes 15, 16, 31 | 122 | 75.9 | 134 | at least 0 mV | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| driver anodic-to-cathodic ratio error, % | sigma of 30 samples | 0.349 | 0.378 | - | at most 0.9 % | drawn: output_driver |
+| shorting switch on-resistance, Ohm | ELEC at VMID | - | 886 | - | at most 2000 Ohm | drawn: short_switch |
+| level shifter delay, ns | worse edge, one phase switch | 2.97 | 3.66 | 2.62 | at most 20 ns | drawn: level_shifter |
+| model against transistors, LSB | largest error, 32 codes | 0.00535 | 0.00800 | 0.00428 | at most 0.3 LSB | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| model's load loss against the transistors', LSB | largest difference, 32 codes, ELEC at VMID less into 9.88 kOhm | 0.00535 | 0.00800 | 0.00428 | at most 0.05 LSB | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| share of samples with DNL within 0.8 LSB | 40 samples, both phases and full scales | - | 1.00 | - | at least 0.95 | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| delivered code misses | codes 21, 10 and 4, both phases, 5 us phases | 0 | 0 | 0 | at most 0 | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| turn-on peak over settled current | worse phase, worst of codes 1, 2 and 31 | 1.0203 | 1.0167 | 1.0244 | at most 1.5 | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 
 ## Linearity and the model
 
-DNL and INL use the endpoint LSB, (I31 - I0)/31, in each phase. The specification asks that at least 38 of 40 mismatch samples at slow_cold have DNL within 0.8 LSB in both phases and both full scales within 88 to 106 uA. In the run, the share was 1.000 of 40 samples (limit at least 0.95), with the worst DNL 0.50 LSB and the worst INL 0.57 LSB (drawn: multibias_array, channel_dac; schematic: the rest).
+DNL and INL use the endpoint LSB, (I31 - I0)/31, in each phase. The specification asks that at least 38 of 40 mismatch samples at slow_cold have DNL within 0.8 LSB in both phases and both full scales within 88 to 106 uA. In the run, the share was 1.000 of 40 samples (limit at least 0.95), with the worst DNL 0.50 LSB and the worst INL 0.53 LSB (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest).
 
 The model predicts I(code, phase) = G(phase, Idac) x Idac / (1 + 9.88 kOhm / Rout(phase, Idac)), where Idac is the sum of the enabled bit currents, each taken at the summing node's real voltage. Its parameters come from block runs of the same corner (generator with channel_dac for the bit currents, output_driver alone for G and Rout, a mismatch run of the units, diodes, array units and mirror units for the sigmas of the draws), and it is judged against a separate 32-code transistor sweep of the whole circuit. A code's load loss is its current with ELEC held at VMID less its current into 9.88 kOhm, and the model's is judged against that of a second sweep with ELEC held, because the loaded sweep alone says little about Rout.
 
 | model figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model against transistors, largest error, LSB | 0.00487 | 0.00729 | 0.00392 |
-| model's load loss against the transistors', largest difference, LSB | 0.00488 | 0.00729 | 0.00392 |
-| transistors' largest load loss, LSB | 0.177 | 0.216 | 0.149 |
-| bit 0 error against 0.78125 uA, % | -0.731 | -1.78 | -0.0866 |
-| bit 1 error against 1.5625 uA, % | -0.823 | -1.74 | -0.0602 |
-| bit 2 error against 3.125 uA, % | -0.883 | -1.70 | -0.102 |
+| model against transistors, largest error, LSB | 0.00535 | 0.00800 | 0.00428 |
+| model's load loss against the transistors', largest difference, LSB | 0.00535 | 0.00800 | 0.00428 |
+| transistors' largest load loss, LSB | 0.182 | 0.222 | 0.153 |
+| bit 0 error against 0.78125 uA, % | -0.731 | -1.78 | -0.0870 |
+| bit 1 error against 1.5625 uA, % | -0.823 | -1.74 | -0.0605 |
+| bit 2 error against 3.125 uA, % | -0.883 | -1.70 | -0.103 |
 | bit 3 error against 6.25 uA, % | -0.975 | -1.71 | -0.212 |
-| bit 4 error against 12.5 uA, % | -1.19 | -1.88 | -0.444 |
-| driver gain G, anodic, code 31 | 4.01 | 4.00 | 4.01 |
-| driver gain G, cathodic, code 31 | 4.01 | 3.99 | 4.02 |
-| output resistance Rout, anodic, code 31, MOhm | 2.28 | 1.99 | 2.45 |
-| output resistance Rout, cathodic, code 31, MOhm | 1.75 | 1.43 | 2.10 |
+| bit 4 error against 12.5 uA, % | -1.19 | -1.88 | -0.445 |
+| driver gain G, anodic, code 31 | 4.01 | 4.01 | 4.02 |
+| driver gain G, cathodic, code 31 | 4.01 | 4.00 | 4.03 |
+| output resistance Rout, anodic, code 31, MOhm | 2.35 | 2.11 | 2.48 |
+| output resistance Rout, cathodic, code 31, MOhm | 1.72 | 1.39 | 2.06 |
 | share of 2000 draws with DNL within 1 LSB | 1.00 | 1.00 | 1.00 |
-| predicted DNL, median, LSB | 0.166 | 0.180 | 0.153 |
-| predicted DNL, 95th percentile, LSB | 0.349 | 0.369 | 0.323 |
+| predicted DNL, median, LSB | 0.166 | 0.179 | 0.152 |
+| predicted DNL, 95th percentile, LSB | 0.350 | 0.369 | 0.323 |
 | predicted DNL, worst of 2000, LSB | 0.586 | 0.601 | 0.543 |
 
 The specification holds the model within at most 0.3 LSB of the transistors at every corner, its load loss within at most 0.05 LSB of theirs, and its predicted DNL within 1 LSB in at least 0.99 of 2000 draws (stretch).
@@ -145,7 +145,7 @@ DNL and INL by code of the 40 mismatch samples at slow_cold, both phases, with t
 
 ![Worst DNL, samples and model draws](datasheet/dnl_spread.png)
 
-Worst DNL of each channel at slow_cold: the model's 2000 draws (median 0.180, 95th percentile 0.369 LSB) beside the 40 transistor samples (median 0.175, largest 0.500 LSB). The samples come from the sign-off tool's mismatch draws of the whole circuit, the model's from the measured sigmas.
+Worst DNL of each channel at slow_cold: the model's 2000 draws (median 0.179, 95th percentile 0.369 LSB) beside the 40 transistor samples (median 0.176, largest 0.502 LSB). The samples come from the sign-off tool's mismatch draws of the whole circuit, the model's from the measured sigmas.
 
 ## Biphasic pulse
 
@@ -153,11 +153,11 @@ The whole circuit runs with the pulse sequencer co-simulated (Icarus through ngs
 
 | corner | cathodic charge error, % | anodic charge error, % | imbalance, pC | cathodic current, uA (turn-on peak) | anodic current, uA (turn-on peak) |
 |---|---|---|---|---|---|
-| tt | 1.09 | 1.23 | 0.892 | 64.9 (64.9) | 64.9 (64.9) |
-| slow_cold | 2.09 | 2.03 | 0.390 | 64.3 (64.3) | 64.4 (64.4) |
-| fast_hot | 0.107 | 0.407 | 1.97 | 65.6 (65.6) | 65.5 (65.5) |
+| tt | 0.918 | 1.07 | 0.965 | 65.0 (65.0) | 65.1 (65.1) |
+| slow_cold | 1.93 | 1.89 | 0.259 | 64.4 (64.4) | 64.5 (64.5) |
+| fast_hot | 0.0969 | 0.216 | 2.06 | 65.7 (65.7) | 65.6 (65.6) |
 
-The specification's limit on the worse charge error is at most 10 % at every corner. No turn-on peak stands more than 0.0045% above the settled current (section Turn-on).
+The specification's limit on the worse charge error is at most 10 % at every corner. No turn-on peak stands more than 0.013% above the settled current (section Turn-on).
 
 ![Co-simulated pulse at tt, code 21](datasheet/pulse.png)
 
@@ -165,29 +165,29 @@ Electrode current of the co-simulated pulse at tt, with the phase enables at the
 
 ## Turn-on
 
-The whole circuit runs one pulse with 5 us phases at each of codes 1, 2 and 31 at every corner, with the pulse sequencer co-simulated (drawn: multibias_array, channel_dac; schematic: the rest). The peak is the largest electrode current of a phase in its own direction, the settled current the mean over the last 5% of the phase enable, and the extra charge the phase's charge less the settled current times the enable's length. The limit of the project's row turn_on_peak on the worse phase's peak over its settled current is at most 1.5 at every code and corner, and the largest in the run is 1.0035.
+The whole circuit runs one pulse with 5 us phases at each of codes 1, 2 and 31 at every corner, with the pulse sequencer co-simulated (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest). The peak is the largest electrode current of a phase in its own direction, the settled current the mean over the last 5% of the phase enable, and the extra charge the phase's charge less the settled current times the enable's length. The limit of the project's row turn_on_peak on the worse phase's peak over its settled current is at most 1.5 at every code and corner, and the largest in the run is 1.0244.
 
 | code | corner | cathodic peak, uA | cathodic settled, uA | cathodic extra charge, pC | anodic peak, uA | anodic settled, uA | anodic extra charge, pC | peak over settled, worse phase |
 |---|---|---|---|---|---|---|---|---|
-| 1 | tt | 3.148 | 3.138 | -0.10 | 3.144 | 3.141 | -0.10 | 1.0030 |
-| 1 | slow_cold | 3.106 | 3.099 | -0.10 | 3.108 | 3.106 | -0.10 | 1.0023 |
-| 1 | fast_hot | 3.177 | 3.166 | -0.10 | 3.167 | 3.164 | -0.10 | 1.0035 |
-| 2 | tt | 6.260 | 6.253 | -0.18 | 6.260 | 6.257 | -0.17 | 1.0011 |
-| 2 | slow_cold | 6.188 | 6.184 | -0.19 | 6.198 | 6.195 | -0.17 | 1.0006 |
-| 2 | fast_hot | 6.324 | 6.313 | -0.18 | 6.313 | 6.310 | -0.17 | 1.0018 |
-| 31 | tt | 95.40 | 95.40 | -2.43 | 95.57 | 95.57 | -2.18 | 1.0000 |
-| 31 | slow_cold | 94.19 | 94.18 | -2.52 | 94.71 | 94.71 | -2.29 | 1.0000 |
-| 31 | fast_hot | 96.51 | 96.51 | -2.40 | 96.43 | 96.43 | -2.18 | 1.0000 |
+| 1 | tt | 3.210 | 3.146 | -0.10 | 3.158 | 3.149 | -0.11 | 1.0203 |
+| 1 | slow_cold | 3.158 | 3.106 | -0.10 | 3.120 | 3.113 | -0.11 | 1.0167 |
+| 1 | fast_hot | 3.252 | 3.174 | -0.10 | 3.181 | 3.173 | -0.11 | 1.0244 |
+| 2 | tt | 6.278 | 6.267 | -0.18 | 6.280 | 6.272 | -0.18 | 1.0017 |
+| 2 | slow_cold | 6.203 | 6.197 | -0.19 | 6.216 | 6.208 | -0.18 | 1.0012 |
+| 2 | fast_hot | 6.355 | 6.329 | -0.18 | 6.334 | 6.326 | -0.18 | 1.0041 |
+| 31 | tt | 95.59 | 95.59 | -2.54 | 95.79 | 95.78 | -2.23 | 1.0001 |
+| 31 | slow_cold | 94.37 | 94.37 | -2.64 | 94.91 | 94.90 | -2.36 | 1.0001 |
+| 31 | fast_hot | 96.73 | 96.72 | -2.50 | 96.67 | 96.66 | -2.23 | 1.0001 |
 
 The steered driver keeps its output units in saturation while their phase is off, so none of them leaves triode at the edge and hands charge to its mirror gate, and the phases turn on without a peak (design note "Output driver topology"). The extra charge is negative because the load and pad take some tens of nanoseconds to follow the step.
 
 ![Turn-on at tt, codes 1, 2 and 31](datasheet/turn_on.png)
 
-Electrode current over its settled current at each phase's turn-on at tt, from the 50% point of the enable at the cell input. At each edge the current first moves the other way for a few nanoseconds, by up to 1.1 uA.
+Electrode current over its settled current at each phase's turn-on at tt, from the 50% point of the enable at the cell input. At each edge the current first moves the other way for a few nanoseconds, by up to 1.4 uA.
 
 ## Delivered code
 
-The code path from the co-simulated sequencer to the electrode is checked on three pulses with 5 us phases at codes 21, 10 and 4 (drawn: multibias_array, channel_dac; schematic: the rest). The code given to the sequencer changes halfway through each of the first two cathodic phases, so a sequencer that did not hold its sampled code would show it. The delivered code of a pulse in a phase is 31 times its charge over the sum of the charges of the pulses at codes 21 and 10 in that phase, so the channel's gain error cancels. A miss is a delivered code that rounds to other than the code given, and the limit of the project's row delivered_code is at most 0 misses at every corner.
+The code path from the co-simulated sequencer to the electrode is checked on three pulses with 5 us phases at codes 21, 10 and 4 (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest). The code given to the sequencer changes halfway through each of the first two cathodic phases, so a sequencer that did not hold its sampled code would show it. The delivered code of a pulse in a phase is 31 times its charge over the sum of the charges of the pulses at codes 21 and 10 in that phase, so the channel's gain error cancels. A miss is a delivered code that rounds to other than the code given, and the limit of the project's row delivered_code is at most 0 misses at every corner.
 
 | code given | phase | delivered, tt | delivered, slow_cold | delivered, fast_hot |
 |---|---|---|---|---|
@@ -195,13 +195,13 @@ The code path from the co-simulated sequencer to the electrode is checked on thr
 | 21 | anodic | 20.97 | 20.97 | 20.97 |
 | 10 | cathodic | 10.03 | 10.04 | 10.03 |
 | 10 | anodic | 10.03 | 10.03 | 10.03 |
-| 4 | cathodic | 4.026 | 4.026 | 4.025 |
-| 4 | anodic | 4.027 | 4.025 | 4.027 |
+| 4 | cathodic | 4.028 | 4.028 | 4.027 |
+| 4 | anodic | 4.028 | 4.026 | 4.028 |
 | misses | both | 0 | 0 | 0 |
 
 ## Settling
 
-The bits step from 0 to 31 on the same edge as a phase enable, so the drawn cells move during the measured step. Settling runs from the 50% point of the enable to the last time the current leaves a 1 LSB band around its final value. At slow_cold the cathodic step settles in 116 ns and the anodic step in 105 ns (drawn: multibias_array, channel_dac; schematic: the rest), against the specification's at most 1000 ns.
+The bits step from 0 to 31 on the same edge as a phase enable, so the drawn cells move during the measured step. Settling runs from the 50% point of the enable to the last time the current leaves a 1 LSB band around its final value. At slow_cold the cathodic step settles in 118 ns and the anodic step in 106 ns (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest), against the specification's at most 1000 ns.
 
 ![Full-scale step at slow_cold](datasheet/settling.png)
 
@@ -209,13 +209,13 @@ Full-scale steps at slow_cold, with the 1 LSB band around the final current dash
 
 ## Charge balance
 
-A full-scale pulse with 20 us phases and 5 us of interphase is integrated at the electrode over each phase, edges included, before the short. The imbalance is the magnitude of anodic minus cathodic charge, against the specification's at most 94 pC at every corner with mismatch (drawn: multibias_array, channel_dac; schematic: the rest). A phase carries about 1,940 pC, so the limit is 4.85% of it.
+A full-scale pulse with 20 us phases and 5 us of interphase is integrated at the electrode over each phase, edges included, before the short. The imbalance is the magnitude of anodic minus cathodic charge, against the specification's at most 94 pC at every corner with mismatch (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest). A phase carries about 1,940 pC, so the limit is 4.85% of it.
 
 | corner | samples | mean, pC | sigma, pC | worst, pC |
 |---|---|---|---|---|
-| tt | 10 | 10.4 | 5.2 | 17.1 |
-| slow_cold | 10 | 13.5 | 6.6 | 24.8 |
-| fast_hot | 10 | 8.48 | 7.0 | 19.3 |
+| tt | 10 | 7.41 | 4.1 | 12.6 |
+| slow_cold | 10 | 8.40 | 7.0 | 20.1 |
+| fast_hot | 10 | 8.00 | 5.1 | 16.2 |
 
 ![Charge imbalance of every sample](datasheet/charge.png)
 
@@ -227,11 +227,11 @@ Power is drawn from both supplies by the generator and one channel at code 31, w
 
 | figure | corner | value | limit |
 |---|---|---|---|
-| power, cathodic phase | tt | 576 uW |  |
-| power, anodic phase | tt | 576 uW | at most 1300 uW |
+| power, cathodic phase | tt | 577 uW |  |
+| power, anodic phase | tt | 577 uW | at most 1300 uW |
 | idle channel, VDD | fast_hot | 20.9 nA |  |
-| idle channel, VDDH | fast_hot | 1.14 nA |  |
-| idle channel, both supplies | fast_hot | 22.0 nA | at most 100 nA (stretch) |
+| idle channel, VDDH | fast_hot | 1.37 nA |  |
+| idle channel, both supplies | fast_hot | 22.2 nA | at most 100 nA (stretch) |
 
 In an array the generator's share is paid once, and every idle channel adds only its leakage.
 
@@ -286,7 +286,7 @@ One generator serves every channel of an array through the shared lines. A start
 
 | figure | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| charge lost by a full-scale channel in its 20 us cathodic phase, 6 whole-channel starts on one edge, pC | 7.20 | 7.24 | 7.14 | at most 9.4 pC |
+| charge lost by a full-scale channel in its 20 us cathodic phase, 6 whole-channel starts on one edge, pC | 7.24 | 7.30 | 7.16 | at most 9.4 pC |
 | least dip of the VB lines in the same runs, mV | 1.86 | 1.88 | 1.83 | at least 0.1 mV |
 
 The loss per start at lower codes follows from the table below, `make array-record` on commit cdd2bdd, outside CI. Each bit was started alone in eight channels in a 100 us phase, and each figure is the worst corner.
@@ -300,9 +300,9 @@ The loss per start at lower codes follows from the table below, `make array-reco
 | bit 4 | 0.339 | 0.384 |
 | code 31 | 1.206 | 1.323 |
 
-**VSSA strap.** Every active channel returns its DAC current on VSSA, and full scale falls as a channel's VSSA rises above the generator diodes' sources. The resistance from any tile to those sources must be at most 20 mOhm for phases up to 100 us, and its product with the longest phase in use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal across the array. A channel at the far end of 20 mOhm with 1023 further full-scale channels on the strap keeps a cathodic full scale of 93.6 uA at slow_cold, against 88 to 106 uA.
+**VSSA strap.** Every active channel returns its DAC current on VSSA, and full scale falls as a channel's VSSA rises above the generator diodes' sources. The resistance from any tile to those sources must be at most 20 mOhm for phases up to 100 us, and its product with the longest phase in use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal across the array. A channel at the far end of 20 mOhm with 1023 further full-scale channels on the strap keeps a cathodic full scale of 93.8 uA at slow_cold, against 88 to 106 uA.
 
-**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge. The output driver returns eight times the DAC current on VSS in the cathodic phase and almost none in the anodic phase. The rise costs 4.3 to 4.7 pC of imbalance per mV (nominal runs of the shared-return bench at 0.15, 0.45 and 1.0 Ohm on commit cdd2bdd, outside CI). A channel's VSS may rise at most 9.1 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the highest rise of the case that row charge_shared_return holds, the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, which rises by 8.5 to 9.1 mV over the run's samples. The worst imbalance of 10 mismatch samples at each corner is 56.3 pC at tt, 49.4 pC at slow_cold, 58.3 pC at fast_hot, against at most 94 pC. The worst of all 30 samples, 58.3 pC, and the start rule's 9.4 pC leave about 26 pC of the limit.
+**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge. The output driver returns eight times the DAC current on VSS in the cathodic phase and almost none in the anodic phase. The rise costs 4.3 to 4.7 pC of imbalance per mV (nominal runs of the shared-return bench at 0.15, 0.45 and 1.0 Ohm on commit cdd2bdd, outside CI). A channel's VSS may rise at most 9.0 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the highest rise of the case that row charge_shared_return holds, the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, which rises by 8.4 to 9.0 mV over the run's samples. The worst imbalance of 10 mismatch samples at each corner is 53.3 pC at tt, 48.0 pC at slow_cold, 54.7 pC at fast_hot, against at most 94 pC. The worst of all 30 samples, 54.7 pC, and the start rule's 9.4 pC leave about 30 pC of the limit.
 
 **VMID.** VMID must source and sink the sum of the electrode currents of every active channel, up to 106 uA a channel at full scale (the upper limit of the full-scale rows), so 128 channels active at once need about 13.6 mA.
 
@@ -314,34 +314,41 @@ The loss per start at lower codes follows from the table below, `make array-reco
 |---|---|---|---|---|
 | multibias_array | 10,090 um2 | 1,802 fF | PASS | ![multibias_array](multibias_array.png) |
 | channel_dac | 453 um2 | 103 fF | PASS | ![channel_dac](channel_dac.png) |
+| output_driver | 1,998 um2 | 403 fF | PASS | ![output_driver](output_driver.png) |
+| short_switch | 97 um2 | 17.9 fF | PASS | ![short_switch](short_switch.png) |
+| level_shifter | 97 um2 | 17.3 fF | PASS | ![level_shifter](level_shifter.png) |
+| channel column | 2,838 um2 |  | placed from the leaves, Magic DRC of the joins | ![channel column](channel_column.png) |
 | pulse_sequencer | 8,226 um2 |  | routed by the OpenROAD flow | ![pulse_sequencer](pulse_sequencer.png) |
 
-multibias_array and channel_dac are drawn by Magic Tcl scripts, pass Magic's and the kit's KLayout DRC, match their schematics in netgen and are simulated as their extractions in every whole-circuit row. A sign-off of OPEN means that every failing row is listed under Open items. The other analog cells are simulated as schematics with estimated wire loads, and their gate areas are given under Channel site area. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd.
+Every analog cell except the generator's bias_reference is drawn by a Magic Tcl script, passes Magic's and the kit's KLayout DRC, matches its schematic in netgen and is simulated as its extraction in every whole-circuit row. Each has a sign-off configuration of its own, and a sign-off of OPEN means that every failing row is listed under Open items. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd.
+
+The leaves of one channel abut as a column 34.32 um wide and 82.68 um high, with no routing between them: the channel_dac tile at the south, where the bits enter, the output_driver on its IDAC, and a control strip of three level_shifter and the short_switch, each a quarter of the pitch wide, on the driver's phase inputs and ELEC. The phase enables enter the strip from the north and ELEC leaves it there towards the pad. The rails and shared lines of each leaf run across its whole width, so columns abut east to west as the array row. The column is placed for its picture, its bounding box and the DRC of its joins, and is not a signed-off cell.
 
 ## Channel site area
 
-A channel site holds one channel_dac tile, one output_driver, one short_switch, three level_shifter and, today, its own pulse sequencer. Only the tile is drawn and only the sequencer is routed. The other blocks are given as the gate area of the schematic netlists that the run simulated, which is not a cell area and leaves out wells, guard rings and wiring.
+A channel site holds one channel column and, today, its own pulse sequencer. Every block of the column is drawn, and its area is that of its sign-off. The column's area is the bounding box of the leaves as they abut.
 
 | block | in a site | area, um2 | what the area is |
 |---|---|---|---|
-| channel_dac | 1 | 453 | drawn tile |
-| output_driver | 1 | 956 | gate area of its 47 devices, not drawn |
-| short_switch | 1 | 10.0 | gate area of its 2 devices, not drawn |
-| level_shifter | 3 | 9.09 (3.03 each) | gate area of 6 devices each, not drawn |
+| channel_dac | 1 | 453 | drawn cell |
+| output_driver | 1 | 1,998 | drawn cell |
+| short_switch | 1 | 97 | drawn cell |
+| level_shifter | 3 | 290 (97 each) | drawn cell |
+| channel column | 1 | 2,838 | bounding box of the leaves as placed, 0 um2 of it outside every leaf |
 | pulse_sequencer | 1 | 8,226 | routed die, one per channel today |
 
-Counted so, a site takes 9,654 um2 today. Of that, the tile and the sequencer, 8,679 um2, are drawn or routed, and the 975 um2 of the driver, switch and shifters is gate area only, less than their drawn cells will take.
+A site takes 11,063 um2 today, of which the column is 2,838 um2 and the routed sequencer 8,226 um2. Pads and ESD lie outside the site.
 
-The site is planned against the budgets below. They are budgets, not measurements. Pads and ESD lie outside the site.
+The site is planned against the budgets below.
 
-| part of the site | budget |
-|---|---|
-| channel column today: the channel_dac tile, output_driver, short_switch and three level_shifter at one pitch, well spacings included | at most 3,000 um2 |
-| output_driver, drawn with its guard rings | at most 2,000 um2 |
-| short_switch and three level_shifter, drawn | at most 400 um2 together |
-| site after the array design: the column with the channel_dac tile grown to at most 950 um2, and a per-channel logic cell of about 300 um2 | at most 3,800 um2 |
+| part of the site | budget | today | against the budget |
+|---|---|---|---|
+| channel column: the channel_dac tile, output_driver, short_switch and three level_shifter at one pitch, well spacings included | at most 3,000 um2 | 2,838 um2 (drawn) | within |
+| output_driver, drawn with its guard rings | at most 2,000 um2 | 1,998 um2 (drawn) | within |
+| short_switch and three level_shifter, drawn | at most 400 um2 | 386 um2 (drawn) | within |
+| site after the array design: the column with the channel_dac tile grown to 950 um2, and a per-channel logic cell of about 300 um2 | at most 3,800 um2 | 3,635 um2 (estimate from the drawn column) | within |
 
-The site budget holds a per-channel logic cell of about 300 um2, not a routed sequencer in every channel, which alone takes 8,226 um2 today.
+The site budget holds a per-channel logic cell of about 300 um2, not a routed sequencer in every channel, which alone takes 8,226 um2 today. The replicated channel of Multibias DAC Stimulator (abstract), its DAC and output amplifier in a 0.35 um process, takes 29 um by 83.2 um, 2,246 um2.
 
 ## Open items
 
