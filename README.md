@@ -323,40 +323,42 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 
 ## CPU
 
-The time of every simulation in the CI run named under Results, taken from the timestamps of each run's files (each run is one ngspice thread, or one flow of two cores, eight at a time on eight cores):
+The time of every simulation in the CI run of `.ci/run` on a clean clone of commit b567994, whose figures are those of the run named under Results, taken from the timestamps of each run's files. Each run is one ngspice thread, or one flow of two cores, eight at a time on eight cores. A model run holds its decks side by side (bits, driver and both sweeps, then the mismatch deck), and its time is the wall time of the run. Benches of the block configurations are named with their configuration.
 
 | bench | runs | seconds a run | seconds |
 |---|---|---|---|
-| linearity | 40 | 98 | 3,920 |
-| charge_return | 30 | 66 | 1,977 |
-| charge | 30 | 58 | 1,750 |
-| model | 3 | 541 | 1,623 |
-| array | 3 | 289 | 868 |
-| driver_ratio | 60 | 13 | 794 |
-| delivered_code | 3 | 131 | 392 |
-| turn_on | 9 | 42 | 382 |
-| flow | 1 | 322 | 322 |
-| array_far | 1 | 292 | 292 |
-| pulse | 3 | 88 | 264 |
-| fullscale | 3 | 36 | 108 |
-| abort | 1 | 72 | 72 |
-| pulse_code20 | 1 | 65 | 65 |
-| settle | 1 | 59 | 59 |
-| restart_code2 | 1 | 58 | 58 |
-| restart_code1 | 1 | 56 | 56 |
-| power | 1 | 36 | 36 |
-| headroom | 3 | 11 | 34 |
-| level_shift | 3 | 10 | 30 |
-| idle | 1 | 6 | 6 |
-| logic | 1 | 4 | 4 |
-| short_switch | 1 | 1 | 1 |
-| total | 201 | | 13,113 |
+| linearity | 40 | 82 | 3,280 |
+| charge_return | 30 | 71 | 2,135 |
+| charge | 30 | 65 | 1,960 |
+| array | 3 | 396 | 1,188 |
+| driver_ratio (output_driver) | 60 | 15 | 899 |
+| model | 3 | 197 | 592 |
+| pulse | 3 | 143 | 429 |
+| delivered_code | 3 | 139 | 417 |
+| turn_on | 9 | 44 | 392 |
+| array_far | 1 | 384 | 384 |
+| flow | 1 | 347 | 347 |
+| settle | 1 | 119 | 119 |
+| fullscale | 3 | 37 | 112 |
+| pulse_code20 | 1 | 75 | 75 |
+| abort | 1 | 74 | 74 |
+| power | 1 | 66 | 66 |
+| headroom | 3 | 20 | 61 |
+| restart_code2 | 1 | 59 | 59 |
+| restart_code1 | 1 | 59 | 59 |
+| level_shift (level_shifter) | 3 | 8 | 25 |
+| dac_fullscale (channel_dac) | 3 | 7 | 22 |
+| idle | 1 | 17 | 17 |
+| logic | 1 | 6 | 6 |
+| bit_weights (multibias_array) | 3 | 1 | 4 |
+| short_switch (short_switch) | 1 | 0 | 0 |
+| total | 207 | | 12,723 |
 
-The spec check of dersa took 1,732 s of wall time, its six planted faults 1,185 s (they run side by side, and the two model faults set the time), the drawn cells about 10 s each, and the whole of `.ci/run` 49 min 36 s on eight cores. That is over the 30 minutes that CI aims at. The machine ran about three times slower than in earlier records: the earlier design's fullscale bench, run alone on commit 3032d6c during this run's session, took 27 s against 9 s a run in its own CI run, and the steered driver's took 28 s. The steered driver itself adds little to a run's time.
+The spec check of dersa took 1,603 s of wall time, its six planted faults 912 s (they run side by side, and the starting-channel fault, whose array bench took 909 s at its three corners, sets the time), the block configurations 10 s or less each but output_driver, whose 60 driver_ratio runs took 121 s, and the whole of `.ci/run` 45 min 47 s on eight cores, over the 30-minute aim that CI keeps (`signoff/pending`, row ci_time). The CI run of commit 530e2cb, named under Results, took 51 min, with runs of the corner crossings on four cores beside its first 18 minutes. The earlier record, 38 min 50 s on commit 79363c2, had only the DAC tile of the channel drawn, and 29 rows in dersa's spec check, three of which are now the block rows.
 
-Every point of the DC sweeps (linearity and the model's decks) reaches its solution only through ngspice's dynamic gmin stepping, with the earlier driver as well, and even when the swept code does not change between points. A shunt on every node (rshunt 1e7 to 1e12 Ohm), other abstol, vntol, itl2 and gminsteps settings, the KLU solver, the kit buffers removed and the layouts left unextracted were each tried on eight points of the linearity deck, and none removed it, so its cause is not known. It costs most of the linearity bench's time.
+Every point of the DC sweeps (linearity and the model's decks) reaches its solution only through ngspice's dynamic gmin stepping. A shunt on every node (rshunt 1e7 to 1e12 Ohm), other abstol, vntol, itl2 and gminsteps settings, the KLU solver, the kit buffers removed and the layouts left unextracted were each tried on eight points of the linearity deck, and none removed it. On a slow_cold linearity sample the fallback stays at the first point of each sweep once the driver and the level shifters are taken out and IDAC is held by a voltage source, and returns with either of them in, so its cause lies there but is not known. The DC decks now set `noopiter` and `itl2=10`, which skip the direct Newton tries that fail before every fallback: one linearity sample at tt took 53 s against 82 s, with a byte-identical output file.
 
-The model bench ran its five decks one after another in that run. They now run side by side where they do not depend on each other (bits, driver and both sweeps, then the mismatch deck), which took one model run at tt to 152 s of wall time alone, with the same figures, and shortens the fault check most. In the CI run of commit 79363c2 on a clean clone, the spec check of dersa took 1,591 s, its faults 682 s, and the whole of `.ci/run` 38 min 50 s on eight cores, with the same verdicts, so CI still runs past its 30-minute aim on this machine. Outside CI, `make driver-study` took 18 minutes of wall time with JOBS=4 on commit af20e65, and `make array-record` took 95 minutes of wall time with JOBS=5 on commit cdd2bdd, part of it beside the crossing runs.
+Outside CI, `make driver-study` took 18 minutes of wall time with JOBS=4 on commit af20e65, and `make array-record` took 95 minutes of wall time with JOBS=5 on commit cdd2bdd, part of it beside the crossing runs.
 
 ## Folders
 
