@@ -183,15 +183,36 @@ foreach offset {-1.185 0.395 1.975} {
 }
 horizontal m1 $y_sum [expr {$margin + $x_drain - 0.115}] [expr {$x_cascode + 2.09}] 0.4
 
+# summing node capacitor
+# It fills the corner under the cascode, where the n-well stops after the last slice's pfets.
+set x_capacitor [expr {$margin + 5 * $pitch + 2.94}]
+set y_capacitor [expr {$y_vss - 2.6}]
+device sky130_fd_pr__nfet_01v8 $x_capacitor $y_capacitor {w 2.7 l 5.9 nf 1 guard 0 topc 1 botc 0}
+
+# gate up to the cascode's east source strap
+set y_plate [expr {$y_capacitor + 1.47}]
+set x_plate [expr {$x_capacitor + 2.2}]
+via1 $x_plate $y_plate
+vertical m2 $x_plate $y_plate [expr {$y_cascode - 2.01}]
+horizontal m2 [expr {$y_cascode - 2.01}] $x_plate [expr {$x_cascode + 1.975}] 0.32
+via1 [expr {$x_cascode + 1.975}] [expr {$y_cascode - 2.01}]
+
+# source and drain to the last slice's VSSA riser
+set y_bar [expr {$y_capacitor - 1.38}]
+horizontal m1 $y_bar [expr {$margin + 4 * $pitch + $x_return - 0.16}] [expr {$x_capacitor + 3.21}] 0.23
+via1 [expr {$margin + 4 * $pitch + $x_return}] $y_bar
+vertical m2 [expr {$margin + 4 * $pitch + $x_return}] $y_bar $y_nfet
+
 # well, rails and through lines
-# The n-tap ends short of the edges so that the well encloses it. The rings' south sides are
-# contacted as one strip, because the generator's own contacts on two abutting rings come
-# closer than the contact spacing.
-rect nwell 0 0 $width 2.7
-horizontal nsd $y_vdd 0.3 [expr {$width - 0.3}] 0.17
-horizontal nsc $y_vdd 0.45 [expr {$width - 0.45}] 0.17
-horizontal li $y_vdd 0.3 [expr {$width - 0.3}] 0.17
-horizontal mcon $y_vdd 0.45 [expr {$width - 0.45}] 0.17
+# The n-well ends after the last slice's pfets, and its tap ends short of the well's edges so
+# that the well encloses it. The rings' south sides are contacted as one strip, because the
+# generator's own contacts on two abutting rings come closer than the contact spacing.
+set x_well [expr {$margin + 4 * $pitch + $x_gate + 1.0}]
+rect nwell 0 0 $x_well 2.7
+horizontal nsd $y_vdd 0.3 [expr {$x_well - 0.3}] 0.17
+horizontal nsc $y_vdd 0.45 [expr {$x_well - 0.45}] 0.17
+horizontal li $y_vdd 0.3 [expr {$x_well - 0.3}] 0.17
+horizontal mcon $y_vdd 0.45 [expr {$x_well - 0.45}] 0.17
 horizontal m1 $y_vdd 0 $width 0.5
 horizontal m1 $y_vss 0 $width 0.4
 horizontal mcon $y_vss $margin [expr {$margin + 5 * $pitch}] 0.17

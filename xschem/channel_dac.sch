@@ -38,6 +38,25 @@ C {devices/lab_pin.sym} -20 -300 2 0 {name=l16 sig_type=std_logic lab=VCD}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l17 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {cascode, W/L 50 keeps Vgs near 0.9 V below VCD} 70 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MCS
+W=2.7
+L=5.9
+nf=1
+mult=1
+ad=0.783
+as=0.783
+pd=5.98
+ps=5.98
+nrd=0.1074 nrs=0.1074
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l139 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 580 -300 2 0 {name=l140 sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l141 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l142 sig_type=std_logic lab=VSS}
+T {summing node capacitor, 16 um2 of gate keeps SUM under 1.6 V as the idle units turn on} 670 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MU0
 W=6
 L=4
