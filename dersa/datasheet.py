@@ -1156,6 +1156,8 @@ CHARACTERISTICS = [
      "codes 21, 10 and 4, both phases, 5 us phases"),
     ("turn-on peak over settled current", "dersa", "turn_on_peak",
      "worse phase, worst of codes 1, 2 and 31"),
+    ("largest drain-source voltage of the channel units", "dersa", "unit_drain_peak",
+     "code 31 pulse started from idle"),
 ]
 
 
