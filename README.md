@@ -1,6 +1,6 @@
 # DERSA
 
-DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesis chip in SKY130. It drives 3.125 uA steps up to 96.9 uA into each electrode. A shared multibias generator turns a 25 uA reference into five gate voltages, VB0 to VB4, at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each electrode channel therefore holds only those five units, their gate switches and one g5v0d10v5 cascode, followed by a driver whose cascoded mirrors source four times the DAC current in the anodic phase and sink it in the cathodic phase, and a shorting switch. A SystemVerilog sequencer orders the cathodic, interphase, anodic and short phases. The multibias principle follows "Microelectronics Circuits for Neuronal Sensing and Stimulation: Multibias DAC Stimulator", section 2.1.
+DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesis chip in SKY130. It drives 3.125 uA steps up to 96.9 uA into each electrode. A shared multibias generator turns a 25 uA reference into five gate voltages, VB0 to VB4, at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each electrode channel therefore holds only those five units, their gate switches, one g5v0d10v5 cascode and a capacitor on their summing node, followed by a driver whose cascoded mirrors source four times the DAC current in the anodic phase and sink it in the cathodic phase, and a shorting switch. A SystemVerilog sequencer orders the cathodic, interphase, anodic and short phases. The multibias principle follows "Microelectronics Circuits for Neuronal Sensing and Stimulation: Multibias DAC Stimulator", section 2.1.
 
 ```
  bench 25 uA
@@ -92,7 +92,7 @@ Everything not yet met or not yet built is listed in `signoff/pending`, which CI
 
 Areas and wiring capacitances are the figures CELL.area_um2 and CELL.wiring_fF of each cell's own sign-off in the CI run named under Results, and the column's size is printed by `make column`. Every analog cell but the generator's bias_reference is drawn, and every cell of the channel, so the whole-circuit rows simulate an extracted channel.
 
-The generator's 63 PMOS units and one dummy form an 8 x 8 common-centroid core inside a ring of 36 dummies, with the cascodes in three finger rows above and the five bias diodes in a row of their own. The placement map is in `doc/notes/multibias-array-placement.md`. The channel DAC is drawn as one tile of the electrode array: VB0 to VB4, VCD and VSSA run straight through on metal 3 and the rails on metal 1, so tiles abut east to west, the bits enter at the south edge and IDAC leaves at the north edge. Its tracks are given in `doc/notes/channel-dac-tile.md`.
+The generator's 63 PMOS units and one dummy form an 8 x 8 common-centroid core inside a ring of 36 dummies, with the cascodes in three finger rows above and the five bias diodes in a row of their own. The placement map is in `doc/notes/multibias-array-placement.md`. The channel DAC is drawn as one tile of the electrode array: VB0 to VB4, VCD and VSSA run straight through on metal 3 and the rails on metal 1, so tiles abut east to west, the bits enter at the south edge and IDAC leaves at the north edge. Its tracks are given in `doc/notes/channel-dac-tile.md`. A MOS capacitor on the summing node fills the corner under the cascode and keeps the units' drains within the core range when the bits turn on from idle (design note "Summing node at turn-on from idle").
 
 The output driver abuts the tile's north edge at the same pitch. Its PMOS mirror is one row with the input unit at the centre (D A A I A A D), and its NMOS mirror one row of the four diode and four output units, symmetric about its centre (D M M K K K K M M D), each unit its own instance and each row closed by dummies. The placement map, edges and the two drawings made against the 2,000 um2 budget are in `doc/notes/output-driver-placement.md`. Above the driver a control strip of four cells, a quarter of the pitch each, holds the ANOD, CATH and SHORT level shifters and the shorting switch, whose outputs and ELEC meet the driver's pins at its north edge.
 

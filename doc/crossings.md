@@ -14,6 +14,8 @@ The summing node was earlier lifted by about 0.07 V (note "Channel unit current 
 
 The driver, the shorting switch and the level shifters were then drawn, and on commit f3474d1 every bench that holds one of them was run again at the three crossings with all five drawn cells extracted: the whole circuit's headroom, fullscale, pulse and turn_on (codes 1, 2 and 31), and the block benches level_shift, short_switch and driver_ratio (10 samples) in their own configurations (`signoff sim signoff/CELL.toml BENCH ...` with the same options). bit_weights and dac_fullscale hold none of the newly drawn cells and were not run again. The table below gives both sets of runs, the drawn channel's in the last three columns.
 
+The channel DAC tile then gained its summing node capacitor (design note "Summing node at turn-on from idle"). On commit d3f72e8 channel_dac's dac_fullscale and the whole circuit's new unit_drain bench were run at the three crossings, and unit_drain also at ff, 0 C with 1.98 V and 3.6 V (`--corner fast_hot --at temp=0`). The third table gives them. The whole circuit's headroom, fullscale, pulse and turn_on were not run again at the crossings.
+
 ## Results
 
 | block | bench, figure | limit | ss 0 C 1.62 / 3.6 V | ff 70 C 1.62 / 3.0 V | ss 70 C 1.62 / 3.0 V |
@@ -37,6 +39,11 @@ The driver, the shorting switch and the level shifters were then drawn, and on c
 | whole circuit | fullscale, anodic and cathodic | 88 to 106 uA | 95.20, 95.10 uA | 95.91, 95.58 uA | 95.87, 95.42 uA |
 | whole circuit | pulse, worst phase charge error at code 21 | at most 10 % | 1.69 % | 0.89 % | 0.92 % |
 | whole circuit | turn_on, worse phase's peak over settled, codes 1, 2 and 31 | at most 1.5 | 1.021 | 1.019 | 1.016 |
+
+| block | bench, figure, with the summing node capacitor | limit | ss 0 C 1.62 / 3.6 V | ff 70 C 1.62 / 3.0 V | ss 70 C 1.62 / 3.0 V | ff 0 C 1.98 / 3.6 V |
+|---|---|---|---|---|---|---|
+| channel_dac | dac_fullscale, sink current at code 31 | 22 to 26.5 uA | 23.81 uA | 24.02 uA | 24.03 uA | - |
+| whole circuit | unit_drain, largest drain-source voltage of the channel units, code 31 pulse from idle | at most 1.98 V | 1.27 V | 1.51 V | 1.51 V | 1.34 V |
 
 Every block works and meets its row at every crossing, as drawn too. The least headroom at the two hot crossings is the driver's cathodic output cascodes, 50.5 and 53.0 mV, where ELEC at full scale sits lowest (VDDH 3.0 V) and the hot units' drains highest; the VPC and VNC replicas' triode drops were shortened to leave them that much, from 22.7 and 24.9 mV with the circuits of commit af20e65. The generator's bit-weight error follows the summing node, which the channel's cascode holds at 0.409 V, 0.485 V and 0.508 V at the three crossings. Each generator diode has its drain at its own gate (VB4 is 0.77 to 0.82 V), while the channel unit's drain sits at the summing node, and channel-length modulation of the L = 4 um unit over that difference takes up to 1.8% from a bit there. The lowest summing node is at the slow_cold corner itself (0.394 V, 1.86%). Before the node was lifted the same bench read 2.43%, 1.85% and 1.75% at the three crossings and 2.60% at slow_cold, a miss.
 

@@ -2,7 +2,7 @@
 
 `layout/channel_dac.tcl` draws channel_dac as one tile of the electrode array, 34.32 um wide and 13.2 um high (453.02 um2, the channel_dac.area_um2 figure of its sign-off). Tiles abut east to west at a pitch of 34.32 um, so the bias lines, VSSA and the rails of neighbouring channels join edge to edge. The bits enter at the south edge, where the core logic sits, and IDAC leaves at the north edge towards the output driver.
 
-The script places five bit slices at a pitch of 5.43 um, each with its unit, transmission gate, pull-down and inverter, and the g5v0d10v5 cascode east of them. Every device comes from the kit's Magic generator. The tile is flattened before it is checked and written, so its GDS holds one cell.
+The script places five bit slices at a pitch of 5.43 um, each with its unit, transmission gate, pull-down and inverter, the g5v0d10v5 cascode east of them and the summing node capacitor MCS under the cascode. Every device comes from the kit's Magic generator. The tile is flattened before it is checked and written, so its GDS holds one cell.
 
 ## Edges
 
@@ -35,6 +35,8 @@ Every port is labelled on its metal in the top cell, in the schematic's order. S
 
 From south to north a slice holds the VDD rail over its n-tap, the two pfets in one n-well that spans the tile, the three nfets, the VSS rail and the unit. The transmission gate takes its bias from its own VB track through a metal 2 riser, and G joins the unit's south gate contact on metal 2. The pull-down's source joins the unit's source, which drops to the VSSA track. The unit drains rise on metal 1 across their rings to the SUM bus, which runs east to the cascode's sources. The cascode's gates are joined on its south side and rise to VCD, and its drains are joined on metal 2 and leave north as IDAC.
 
+MCS (nfet_01v8, W 2.7 um, L 5.9 um, no guard ring) fills the corner south of the cascode and east of the last slice, between the VDD and VSS rails. The n-well ends 1 um east of the last slice's pfets to make room for it. Its gate contact is on its north side and joins the cascode's east source strap, which is SUM, on metal 2, and its source and drain join on a metal 1 bar along its south side that meets the last slice's VSSA riser. The ring of the cascode taps the substrate beside it. The design note "Summing node at turn-on from idle" gives its purpose and size.
+
 The metal 3 band lies over the units, so the logic rows carry no bias line.
 
 ## Matching
@@ -47,7 +49,7 @@ A row of tiles therefore needs a dummy tile at its west end, with its bits tied 
 
 ## Substrate and wells
 
-Every substrate tap is on VSS: the unit rings, whose south sides lie under the VSS rail, and the cascode's own ring. VSSA touches only the unit sources and the pull-down sources, because two grounds that both tap the substrate are shorted in extraction. The n-well and its tap are on VDD. The cascode is a g5v0d10v5 device, and its thick-oxide marker lies 0.4 um from the implant of the nearest unit ring. The tile ends so that the first ring of the next tile keeps the same distance.
+Every substrate tap is on VSS: the unit rings, whose south sides lie under the VSS rail, and the cascode's own ring. VSSA touches only the unit sources, the pull-down sources and the diffusions of MCS, because two grounds that both tap the substrate are shorted in extraction. The n-well and its tap are on VDD and end at the last slice, so each tile has a well of its own, 8.15 um from the next tile's. The cascode is a g5v0d10v5 device, and its thick-oxide marker lies 0.4 um from the implant of the nearest unit ring. The tile ends so that the first ring of the next tile keeps the same distance.
 
 ## Array use
 
@@ -61,7 +63,7 @@ A row of tiles carries VSSA on 1.4 um of metal 3, about 1.2 Ohm per tile (estima
 |---|---|
 | Magic DRC, full rules, tile and three abutted tiles | 0 errors |
 | KLayout DRC of the kit | no violation |
-| netgen LVS | 31 devices and 15 ports match |
+| netgen LVS | 32 devices and 15 ports match |
 | full-scale sink current at code 31, extracted, IDAC at 1.75 V | 23.64 uA (slow_cold), 23.81 uA (tt), 23.99 uA (fast_hot) |
 
 In the whole circuit (`signoff sim signoff/dersa.toml BENCH --corner CORNER`), channel_dac is extracted and every other block is still its schematic. The table sets these figures beside the all-schematic run (`--schematic`).
