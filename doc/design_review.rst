@@ -335,6 +335,11 @@ The channel was reviewed once output_driver, short_switch and level_shifter were
      - The joins of the column and of the control strip are checked by Magic's full rules only.
      - None. The kit's KLayout deck runs on each leaf in its sign-off.
      - ``make column``: no Magic DRC error in the column or in two columns abutted.
+   * - G8
+     - moderate
+     - Idle SUM floats near 1.1 V; turn-on lifts it to 2.72 V (commit 8966f4b), over the units' 1.95 V.
+     - MCS, 16 um2 nfet_01v8 capacitor, SUM to VSSA.
+     - Row unit_drain_peak: 1.56 V at fast_hot (CI run of 814ead1).
 
 Headroom
 --------

@@ -27,15 +27,15 @@ DERSA is a 5-bit biphasic current-stimulator DAC for a cortical visual-prosthesi
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 530e2cb, which ran `signoff run` on the six configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). Every drawn cell, the generator's multibias_array and the whole channel (channel_dac, output_driver, short_switch and three level_shifter), is simulated there as its Magic extraction with wiring capacitance, and the generator's bias_reference and the kit's buffers as their schematics. signoff marks a whole-circuit row "met on the schematic" because bias_reference is not drawn. In the column "from", "extracted channel" means a run with every drawn cell extracted, "extracted CELL" a block row of that cell's own configuration, and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 814ead1, which ran `signoff run` on the six configurations in `signoff/` (tables in `build/signoff/NAME/spec/table.md`). Every drawn cell, the generator's multibias_array and the whole channel (channel_dac, output_driver, short_switch and three level_shifter), is simulated there as its Magic extraction with wiring capacitance, and the generator's bias_reference and the kit's buffers as their schematics. signoff marks a whole-circuit row "met on the schematic" because bias_reference is not drawn. In the column "from", "extracted channel" means a run with every drawn cell extracted, "extracted CELL" a block row of that cell's own configuration, and "RTL" or "routed" the sequencer's testbench and flow. Mismatch rows use the kit's statistical models with the tool's fixed seeds. The datasheet, `doc/datasheet.md`, gives the same rows at each corner.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
 | full scale, anodic | 88 to 106 uA | 94.91 uA | slow_cold (96.67 at fast_hot) | extracted channel | met |
 | full scale, cathodic | 88 to 106 uA | 94.38 uA | slow_cold (96.74 at fast_hot) | extracted channel | met |
 | linearity, share of 40 samples | at least 0.95 | 1.00 | slow_cold, 40 samples | extracted channel | met |
-| charge balance, code 31, 20 us phases | at most 94 pC | 20.1 pC | slow_cold sample 10, 30 samples over 3 corners | extracted channel | met |
-| settling of a full-scale step | at most 1000 ns | 118 ns | slow_cold | extracted channel | met |
+| charge balance, code 31, 20 us phases | at most 94 pC | 33.9 pC | slow_cold sample 10, 30 samples over 3 corners | extracted channel | met |
+| settling of a full-scale step | at most 1000 ns | 120 ns | slow_cold | extracted channel | met |
 | power, both supplies | at most 1300 uW | 577 uW | tt | extracted channel | met |
 | model against transistors | at most 0.3 LSB | 0.0080 LSB | slow_cold (0.0053 at tt, 0.0043 at fast_hot) | model against the extracted channel | met |
 | model DNL yield (stretch) | at least 0.99 | 1.000 | every corner, 2000 draws | model | met |
@@ -57,8 +57,9 @@ Rows of the project's own, in the same run:
 | charge imbalance of a full-scale pulse aborted 10 us into its cathodic phase | at most 94 pC | 0.27 pC | tt | extracted channel | met |
 | model's load loss against the transistors', ELEC held at VMID against 9.88 kOhm, every code and both phases | at most 0.05 LSB | 0.0080 LSB | slow_cold (0.0054 at tt, 0.0043 at fast_hot) | model against the extracted channel | met |
 | delivered codes and phases that differ from the programmed code, pulses at codes 21, 10 and 4 through the co-simulated sequencer | 0 | 0 | every corner | extracted channel | met |
-| worse phase's turn-on peak over its settled current, codes 1, 2 and 31 | at most 1.5 | 1.0244 | fast_hot, code 1 | extracted channel | met |
-| charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 54.7 pC | fast_hot sample 7, 30 samples over 3 corners | extracted channel | met |
+| worse phase's turn-on peak over its settled current, codes 1, 2 and 31 | at most 1.5 | 1.0245 | fast_hot, code 1 | extracted channel | met |
+| largest drain-source voltage of the five channel units over a code 31 pulse started from the idle operating point, sequencer co-simulated | at most 1.98 V | 1.56 V (1.41 at tt, 1.26 at slow_cold) | fast_hot | extracted channel | met |
+| charge imbalance with the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, the generator on its own ground | at most 94 pC | 54.1 pC | fast_hot sample 7, 30 samples over 3 corners | extracted channel | met |
 | charge lost by a full-scale channel in its 20 us phase when 6 whole channels start on one edge, 20 mOhm of shared VSSA | at most 9.4 pC | 7.30 pC | slow_cold | extracted channel | met |
 | least VB line dip in the same runs | at least 0.1 mV | 1.83 mV | fast_hot | extracted channel | met |
 | cathodic full scale at the far end of 20 mOhm of VSSA with 1023 further full-scale channels | 88 to 106 uA | 93.80 uA | slow_cold | extracted channel | met |
@@ -70,9 +71,9 @@ Rows of the project's own, in the same run:
 | generator bit-weight error, channel units at each VBk into the channel's own cascode, against their binary share of IARR | at most 2.5 % | 1.86 % (bit 4) | slow_cold (1.52 at tt, 1.10 at fast_hot) | extracted multibias_array | met |
 | channel DAC sink current at code 31 into 1.75 V | 22 to 26.5 uA | 23.80 uA | slow_cold (24.13 at fast_hot) | extracted channel_dac | met |
 
-The last five rows are the single-cell rows of `signoff/short_switch.toml`, `signoff/level_shifter.toml`, `signoff/output_driver.toml`, `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Each drawn cell passes Magic's full DRC and the kit's KLayout DRC with no error and matches its schematic in netgen. The level shifter and driver rows feed their cell from the other blocks' schematics (the generator, a kit buffer, two level shifters). The verdicts of that run were SIGNOFF PASS on all six configurations, with 26 of 26 rows and 6 of 6 planted faults on dersa and one planted fault each on multibias_array and output_driver.
+The last five rows are the single-cell rows of `signoff/short_switch.toml`, `signoff/level_shifter.toml`, `signoff/output_driver.toml`, `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Each drawn cell passes Magic's full DRC and the kit's KLayout DRC with no error and matches its schematic in netgen. The level shifter and driver rows feed their cell from the other blocks' schematics (the generator, a kit buffer, two level shifters). The verdicts of that run were SIGNOFF PASS on all six configurations, with 27 of 27 rows and 6 of 6 planted faults on dersa and one planted fault each on multibias_array and output_driver.
 
-Against the run of commit ea197c6, whose channel was drawn only in its DAC tile, full scale moved by less than 0.2 uA at every corner, settling from 116 to 118 ns and the turn-on peak from 1.0035 to 1.0244 at fast_hot, code 1. The mismatch rows moved both ways: charge balance from 24.8 to 20.1 pC, the shared return from 58.3 to 54.7 pC and the driver's ratio sigma from 0.48% to 0.38%. The samples come from fixed seeds drawn over the devices in netlist order, which the drawn cells changed, so these moves are taken as new draws. That was not checked further.
+The mismatch rows' samples come from fixed seeds drawn over the devices in netlist order, so adding or moving a device changes the draws of every device after it. Without mismatch the charge imbalance is 4.07 pC at tt, 10.87 pC at slow_cold and 1.06 pC at fast_hot (`signoff sim signoff/dersa.toml charge --samples 0`, commit 62ab824).
 
 The model's largest error lies in its load term at every corner, so rows model_agreement and model_load read nearly alike. In the same run the transistors' largest load loss, which a model without its output resistance would miss, was 0.182 LSB at tt, 0.222 LSB at slow_cold and 0.153 LSB at fast_hot, each cathodic at code 31.
 
@@ -84,7 +85,7 @@ Everything not yet met or not yet built is listed in `signoff/pending`, which CI
 | cell | size | area | extracted wiring capacitance | drawn by | picture |
 |---|---|---|---|---|---|
 | multibias_array | 78.75 um by 128.125 um | 10,090 um2 | 1,802 fF | `layout/multibias_array.tcl` | `doc/multibias_array.png` |
-| channel_dac | 34.32 um by 13.2 um | 453 um2 | 103 fF | `layout/channel_dac.tcl` | `doc/channel_dac.png` |
+| channel_dac | 34.32 um by 13.2 um | 453 um2 | 104 fF | `layout/channel_dac.tcl` | `doc/channel_dac.png` |
 | output_driver | 34.32 um by 58.22 um | 1,998 um2 | 403 fF | `layout/output_driver.tcl` | `doc/output_driver.png` |
 | short_switch | 8.58 um by 11.26 um | 97 um2 | 17.9 fF | `layout/short_switch.tcl` | `doc/short_switch.png` |
 | level_shifter | 8.58 um by 11.26 um | 97 um2 | 17.3 fF | `layout/level_shifter.tcl` | `doc/level_shifter.png` |
@@ -168,9 +169,9 @@ The figures below come from the CI run named under Results. Each entry is the de
 
 | corner | misses | code 21, cathodic | code 10, cathodic | code 4, cathodic | code 21, anodic | code 10, anodic | code 4, anodic |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 20.967 (324.48) | 10.033 (155.26) | 4.026 (62.31) | 20.968 (323.45) | 10.032 (154.75) | 4.027 (62.11) |
-| slow_cold | 0 | 20.964 (321.23) | 10.036 (153.79) | 4.026 (61.70) | 20.969 (320.85) | 10.031 (153.49) | 4.025 (61.59) |
-| fast_hot | 0 | 20.971 (327.72) | 10.029 (156.72) | 4.025 (62.90) | 20.968 (326.12) | 10.032 (156.02) | 4.027 (62.64) |
+| tt | 0 | 20.967 (325.05) | 10.033 (155.54) | 4.028 (62.44) | 20.968 (323.95) | 10.032 (154.99) | 4.028 (62.22) |
+| slow_cold | 0 | 20.964 (321.74) | 10.036 (154.03) | 4.028 (61.82) | 20.969 (321.25) | 10.031 (153.68) | 4.026 (61.68) |
+| fast_hot | 0 | 20.971 (328.38) | 10.029 (157.05) | 4.027 (63.05) | 20.968 (326.71) | 10.032 (156.30) | 4.028 (62.76) |
 
 ### Testbench
 
@@ -275,7 +276,7 @@ The channel units and the generator diodes have their bulks on VSS. A channel's 
 | 0.45 Ohm | 8.7 to 8.9 mV | 36.4 pC | 29.8 pC | 39.3 pC |
 | 1.0 Ohm | 19.8 to 20.2 mV | 88.3 pC | 81.8 pC | 88.3 pC |
 
-The steered driver returns eight times the DAC current on VSS in the cathodic phase (its NMOS diodes and outputs) and almost nothing in the anodic phase, so the same return rises 60% more than it did with the earlier driver (5.5 mV at 0.45 Ohm). The rise costs 4.3 to 4.7 pC of imbalance per mV. A channel's VSS may rise at most 9.1 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the highest rise of the case of row charge_shared_return over its 30 mismatch samples, whose nominal imbalance is at most 39.3 pC and whose worst of 30 mismatch samples is 58.3 pC (the CI run named under Results). With the array rule's 9.4 pC that leaves about 26 pC of the 94 pC limit. Units and diodes in an isolated p-well tapped to VSSA would remove the term.
+The steered driver returns eight times the DAC current on VSS in the cathodic phase (its NMOS diodes and outputs) and almost nothing in the anodic phase, so the same return rises 60% more than it did with the earlier driver (5.5 mV at 0.45 Ohm). The rise costs 4.3 to 4.7 pC of imbalance per mV. A channel's VSS may rise at most 9.0 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the highest rise of the case of row charge_shared_return over its 30 mismatch samples (8.5 to 9.0 mV), whose nominal imbalance is at most 39.3 pC and whose worst of 30 mismatch samples is 54.1 pC (the CI run named under Results). With the array rule's 9.4 pC that leaves about 30 pC of the 94 pC limit. Units and diodes in an isolated p-well tapped to VSSA would remove the term.
 
 ### Rows of tiles
 
@@ -315,46 +316,47 @@ Each fault is a patch that `signoff run` applies to a copy of the project and it
 | `tests/faults/anodic_shifter_swapped.patch` | the anodic level shifter's outputs wired the wrong way round in `spice/channel.sp` | row fullscale_anodic (`signoff/dersa.toml`) | caught, anodic full scale near 0 uA at the three corners |
 | `tests/faults/array_placement_slip.patch` | a bit 3 unit in a bit 4 place of the array's placement map | lvs (`signoff/multibias_array.toml`) | caught |
 | `tests/faults/driver_drains_exchanged.patch` | the drains of the output driver's MNCE[0] and MNCD[0] cascodes exchanged in `layout/output_driver.tcl`, so one of the four NMOS outputs sinks from VDDH in the cathodic phase and from ELEC in every other phase (an exchange of an MND and an MNK unit would not show, because the eight units are alike) | lvs (`signoff/output_driver.toml`) | caught |
-| `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.83 to 7.96 LSB at the three corners |
+| `tests/faults/channel_bits_swapped.patch` | code bits 3 and 4 swapped at the channel DAC in `spice/channel.sp`, which leaves full scale unchanged | row model_agreement (`signoff/dersa.toml`): the block runs drive channel_dac directly, the sweep goes through the channel | caught, 7.84 to 7.98 LSB at the three corners |
 | `tests/faults/abort_balance_short.patch` | an abort in the cathodic phase balanced by an anodic phase one cycle short, in `rtl/pulse_sequencer.sv` | row logic_bench (`signoff/dersa.toml`) | caught, 18 failures |
 | `tests/faults/sequencer_bits_swapped.patch` | bits 0 and 1 swapped on the sequencer's output bridge in `benches/sequencer.inc`, which turns code 21 into 22 and leaves the function row within its limit (4.20 %, 3.24 % and 5.18 % at tt, slow_cold and fast_hot in `signoff sim` on a patched copy of commit c6847b4, with the earlier driver) | row delivered_code (`signoff/dersa.toml`) | caught, 4 misses at each of the three corners |
-| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | caught, least dip 0.0015 to 0.0030 mV at the three corners |
-| `tests/faults/model_rout_dropped.patch` | the driver's output resistance left out of the model's output current in `dersa/model.py` | row model_load (`signoff/dersa.toml`): the model then reads high by the whole load loss, which row model_agreement allows | caught, 0.149 to 0.216 LSB at the three corners. Earlier, `signoff sim signoff/dersa.toml model -j 2 --corner tt,slow_cold,fast_hot` on a patched copy of commit b02ee4e showed row model_agreement passing at the same time |
+| `tests/faults/starter_bits_unconnected.patch` | the array bench's starting channels' bit buffers fed from their anodic source, so their bits never rise | row array_vb_dip (`signoff/dersa.toml`) | caught, least dip 0.0016 to 0.0031 mV at the three corners |
+| `tests/faults/model_rout_dropped.patch` | the driver's output resistance left out of the model's output current in `dersa/model.py` | row model_load (`signoff/dersa.toml`): the model then reads high by the whole load loss, which row model_agreement allows | caught, 0.153 to 0.222 LSB at the three corners. Earlier, `signoff sim signoff/dersa.toml model -j 2 --corner tt,slow_cold,fast_hot` on a patched copy of commit b02ee4e showed row model_agreement passing at the same time |
 
 ## CPU
 
-The time of every simulation in the CI run of `.ci/run` on a clean clone of commit b567994, whose figures are those of the run named under Results, taken from the timestamps of each run's files. Each run is one ngspice thread, or one flow of two cores, eight at a time on eight cores. A model run holds its decks side by side (bits, driver and both sweeps, then the mismatch deck), and its time is the wall time of the run. Benches of the block configurations are named with their configuration.
+The time of every simulation in the CI run named under Results, taken from the timestamps of each run's files. Each run is one ngspice thread, or one flow of two cores, eight at a time on eight cores. A model run holds its decks side by side (bits, driver and both sweeps, then the mismatch deck), and its time is the wall time of the run. Benches of the block configurations are named with their configuration.
 
 | bench | runs | seconds a run | seconds |
 |---|---|---|---|
-| linearity | 40 | 82 | 3,280 |
-| charge_return | 30 | 71 | 2,135 |
-| charge | 30 | 65 | 1,960 |
-| array | 3 | 396 | 1,188 |
-| driver_ratio (output_driver) | 60 | 15 | 899 |
-| model | 3 | 197 | 592 |
-| pulse | 3 | 143 | 429 |
-| delivered_code | 3 | 139 | 417 |
-| turn_on | 9 | 44 | 392 |
-| array_far | 1 | 384 | 384 |
-| flow | 1 | 347 | 347 |
-| settle | 1 | 119 | 119 |
-| fullscale | 3 | 37 | 112 |
-| pulse_code20 | 1 | 75 | 75 |
-| abort | 1 | 74 | 74 |
-| power | 1 | 66 | 66 |
-| headroom | 3 | 20 | 61 |
-| restart_code2 | 1 | 59 | 59 |
-| restart_code1 | 1 | 59 | 59 |
-| level_shift (level_shifter) | 3 | 8 | 25 |
-| dac_fullscale (channel_dac) | 3 | 7 | 22 |
-| idle | 1 | 17 | 17 |
-| logic | 1 | 6 | 6 |
-| bit_weights (multibias_array) | 3 | 1 | 4 |
+| linearity | 40 | 32 | 1,273 |
+| charge | 30 | 32 | 971 |
+| charge_return | 30 | 28 | 835 |
+| array | 3 | 207 | 621 |
+| driver_ratio (output_driver) | 60 | 5 | 321 |
+| model | 3 | 91 | 273 |
+| array_far | 1 | 216 | 216 |
+| pulse | 3 | 61 | 183 |
+| delivered_code | 3 | 60 | 179 |
+| flow | 1 | 170 | 170 |
+| turn_on | 9 | 18 | 158 |
+| settle | 1 | 55 | 55 |
+| fullscale | 3 | 17 | 50 |
+| unit_drain | 3 | 12 | 36 |
+| abort | 1 | 36 | 36 |
+| pulse_code20 | 1 | 34 | 34 |
+| power | 1 | 31 | 31 |
+| headroom | 3 | 9 | 28 |
+| restart_code2 | 1 | 22 | 22 |
+| level_shift (level_shifter) | 3 | 7 | 20 |
+| restart_code1 | 1 | 20 | 20 |
+| idle | 1 | 11 | 11 |
+| dac_fullscale (channel_dac) | 3 | 4 | 11 |
+| bit_weights (multibias_array) | 3 | 1 | 3 |
+| logic | 1 | 3 | 3 |
 | short_switch (short_switch) | 1 | 0 | 0 |
-| total | 207 | | 12,723 |
+| total | 210 | | 5,559 |
 
-The spec check of dersa took 1,603 s of wall time, its six planted faults 912 s (they run side by side, and the starting-channel fault, whose array bench took 909 s at its three corners, sets the time), the block configurations 10 s or less each but output_driver, whose 60 driver_ratio runs took 121 s, and the whole of `.ci/run` 45 min 47 s on eight cores, over the 30-minute aim that CI keeps (`signoff/pending`, row ci_time). The CI run of commit 530e2cb, named under Results, took 51 min, with runs of the corner crossings on four cores beside its first 18 minutes. The earlier record, 38 min 50 s on commit 79363c2, had only the DAC tile of the channel drawn, and 29 rows in dersa's spec check, three of which are now the block rows.
+The spec check of dersa took 737 s of wall time, its six planted faults 656 s (they run side by side, and the starting-channel fault, whose array bench took 654 s at its three corners, sets the time), the block configurations 9 s or less each but output_driver, whose 60 driver_ratio runs took 45 s, and the whole of `.ci/run` 25 min 10 s on eight cores. The CI run of commit b567994 took 45 min 47 s, with 12,723 s in the same table, on a machine where each bench took two to three times as long a run, over the 30-minute aim that CI keeps (`signoff/pending`, row ci_time).
 
 Every point of the DC sweeps (linearity and the model's decks) reaches its solution only through ngspice's dynamic gmin stepping. A shunt on every node (rshunt 1e7 to 1e12 Ohm), other abstol, vntol, itl2 and gminsteps settings, the KLU solver, the kit buffers removed and the layouts left unextracted were each tried on eight points of the linearity deck, and none removed it. On a slow_cold linearity sample the fallback stays at the first point of each sweep once the driver and the level shifters are taken out and IDAC is held by a voltage source, and returns with either of them in, so its cause lies there but is not known. The DC decks now set `noopiter` and `itl2=10`, which skip the direct Newton tries that fail before every fallback: one linearity sample at tt took 53 s against 82 s, with a byte-identical output file.
 

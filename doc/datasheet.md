@@ -1,8 +1,8 @@
 # DERSA datasheet
 
-Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit 530e2cb. Every figure below comes from that run unless its line names another. Change the generator, never this file.
+Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit 814ead1. Every figure below comes from that run unless its line names another. Change the generator, never this file.
 
-DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of a cortical visual prosthesis. It drives 3.125 uA steps up to 96.875 uA into each electrode in both phases. A multibias generator, shared by every channel of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each channel holds those five units with their gate switches, one cascode, an output driver that sources four times the DAC current in the anodic phase and sinks it in the cathodic phase, three level shifters and a shorting switch. A pulse sequencer orders the cathodic, interphase, anodic and short phases. There is no trim, so every figure is untrimmed.
+DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of a cortical visual prosthesis. It drives 3.125 uA steps up to 96.875 uA into each electrode in both phases. A multibias generator, shared by every channel of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each channel holds those five units with their gate switches, one cascode and a capacitor on their summing node, an output driver that sources four times the DAC current in the anodic phase and sinks it in the cathodic phase, three level shifters and a shorting switch. A pulse sequencer orders the cathodic, interphase, anodic and short phases. There is no trim, so every figure is untrimmed.
 
 ```
  IREF 25 uA
@@ -92,10 +92,10 @@ The column from names the cells that the row's testbench simulates as drawn, eac
 | full-scale current, cathodic, uA | code 31 | 95.6 | 94.4 | 96.7 | 88 to 106 uA | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 | channel DAC sink current, uA | code 31, IDAC at 1.75 V | 24.0 | 23.8 | 24.1 | 22 to 26.5 uA | drawn: channel_dac |
 | generator bit-weight error, % | worst bit, against its binary share of IARR | 1.52 | 1.86 | 1.10 | at most 2.5 % | drawn: multibias_array |
-| charge imbalance, pC | code 31, 20 us phases, 10 samples | 7.41 ± 4.1, worst 12.6 | 8.40 ± 7.0, worst 20.1 | 8.00 ± 5.1, worst 16.2 | at most 94 pC | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
-| charge imbalance on a shared return, pC | as above, VSS on 0.45 Ohm shared with 99 channels | 41.1 ± 8.5, worst 53.3 | 35.0 ± 9.2, worst 48.0 | 43.7 ± 7.6, worst 54.7 | at most 94 pC | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| charge imbalance, pC | code 31, 20 us phases, 10 samples | 10.8 ± 8.1, worst 25.8 | 14.2 ± 11, worst 33.9 | 9.87 ± 4.7, worst 18.8 | at most 94 pC | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| charge imbalance on a shared return, pC | as above, VSS on 0.45 Ohm shared with 99 channels | 33.9 ± 12, worst 52.4 | 27.5 ± 13, worst 46.8 | 37.1 ± 11, worst 54.1 | at most 94 pC | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 | charge error of a co-simulated pulse, % | code 21, worse phase | 1.07 | 1.93 | 0.216 | at most 10 % | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
-| settling of a full-scale step, ns | to 1 LSB, worse phase | - | 118 | - | at most 1000 ns | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| settling of a full-scale step, ns | to 1 LSB, worse phase | - | 120 | - | at most 1000 ns | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 | power, both supplies, uW | code 31, worse phase | 577 | - | - | at most 1300 uW | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 | idle channel current, nA | both supplies (stretch) | - | - | 22.2 | at most 100 nA | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 | least saturation margin, mV | vds - vdsat, codes 15, 16, 31 | 122 | 75.9 | 134 | at least 0 mV | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
@@ -106,11 +106,12 @@ The column from names the cells that the row's testbench simulates as drawn, eac
 | model's load loss against the transistors', LSB | largest difference, 32 codes, ELEC at VMID less into 9.88 kOhm | 0.00535 | 0.00800 | 0.00428 | at most 0.05 LSB | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 | share of samples with DNL within 0.8 LSB | 40 samples, both phases and full scales | - | 1.00 | - | at least 0.95 | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 | delivered code misses | codes 21, 10 and 4, both phases, 5 us phases | 0 | 0 | 0 | at most 0 | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
-| turn-on peak over settled current | worse phase, worst of codes 1, 2 and 31 | 1.0203 | 1.0167 | 1.0244 | at most 1.5 | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| turn-on peak over settled current | worse phase, worst of codes 1, 2 and 31 | 1.0203 | 1.0167 | 1.0245 | at most 1.5 | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
+| largest drain-source voltage of the channel units, V | code 31 pulse started from idle | 1.41 | 1.26 | 1.56 | at most 1.98 V | drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest |
 
 ## Linearity and the model
 
-DNL and INL use the endpoint LSB, (I31 - I0)/31, in each phase. The specification asks that at least 38 of 40 mismatch samples at slow_cold have DNL within 0.8 LSB in both phases and both full scales within 88 to 106 uA. In the run, the share was 1.000 of 40 samples (limit at least 0.95), with the worst DNL 0.50 LSB and the worst INL 0.53 LSB (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest).
+DNL and INL use the endpoint LSB, (I31 - I0)/31, in each phase. The specification asks that at least 38 of 40 mismatch samples at slow_cold have DNL within 0.8 LSB in both phases and both full scales within 88 to 106 uA. In the run, the share was 1.000 of 40 samples (limit at least 0.95), with the worst DNL 0.50 LSB and the worst INL 0.56 LSB (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest).
 
 The model predicts I(code, phase) = G(phase, Idac) x Idac / (1 + 9.88 kOhm / Rout(phase, Idac)), where Idac is the sum of the enabled bit currents, each taken at the summing node's real voltage. Its parameters come from block runs of the same corner (generator with channel_dac for the bit currents, output_driver alone for G and Rout, a mismatch run of the units, diodes, array units and mirror units for the sigmas of the draws), and it is judged against a separate 32-code transistor sweep of the whole circuit. A code's load loss is its current with ELEC held at VMID less its current into 9.88 kOhm, and the model's is judged against that of a second sweep with ELEC held, because the loaded sweep alone says little about Rout.
 
@@ -145,7 +146,7 @@ DNL and INL by code of the 40 mismatch samples at slow_cold, both phases, with t
 
 ![Worst DNL, samples and model draws](datasheet/dnl_spread.png)
 
-Worst DNL of each channel at slow_cold: the model's 2000 draws (median 0.179, 95th percentile 0.369 LSB) beside the 40 transistor samples (median 0.176, largest 0.502 LSB). The samples come from the sign-off tool's mismatch draws of the whole circuit, the model's from the measured sigmas.
+Worst DNL of each channel at slow_cold: the model's 2000 draws (median 0.179, 95th percentile 0.369 LSB) beside the 40 transistor samples (median 0.179, largest 0.501 LSB). The samples come from the sign-off tool's mismatch draws of the whole circuit, the model's from the measured sigmas.
 
 ## Biphasic pulse
 
@@ -153,7 +154,7 @@ The whole circuit runs with the pulse sequencer co-simulated (Icarus through ngs
 
 | corner | cathodic charge error, % | anodic charge error, % | imbalance, pC | cathodic current, uA (turn-on peak) | anodic current, uA (turn-on peak) |
 |---|---|---|---|---|---|
-| tt | 0.918 | 1.07 | 0.965 | 65.0 (65.0) | 65.1 (65.1) |
+| tt | 0.918 | 1.07 | 0.966 | 65.0 (65.0) | 65.1 (65.1) |
 | slow_cold | 1.93 | 1.89 | 0.259 | 64.4 (64.4) | 64.5 (64.5) |
 | fast_hot | 0.0969 | 0.216 | 2.06 | 65.7 (65.7) | 65.6 (65.6) |
 
@@ -165,16 +166,16 @@ Electrode current of the co-simulated pulse at tt, with the phase enables at the
 
 ## Turn-on
 
-The whole circuit runs one pulse with 5 us phases at each of codes 1, 2 and 31 at every corner, with the pulse sequencer co-simulated (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest). The peak is the largest electrode current of a phase in its own direction, the settled current the mean over the last 5% of the phase enable, and the extra charge the phase's charge less the settled current times the enable's length. The limit of the project's row turn_on_peak on the worse phase's peak over its settled current is at most 1.5 at every code and corner, and the largest in the run is 1.0244.
+The whole circuit runs one pulse with 5 us phases at each of codes 1, 2 and 31 at every corner, with the pulse sequencer co-simulated (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest). The peak is the largest electrode current of a phase in its own direction, the settled current the mean over the last 5% of the phase enable, and the extra charge the phase's charge less the settled current times the enable's length. The limit of the project's row turn_on_peak on the worse phase's peak over its settled current is at most 1.5 at every code and corner, and the largest in the run is 1.0245.
 
 | code | corner | cathodic peak, uA | cathodic settled, uA | cathodic extra charge, pC | anodic peak, uA | anodic settled, uA | anodic extra charge, pC | peak over settled, worse phase |
 |---|---|---|---|---|---|---|---|---|
 | 1 | tt | 3.210 | 3.146 | -0.10 | 3.158 | 3.149 | -0.11 | 1.0203 |
 | 1 | slow_cold | 3.158 | 3.106 | -0.10 | 3.120 | 3.113 | -0.11 | 1.0167 |
-| 1 | fast_hot | 3.252 | 3.174 | -0.10 | 3.181 | 3.173 | -0.11 | 1.0244 |
-| 2 | tt | 6.278 | 6.267 | -0.18 | 6.280 | 6.272 | -0.18 | 1.0017 |
+| 1 | fast_hot | 3.252 | 3.174 | -0.10 | 3.181 | 3.173 | -0.11 | 1.0245 |
+| 2 | tt | 6.278 | 6.267 | -0.18 | 6.280 | 6.272 | -0.18 | 1.0018 |
 | 2 | slow_cold | 6.203 | 6.197 | -0.19 | 6.216 | 6.208 | -0.18 | 1.0012 |
-| 2 | fast_hot | 6.355 | 6.329 | -0.18 | 6.334 | 6.326 | -0.18 | 1.0041 |
+| 2 | fast_hot | 6.355 | 6.329 | -0.18 | 6.334 | 6.326 | -0.18 | 1.0042 |
 | 31 | tt | 95.59 | 95.59 | -2.54 | 95.79 | 95.78 | -2.23 | 1.0001 |
 | 31 | slow_cold | 94.37 | 94.37 | -2.64 | 94.91 | 94.90 | -2.36 | 1.0001 |
 | 31 | fast_hot | 96.73 | 96.72 | -2.50 | 96.67 | 96.66 | -2.23 | 1.0001 |
@@ -201,7 +202,7 @@ The code path from the co-simulated sequencer to the electrode is checked on thr
 
 ## Settling
 
-The bits step from 0 to 31 on the same edge as a phase enable, so the drawn cells move during the measured step. Settling runs from the 50% point of the enable to the last time the current leaves a 1 LSB band around its final value. At slow_cold the cathodic step settles in 118 ns and the anodic step in 106 ns (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest), against the specification's at most 1000 ns.
+The bits step from 0 to 31 on the same edge as a phase enable, so the drawn cells move during the measured step. Settling runs from the 50% point of the enable to the last time the current leaves a 1 LSB band around its final value. At slow_cold the cathodic step settles in 120 ns and the anodic step in 107 ns (drawn: multibias_array, channel_dac, output_driver, short_switch, level_shifter; schematic: the rest), against the specification's at most 1000 ns.
 
 ![Full-scale step at slow_cold](datasheet/settling.png)
 
@@ -213,9 +214,9 @@ A full-scale pulse with 20 us phases and 5 us of interphase is integrated at the
 
 | corner | samples | mean, pC | sigma, pC | worst, pC |
 |---|---|---|---|---|
-| tt | 10 | 7.41 | 4.1 | 12.6 |
-| slow_cold | 10 | 8.40 | 7.0 | 20.1 |
-| fast_hot | 10 | 8.00 | 5.1 | 16.2 |
+| tt | 10 | 10.8 | 8.1 | 25.8 |
+| slow_cold | 10 | 14.2 | 11 | 33.9 |
+| fast_hot | 10 | 9.87 | 4.7 | 18.8 |
 
 ![Charge imbalance of every sample](datasheet/charge.png)
 
@@ -302,7 +303,7 @@ The loss per start at lower codes follows from the table below, `make array-reco
 
 **VSSA strap.** Every active channel returns its DAC current on VSSA, and full scale falls as a channel's VSSA rises above the generator diodes' sources. The resistance from any tile to those sources must be at most 20 mOhm for phases up to 100 us, and its product with the longest phase in use at most 2 Ohm us beyond that, so VSSA must be strapped on upper metal across the array. A channel at the far end of 20 mOhm with 1023 further full-scale channels on the strap keeps a cathodic full scale of 93.8 uA at slow_cold, against 88 to 106 uA.
 
-**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge. The output driver returns eight times the DAC current on VSS in the cathodic phase and almost none in the anodic phase. The rise costs 4.3 to 4.7 pC of imbalance per mV (nominal runs of the shared-return bench at 0.15, 0.45 and 1.0 Ohm on commit cdd2bdd, outside CI). A channel's VSS may rise at most 9.0 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the highest rise of the case that row charge_shared_return holds, the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, which rises by 8.4 to 9.0 mV over the run's samples. The worst imbalance of 10 mismatch samples at each corner is 53.3 pC at tt, 48.0 pC at slow_cold, 54.7 pC at fast_hot, against at most 94 pC. The worst of all 30 samples, 54.7 pC, and the start rule's 9.4 pC leave about 30 pC of the limit.
+**Channel VSS.** The units' and diodes' bulks are on VSS, so a channel's VSS rise in its cathodic phase adds cathodic charge. The output driver returns eight times the DAC current on VSS in the cathodic phase and almost none in the anodic phase. The rise costs 4.3 to 4.7 pC of imbalance per mV (nominal runs of the shared-return bench at 0.15, 0.45 and 1.0 Ohm on commit cdd2bdd, outside CI). A channel's VSS may rise at most 9.0 mV above the generator's ground in its cathodic phase, from every cause, including the cathodic currents of channels that start beside it. That is the highest rise of the case that row charge_shared_return holds, the channel's VSS on 0.45 Ohm of return shared with 99 further full-scale channels, which rises by 8.5 to 9.0 mV over the run's samples. The worst imbalance of 10 mismatch samples at each corner is 52.4 pC at tt, 46.8 pC at slow_cold, 54.1 pC at fast_hot, against at most 94 pC. The worst of all 30 samples, 54.1 pC, and the start rule's 9.4 pC leave about 30 pC of the limit.
 
 **VMID.** VMID must source and sink the sum of the electrode currents of every active channel, up to 106 uA a channel at full scale (the upper limit of the full-scale rows), so 128 channels active at once need about 13.6 mA.
 
@@ -313,7 +314,7 @@ The loss per start at lower codes follows from the table below, `make array-reco
 | cell | area | extracted wiring capacitance | sign-off | picture |
 |---|---|---|---|---|
 | multibias_array | 10,090 um2 | 1,802 fF | PASS | ![multibias_array](multibias_array.png) |
-| channel_dac | 453 um2 | 103 fF | PASS | ![channel_dac](channel_dac.png) |
+| channel_dac | 453 um2 | 104 fF | PASS | ![channel_dac](channel_dac.png) |
 | output_driver | 1,998 um2 | 403 fF | PASS | ![output_driver](output_driver.png) |
 | short_switch | 97 um2 | 17.9 fF | PASS | ![short_switch](short_switch.png) |
 | level_shifter | 97 um2 | 17.3 fF | PASS | ![level_shifter](level_shifter.png) |
@@ -357,3 +358,4 @@ These items of `signoff/pending` were open at the datasheet's run. Keys with col
 | item | state |
 |---|---|
 | `settle_ramp_miss` | listed miss: the settling measurement takes a ramp that moves less than the band over the last 5% of its window as settled (tests/test_post.py, strict xfail) |
+| `ci_time` | CI runs past its 30-minute aim on eight cores: 45 min 47 s for .ci/run on a clean clone of b567994 (README, CPU) |

@@ -64,7 +64,7 @@ A row of tiles carries VSSA on 1.4 um of metal 3, about 1.2 Ohm per tile (estima
 | Magic DRC, full rules, tile and three abutted tiles | 0 errors |
 | KLayout DRC of the kit | no violation |
 | netgen LVS | 32 devices and 15 ports match |
-| full-scale sink current at code 31, extracted, IDAC at 1.75 V | 23.64 uA (slow_cold), 23.81 uA (tt), 23.99 uA (fast_hot) |
+| full-scale sink current at code 31, extracted, IDAC at 1.75 V | 23.80 uA (slow_cold), 23.97 uA (tt), 24.13 uA (fast_hot), CI run of commit 814ead1 |
 
 In the whole circuit (`signoff sim signoff/dersa.toml BENCH --corner CORNER`), channel_dac is extracted and every other block is still its schematic. The table sets these figures beside the all-schematic run (`--schematic`).
 
