@@ -4,7 +4,7 @@ The five channel units are nfet_01v8 devices, which the kit rates for 0 to 1.95 
 
 ## Cause
 
-In IDLE every bit is 0, so no unit conducts and SUM is held only by leakage. It settles where the cascode's subthreshold current from IDAC meets the units' off leakage, at 0.97, 1.06 and 1.16 V at slow_cold, tt and fast_hot. That is above VCD less the cascode's threshold, so the cascode is off too. When SETUP turns the bits on, the unit gates rise from VSSA to VB0 to VB4 within about 2 ns, and the units draw part of their new channel charge through their drains. SUM carried only its junctions and wiring, a few tens of fF, against about 1 pF of unit gate, so it rose by 1.0 to 1.6 V before the units pulled it down to its operating level of 0.39 to 0.50 V. The off cascode gives SUM no other path down.
+In IDLE every bit is 0, so no unit conducts and SUM is held only by leakage, at 0.97, 1.06 and 1.16 V at slow_cold, tt and fast_hot. That is above VCD less the cascode's threshold, so the cascode is off too. When SETUP turns the bits on, the unit gates rise from VSSA to VB0 to VB4 within about 2 ns, and the units draw part of their new channel charge through their drains. SUM carried only its junctions and wiring, a few tens of fF, against about 1 pF of unit gate, so it rose by 1.0 to 1.6 V before the units pulled it down to its operating level of 0.39 to 0.50 V. The off cascode gives SUM no other path down.
 
 No bench read a device voltage during a transient. The headroom bench reads operating points only, and the sign-off command does not check voltages across devices. Row unit_drain_peak now reads the largest voltage on SUM, which is the drain-source voltage of all five units (their sources are on VSSA), over a code 31 pulse started from the idle operating point through the co-simulated sequencer (`benches/unit_drain.sp`). On commit 8966f4b it read:
 
@@ -18,7 +18,7 @@ No bench read a device voltage during a transient. The headroom bench reads oper
 
 MCS, an nfet_01v8 of W 2.7 um and L 5.9 um with its gate on SUM and its source and drain on VSSA, takes the charge. It is in strong inversion at the idle level, where the charge arrives, and near its threshold at the operating level, where it holds less. Its 16 um2 fill the corner under the cascode, where the n-well now ends after the last slice's pfets, so the tile keeps its 34.32 um by 13.2 um.
 
-The size came from the same bench on commit e64c2a7 with the capacitor added to the deck as a kit nfet_01v8 of L 4 um on the extracted tile's SUM:
+The size came from a first version of the same bench on the circuit of commit e64c2a7, with the capacitor added to the deck as a kit nfet_01v8 of L 4 um on the extracted tile's SUM:
 
 | W | tt | slow_cold | fast_hot |
 |---|---|---|---|
