@@ -45,4 +45,4 @@ The rows most likely to move were run once at their binding corner with the circ
 
 Settling takes longer by the time the units need to discharge MCS before the cascode conducts.
 
-In the CI run of commit 814ead1 the worst charge-balance sample moved from 20.1 to 33.9 pC and that of the shared return from 54.7 to 54.1 pC, because the added device changes the fixed-seed draws of the devices after it in the netlist. Without mismatch the charge bench gave the same imbalance with and without MCS, 4.07, 10.87 and 1.06 pC at tt, slow_cold and fast_hot (`signoff sim signoff/dersa.toml charge --samples 0` on commits e64c2a7 and 62ab824).
+In the CI run of commit 814ead1 the worst charge-balance sample moved from 20.1 to 33.9 pC and that of the shared return from 54.7 to 54.1 pC. These are taken as new draws of the tool's fixed seeds over a netlist with one more device; how the tool assigns draws to devices was not checked. Without mismatch the charge bench gave the same imbalance with and without MCS, 4.07, 10.87 and 1.06 pC at tt, slow_cold and fast_hot (`signoff sim signoff/dersa.toml charge --samples 0` on commits e64c2a7 and 62ab824).
