@@ -73,7 +73,7 @@ Rows of the project's own, in the same run:
 
 The last five rows are the single-cell rows of `signoff/short_switch.toml`, `signoff/level_shifter.toml`, `signoff/output_driver.toml`, `signoff/multibias_array.toml` and `signoff/channel_dac.toml`. Each drawn cell passes Magic's full DRC and the kit's KLayout DRC with no error and matches its schematic in netgen. The level shifter and driver rows feed their cell from the other blocks' schematics (the generator, a kit buffer, two level shifters). The verdicts of that run were SIGNOFF PASS on all six configurations, with 27 of 27 rows and 6 of 6 planted faults on dersa and one planted fault each on multibias_array and output_driver.
 
-The mismatch rows use the tool's fixed seeds over the extracted netlists, and their worst samples moved when the summing node capacitor was added to channel_dac (charge balance from 20.1 to 33.9 pC). How the tool assigns its draws to devices was not checked, so these moves are taken as new draws. Without mismatch the charge imbalance is 4.07 pC at tt, 10.87 pC at slow_cold and 1.06 pC at fast_hot (`signoff sim signoff/dersa.toml charge --samples 0`, commit 62ab824).
+The mismatch rows use the tool's fixed seeds over the extracted netlists. How the tool assigns its draws to devices was not checked, so a worst sample such as the charge balance's 33.9 pC is taken as a draw of the circuit's spread, not as a systematic term. Without mismatch the charge imbalance is 4.07 pC at tt, 10.87 pC at slow_cold and 1.06 pC at fast_hot (`signoff sim signoff/dersa.toml charge --samples 0`, commit 62ab824).
 
 The model's largest error lies in its load term at every corner, so rows model_agreement and model_load read nearly alike. In the same run the transistors' largest load loss, which a model without its output resistance would miss, was 0.182 LSB at tt, 0.222 LSB at slow_cold and 0.153 LSB at fast_hot, each cathodic at code 31.
 
