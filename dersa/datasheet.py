@@ -762,6 +762,9 @@ def power(sheet: Datasheet):
         ["idle channel, both supplies", "fast_hot", f"{number(idle['channel_na'])} nA",
          f"{limit_text(rows['idle_current'])} (stretch)"],
     ])
+    sheet.add("SETUP and the interphase draw more than either phase, because the driver then "
+              "takes 9 x IDAC from VDDH against 5 x IDAC, and their power is not given here.")
+    sheet.add()
     sheet.add("In an array the generator's share is paid once, and every idle channel adds "
               "only its leakage.")
     sheet.add()

@@ -340,6 +340,11 @@ The channel was reviewed once output_driver, short_switch and level_shifter were
      - Idle SUM floats near 1.1 V; turn-on lifts it to 2.72 V (commit 8966f4b), over the units' 1.95 V.
      - MCS, 16 um2 nfet_01v8 capacitor, SUM to VSSA.
      - Row unit_drain_peak: 1.56 V at fast_hot (CI run of 814ead1).
+   * - G9
+     - minor
+     - Power was stated without its phase; SETUP and the interphase draw more (9 x IDAC from VDDH).
+     - README and datasheet state it for either phase only.
+     - Row power: 577 uW at tt (CI run of 814ead1).
 
 Headroom
 --------

@@ -36,7 +36,7 @@ Every figure below is from the CI run of `.ci/run` on a clean clone of commit 81
 | linearity, share of 40 samples | at least 0.95 | 1.00 | slow_cold, 40 samples | extracted channel | met |
 | charge balance, code 31, 20 us phases | at most 94 pC | 33.9 pC | slow_cold sample 10, 30 samples over 3 corners | extracted channel | met |
 | settling of a full-scale step | at most 1000 ns | 120 ns | slow_cold | extracted channel | met |
-| power, both supplies | at most 1300 uW | 577 uW | tt | extracted channel | met |
+| power, both supplies, in either phase | at most 1300 uW | 577 uW | tt | extracted channel | met |
 | model against transistors | at most 0.3 LSB | 0.0080 LSB | slow_cold (0.0053 at tt, 0.0043 at fast_hot) | model against the extracted channel | met |
 | model DNL yield (stretch) | at least 0.99 | 1.000 | every corner, 2000 draws | model | met |
 | idle channel current (stretch) | at most 100 nA | 22.2 nA | fast_hot | extracted channel | met |
