@@ -1,6 +1,6 @@
 # DERSA datasheet
 
-Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit 814ead1. Every figure below comes from that run unless its line names another. Change the generator, never this file.
+Written by `make datasheet` (the module `dersa.datasheet`) from the CI run of `.ci/run` on a clean clone of commit b158187. Every figure below comes from that run unless its line names another. Change the generator, never this file.
 
 DERSA is a 5-bit biphasic current-stimulator DAC in SKY130 for the electrodes of a cortical visual prosthesis. It drives 3.125 uA steps up to 96.875 uA into each electrode in both phases. A multibias generator, shared by every channel of an array, turns a 25 uA reference into five gate voltages (VB0 to VB4) at which five equal nfet_01v8 units carry 0.78125, 1.5625, 3.125, 6.25 and 12.5 uA. Each channel holds those five units with their gate switches, one cascode and a capacitor on their summing node, an output driver that sources four times the DAC current in the anodic phase and sinks it in the cathodic phase, three level shifters and a shorting switch. A pulse sequencer orders the cathodic, interphase, anodic and short phases. There is no trim, so every figure is untrimmed.
 
@@ -234,6 +234,8 @@ Power is drawn from both supplies by the generator and one channel at code 31, w
 | idle channel, VDDH | fast_hot | 1.37 nA |  |
 | idle channel, both supplies | fast_hot | 22.2 nA | at most 100 nA (stretch) |
 
+SETUP and the interphase draw more than either phase, because the driver then takes 9 x IDAC from VDDH against 5 x IDAC, and their power is not given here.
+
 In an array the generator's share is paid once, and every idle channel adds only its leakage.
 
 ## Pulse sequencer
@@ -358,4 +360,4 @@ These items of `signoff/pending` were open at the datasheet's run. Keys with col
 | item | state |
 |---|---|
 | `settle_ramp_miss` | listed miss: the settling measurement takes a ramp that moves less than the band over the last 5% of its window as settled (tests/test_post.py, strict xfail) |
-| `ci_time` | CI runs past its 30-minute aim on eight cores: 45 min 47 s for .ci/run on a clean clone of b567994 (README, CPU) |
+| `ci_time` | CI ran past its 30-minute aim on eight cores in the run of b567994 (45 min 47 s, 12,723 s of simulation); the run of 814ead1, on a machine two to three times as fast, took 25 min 10 s with 5,559 s (README, CPU) |
