@@ -86,13 +86,17 @@ proc strips {x nf l} {
 
 # tap strip with its contact row and a metal 1 rail over the whole width
 # The strip stops 0.4 um inside the edges, so the cell's own well encloses a thick-oxide tap
-# by the 0.33 um it needs.
-proc tap_rail {diff contact y} {
+# by the 0.33 um it needs. The strip reaches 0.2 um north of the rail's centre and `south` um
+# south of it, and its contact row is centred on the strip.
+proc tap_rail {diff contact y {south 0.2}} {
     global width
-    rect $diff 0.4 [expr {$y - 0.2}] [expr {$width - 0.4}] [expr {$y + 0.2}]
-    rect $contact 0.6 [expr {$y - 0.085}] [expr {$width - 0.6}] [expr {$y + 0.085}]
-    rect locali 0.52 [expr {$y - 0.085}] [expr {$width - 0.52}] [expr {$y + 0.085}]
-    rect mcon 0.6 [expr {$y - 0.085}] [expr {$width - 0.6}] [expr {$y + 0.085}]
+    set low [expr {$y - $south}]
+    set high [expr {$y + 0.2}]
+    set middle [expr {($low + $high) / 2.0}]
+    rect $diff 0.4 $low [expr {$width - 0.4}] $high
+    rect $contact 0.6 [expr {$middle - 0.085}] [expr {$width - 0.6}] [expr {$middle + 0.085}]
+    rect locali 0.52 [expr {$middle - 0.085}] [expr {$width - 0.52}] [expr {$middle + 0.085}]
+    rect mcon 0.6 [expr {$middle - 0.085}] [expr {$width - 0.6}] [expr {$middle + 0.085}]
     horizontal metal1 $y 0 $width 0.5
 }
 
@@ -137,7 +141,11 @@ rect nwell 0 1.0 $width [expr {$y_p_top + 0.9}]
 tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_low
 tap_rail mvnsubdiff mvnsubdiffcont $y_vddh_high
 tap_rail psubdiff psubdiffcont $y_vss_low
-tap_rail psubdiff psubdiffcont $y_vss_high
+# The thick-oxide marker that Magic writes reaches 0.185 um past the NMOS mirror's diffusion,
+# and a thin-oxide tap keeps 0.18 um from it (rule hvdifftap.23 of the kit's KLayout deck), so the
+# upper p-tap strip starts 0.37 um north of the mirror and is 0.3 um high.
+set y_nmirror_top [expr {$y_nmirror_bottom + 17.4}]
+tap_rail psubdiff psubdiffcont $y_vss_high [expr {$y_vss_high - ($y_nmirror_top + 0.37)}]
 
 # PMOS mirror, D A A I A A D, units sharing their source strips
 set mirror_left 10.8

@@ -79,7 +79,7 @@ Every port is labelled on the metal that reaches the edge. The rails and the VPC
 
 The n-well runs from y = 1.0 um to 30.35 um over the whole width and merges with the neighbours' wells, which are on VDDH too. The north edge carries no metal2 but the five pins, and no other layer reaches the north or south edge. The nearest shapes to the north edge are the upper VSS rail, whose metal1 ends 0.15 um inside it, and the pins' via2 pads, whose metal3 ends 0.435 um inside it.
 
-The n-taps under the VDDH rails lie 0.4 um inside the east and west edges, because the n-well must enclose a thick-oxide tap by 0.33 um and the single cell's well ends at its edge. The p-taps under the VSS rails are thin-oxide taps. With thick-oxide p-taps, Magic's thick-oxide marker (HVI) around the NMOS rows grew 0.09 um past the east edge and the cell measured 34.41 um wide.
+The n-taps under the VDDH rails lie 0.4 um inside the east and west edges, because the n-well must enclose a thick-oxide tap by 0.33 um and the single cell's well ends at its edge. The p-taps under the VSS rails are thin-oxide taps. With thick-oxide p-taps, Magic's thick-oxide marker (HVI) around the NMOS rows grew 0.09 um past the east edge and the cell measured 34.41 um wide. HVI reaches 0.185 um past the NMOS diffusion, and a thin-oxide tap keeps 0.18 um from it (rule hvdifftap.23 of the kit's KLayout deck), so the upper p-tap strip starts 0.37 um north of the NMOS mirror's diffusion, at y = 57.72 um, and is 0.3 um high, with its contact row centred on it; the VSS rail's metal1 keeps its centre at y = 57.82 um. The lower p-tap strip lies 0.44 um from the NMOS cascodes and 0.65 um from the NMOS mirror.
 
 Three drivers abutted east to west pass Magic's full DRC with no error, which the layout script checks after every build. The spacings that set the heights of the rows are listed in the design note "Closing up the driver's rows".
 
